@@ -1,0 +1,62 @@
+* Aurvex bypass bench, tester clock on XIN, stopped low and high
+.include spice/core.sp
+.include spice/detector.sp
+.include spice/comparator.sp
+.include spice/squarer.sp
+.include spice/aurvex_analog.sp
+.include bench/xtal.sp
+
+* supply and controls
+Vdd   vdd    0     {vdd}
+Vpd   pd_s   0     0
+Rpd   pd_s   pd    200
+Vbyp  byp_s  0     {vdd}
+Rbyp  byp_s  byp   200
+Iref  iref   0     10u
+Iofs  0      iofs  10u
+Rcode vdd    code  100
+
+* tester clock at the crystal terminal, 25 MHz bursts with 1 ns edges
+* run 1 to 3 us, low to 103 us, run 103 to 105 us, high to 205 us, run to 207 us
+Vtst  tst_s  0     pulse(0 {vdd} 0 1n 1n 19n 40n)
+Vgate gate_s 0     pwl(0 1 3u 1 3.001u 0 103u 0 103.001u 1 105u 1 105.001u 2 205u 2 205.001u 1)
+Btst  tst_g  0     v = v(gate_s) > 1.5 ? {vdd} : (v(gate_s) > 0.5 ? v(tst_s) : 0)
+Rtst  tst_g  xa    50
+
+Xana  xin xout iref iofs pd byp code code code code code code cmp clk_out vdd 0 aurvex_analog
+Xbrd  xin xout xa xb board
+Cclk  clk_out 0 100f
+
+.control
+save v(clk_out) v(xin) v(vdd) i(vdd)
+tran 0.2n 207u 0 2n
+meas tran vsup find v(vdd) at=2u
+let half = vsup / 2
+
+* duty cycle while the clock runs
+meas tran tr1 when v(clk_out)=$&half rise=10
+meas tran tr2 when v(clk_out)=$&half rise=30
+meas tran tf1 when v(clk_out)=$&half fall=1 td=$&tr1
+let duty = 100 * (tf1 - tr1) / ((tr2 - tr1) / 20)
+echo "bypass_duty_pct = $&duty"
+
+* CLK_OUT must hold the level of the stopped clock
+meas tran lowmax max v(clk_out) from=10u to=103u
+meas tran highmin min v(clk_out) from=110u to=205u
+let stop_error = lowmax
+let high_error = vsup - highmin
+if high_error > stop_error
+  let stop_error = high_error
+end
+echo "bypass_stop_error_v = $&stop_error"
+
+* static supply current while stopped
+meas tran ilow avg i(vdd) from=50u to=100u
+meas tran ihigh avg i(vdd) from=150u to=200u
+let static = -1e6 * ilow
+if -1e6 * ihigh > static
+  let static = -1e6 * ihigh
+end
+echo "bypass_static_ua = $&static"
+.endc
+.end

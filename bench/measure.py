@@ -1,0 +1,244 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# measure.py  Waveform figures for the Aurvex benches
+# ---------------------------------------------------------------------------
+"""Reads an ngspice wrdata file (wr_singlescale, wr_vecnames) and prints
+figures as 'name = number'. Any missing column, unparsed line or figure that
+can't be formed raises, so the bench run fails instead of printing a value."""
+
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Input
+# ---------------------------------------------------------------------------
+
+def read_wrdata(path):
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: no header line starting with 'time'")
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if len(time) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time is not monotonic")
+    return columns
+
+
+def column(data, name):
+    if name not in data:
+        raise MeasureError(f"no column '{name}' (have {', '.join(data)})")
+    return data[name]
+
+
+# ---------------------------------------------------------------------------
+# Primitives
+# ---------------------------------------------------------------------------
+
+def window(time, values, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} outside {time[0]:g} to {time[-1]:g}")
+    picked = [(t, v) for t, v in zip(time, values) if start <= t <= stop]
+    if len(picked) < 2:
+        raise MeasureError(f"window {start:g} to {stop:g} holds fewer than two samples")
+    return [t for t, _ in picked], [v for _, v in picked]
+
+
+def peak_to_peak(time, values, start, stop):
+    _, picked = window(time, values, start, stop)
+    return max(picked) - min(picked)
+
+
+def average(time, values, start, stop):
+    t, v = window(time, values, start, stop)
+    area = sum((t1 - t0) * (v0 + v1) / 2 for t0, t1, v0, v1 in zip(t, t[1:], v, v[1:]))
+    return area / (t[-1] - t[0])
+
+
+def rms(time, values, start, stop):
+    t, v = window(time, values, start, stop)
+    # trapezoid on the square, exact enough at 100 points per cycle
+    area = sum((t1 - t0) * (v0 * v0 + v1 * v1) / 2 for t0, t1, v0, v1 in zip(t, t[1:], v, v[1:]))
+    return math.sqrt(area / (t[-1] - t[0]))
+
+
+def crossings(time, values, level, rising, start=None, stop=None):
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    found = []
+    for t0, t1, v0, v1 in zip(time, time[1:], values, values[1:]):
+        if t1 < start or t0 > stop:
+            continue
+        if rising and v0 < level <= v1 or not rising and v0 > level >= v1:
+            crossing = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+            if start <= crossing <= stop:
+                found.append(crossing)
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def frequency(time, values, level, start, stop):
+    edges = crossings(time, values, level, True, start, stop)
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} rising edges from {start:g} to {stop:g}")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def duty_cycle(time, values, level, start, stop):
+    rises = crossings(time, values, level, True, start, stop)
+    falls = crossings(time, values, level, False, start, stop)
+    if len(rises) < 3 or not falls:
+        raise MeasureError(f"too few edges for a duty cycle from {start:g} to {stop:g}")
+    high = 0.0
+    for first, second in zip(rises, rises[1:]):
+        fall = next((f for f in falls if first < f < second), None)
+        if fall is None:
+            raise MeasureError(f"no falling edge between {first:g} and {second:g}")
+        high += fall - first
+    return high / (rises[-1] - rises[0])
+
+
+def first_time_pp_above(time, values, level, span, start):
+    """First time at which the peak-to-peak over the preceding span reaches level."""
+    left = 0
+    lowest = []
+    highest = []
+    # monotonic deques over a sliding window
+    for right, (t, v) in enumerate(zip(time, values)):
+        while lowest and values[lowest[-1]] >= v:
+            lowest.pop()
+        lowest.append(right)
+        while highest and values[highest[-1]] <= v:
+            highest.pop()
+        highest.append(right)
+        while time[left] < t - span:
+            left += 1
+            if lowest[0] < left:
+                lowest.pop(0)
+            if highest[0] < left:
+                highest.pop(0)
+        if t >= start + span and values[highest[0]] - values[lowest[0]] >= level:
+            return t
+    raise MeasureError(f"peak-to-peak never reaches {level:g}")
+
+
+def clock_start(time, values, level, period, tolerance, cycles, start):
+    """First rising edge from which every period to the end of the record lies
+    within tolerance (relative) of period, over at least cycles periods."""
+    edges = crossings(time, values, level, True, start)
+    first = len(edges) - 1
+    while first > 0 and abs(edges[first] - edges[first - 1] - period) <= tolerance * period:
+        first -= 1
+    if len(edges) - 1 - first < cycles or time[-1] - edges[-1] > (1 + tolerance) * period:
+        raise MeasureError(f"CLK_OUT does not end in {cycles} periods near {period:g} s")
+    return edges[first]
+
+
+def first_crossing(time, values, level, rising, start):
+    edges = crossings(time, values, level, rising, start)
+    if not edges:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {start:g}")
+    return edges[0]
+
+
+# ---------------------------------------------------------------------------
+# Bench reports
+# ---------------------------------------------------------------------------
+
+PERIOD = 40e-9
+ESR = 50.0
+
+
+def report_startup(data, vdd, enable):
+    xin = column(data, "v(xin)")
+    clk = column(data, "v(clk_out)")
+    time = data["time"]
+    return {
+        "xin_start_us": (first_time_pp_above(time, xin, 0.7, PERIOD, enable) - enable) * 1e6,
+        "clk_start_us": (clock_start(time, clk, vdd / 2, PERIOD, 0.05, 10, enable) - enable) * 1e6,
+    }
+
+
+def report_calibrate(data, vdd, enable, settle):
+    time = data["time"]
+    stop = time[-1]
+    xin = column(data, "v(xin)")
+    clk = column(data, "v(clk_out)")
+    ready = column(data, "v(ready)")
+    motional = column(data, "i(v.xxtal.vsense)")
+    supply = column(data, "i(vdd)")
+    late = stop - 1e-6
+    return {
+        "xin_pp_v": peak_to_peak(time, xin, late, stop),
+        "drive_uw": ESR * rms(time, motional, late, stop) ** 2 * 1e6,
+        "duty_pct": duty_cycle(time, clk, vdd / 2, stop - 4e-6, stop) * 100,
+        "clk_mhz": frequency(time, clk, vdd / 2, stop - 10e-6, stop) / 1e6,
+        "freeze_us": (first_crossing(time, ready, vdd / 2, True, enable) - enable) * 1e6,
+        "idd_ma": abs(average(time, supply, settle, stop)) * 1e3,
+    }
+
+
+def main(arguments):
+    if not arguments:
+        raise MeasureError("usage: measure.py startup|calibrate [file=PATH] [name=value ...]")
+    kind = arguments[0]
+    options = {}
+    for item in arguments[1:]:
+        name, separator, value = item.partition("=")
+        if not separator:
+            raise MeasureError(f"argument '{item}' is not name=value")
+        options[name] = value
+    if "file" in options:
+        path = options.pop("file")
+    elif "SIGNOFF_DIR" in os.environ:
+        path = os.path.join(os.environ["SIGNOFF_DIR"], f"{kind}.dat")
+    else:
+        raise MeasureError("no file= and no SIGNOFF_DIR")
+    if "vdd" not in options and "SIGNOFF_VDD" in os.environ:
+        options["vdd"] = os.environ["SIGNOFF_VDD"]
+    numbers = {name: float(value) for name, value in options.items()}
+    data = read_wrdata(path)
+    if kind == "startup":
+        figures = report_startup(data, numbers["vdd"], numbers["enable"])
+    elif kind == "calibrate":
+        figures = report_calibrate(data, numbers["vdd"], numbers["enable"], numbers["settle"])
+    else:
+        raise MeasureError(f"unknown report '{kind}'")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (MeasureError, KeyError, OSError, ValueError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        sys.exit(1)

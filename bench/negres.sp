@@ -1,0 +1,66 @@
+negres: Pierce core impedance across the crystal terminals, full code
+* ---------------------------------------------------------------------------
+* negres.sp  Negative resistance and full-code gm of the core
+* ---------------------------------------------------------------------------
+.include spice/core.sp
+.include bench/xtal.sp
+
+.option method=gear reltol=1e-4
+
+* supply and controls
+vdd     vdd   0  {vdd}
+vpd     pd_s  0  0
+rpd     pd_s  pd 1k
+vbyp    by_s  0  0
+rbyp    by_s  byp 1k
+rcode5  vdd   code5 1k
+rcode4  vdd   code4 1k
+rcode3  vdd   code3 1k
+rcode2  vdd   code2 1k
+rcode1  vdd   code1 1k
+rcode0  vdd   code0 1k
+
+* ---------------------------------------------------------------------------
+* Impedance across the crystal terminals
+* ---------------------------------------------------------------------------
+iref    iref  0  dc 10u
+xcore   xin xout iref pd byp code5 code4 code3 code2 code1 code0 vdd 0 core
+xboard  xin xout xa xb board
+xshunt  xa xb xtal_c0
+
+* 1 A AC into xb out of xa, so V(xb, xa) is the impedance
+iprobe  xa xb dc 0 ac 1
+
+* ---------------------------------------------------------------------------
+* Amplifier transconductance at rest
+* ---------------------------------------------------------------------------
+* A second core keeps its self-bias. XIN is driven through a large capacitor
+* and XOUT is held at AC ground, so the XOUT current is gm less 1/R of the
+* feedback resistor (about 0.015 mS, read as lower gm).
+iref2   iref2 0  dc 10u
+xgm     gxin gxout iref2 pd byp code5 code4 code3 code2 code1 code0 vdd 0 core
+vdrive  gdrv  0  dc 0 ac 1
+cdrive  gdrv  gxin  1
+cshort  gxout gsh   1
+vsense  gsh   0  dc 0
+
+.control
+ac dec 100 1meg 5g
+let zre = real(v(xb) - v(xa))
+let gm  = -real(i(vsense))
+meas ac zre25 find zre at=25e6
+meas ac gm25 find gm at=1e6
+if zre25 < 0
+  let nr = -zre25
+  echo "nr_ohm = $&nr"
+else
+  echo "ERROR: Re(Z) at 25 MHz is not negative ($&zre25 ohm)"
+end
+if gm25 > 0
+  let gm_ms = gm25 * 1000
+  echo "gm_ms = $&gm_ms"
+else
+  echo "ERROR: no transconductance measured"
+end
+.endc
+.end

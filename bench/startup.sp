@@ -1,0 +1,25 @@
+* Aurvex startup bench, full code, Q 400
+.include spice/core.sp
+.include spice/detector.sp
+.include spice/comparator.sp
+.include spice/squarer.sp
+.include spice/aurvex_analog.sp
+.include bench/xtal.sp
+.include bench/enable.sp
+
+* full code forced
+Rcode vdd code 100
+
+Xana  xin xout iref iofs pd byp code code code code code code cmp clk_out vdd 0 aurvex_analog
+Xbrd  xin xout xa xb board
+Xxtal xa xb xtal_q400
+Cclk  clk_out 0 100f
+
+.control
+save v(xin) v(clk_out)
+tran 0.1n 16u 0 0.1n
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(xin) v(clk_out)
+.endc
+.end

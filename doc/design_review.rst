@@ -1,0 +1,118 @@
+=====================================
+Aurvex design review findings
+=====================================
+
+1 Scope
+=======
+
+The plan was reviewed before design work by working concrete cases through
+it by hand and with small calculations. No circuit was simulated in the
+review. A second reading of the plan added findings 9 to 11. Each finding is
+listed below with the test or run that now covers it. Where that run is not
+built yet, the finding is on the pending list (``signoff/pending``).
+
+2 Findings
+==========
+
+The table gives each failing case, its severity, the fix taken and the
+coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A uniform wait of N cycles per bit leaves about a quarter of each
+       amplitude step unsettled. After the large full-code swing the bit-4
+       trial reads high and the search freezes near code 15, at 0.27 to
+       0.36 V peak-to-peak.
+     - high
+     - Waits tapered by bit (full code 1.5 N, bit 5 0.5 N, bit 4 2 N, bit 3
+       1.5 N, bits 2 and 1 N, bit 0 0.5 N). The freeze stays at 8 N plus the
+       synchroniser.
+     - ``make test-rtl`` (frozen code against a stand-in threshold, freeze
+       time); ``calibrate`` at every corner. The envelope sweep of
+       ``fsm_bench`` is pending.
+   * - 2
+     - The DAC fixes the average current, so the DC level of XIN falls by
+       0.16 to 0.44 V with amplitude. A DC-coupled replica follower runs
+       out of headroom and the code stays at 63 with 109 uW of drive.
+     - high
+     - The detector is AC-coupled through cmim and biased through rhigh at
+       V_B, so both followers sit near 0.23 V at every amplitude.
+     - ``detector_threshold`` (core-driven, three codes); ``calibrate``
+       prints the frozen code.
+   * - 3
+     - Bond wire, trace and pad with Cgd form loops near 1.7 and 3.5 GHz
+       that need only 1.5 to 9.4 mS, well below the full-code gm.
+     - high
+     - An rppd gate stopper of about 150 ohm between XIN and the amplifier
+       gate.
+     - ``spurious`` at every corner; ``negres`` swept to 5 GHz.
+   * - 4
+     - With the FSM clock gated by PD, the enable synchroniser never sees
+       PD. A second enable restarts at the frozen code with READY high, and
+       a PD pulse inside a trial corrupts the code.
+     - medium
+     - RESET_N low or PD high resets the FSM asynchronously. The release
+       passes a two-flop synchroniser on the free-running CLK, whose output
+       enables the clock gate.
+     - ``make test-rtl`` (two enables, PD pulse inside a trial, reset in
+       mid-search, reset with PD in both orders).
+   * - 5
+     - Forcing the squarer input in power-down puts the supply across its
+       rhigh self-bias resistor, about 2 uA at the fast, hot corner.
+     - high
+     - The self-biased stage is a NOR with PD and BYPASS, so its output and
+       input both sit at VSS in power-down.
+     - ``powerdown`` at ff_cold and 85 C.
+   * - 6
+     - The stock flow fills the FSM block with decap cells, which leak about
+       1.9 uA by gate tunnelling at 1.32 V.
+     - high
+     - The flow places fill cells only, and ``powerdown`` simulates the
+       routed netlist once the flow exists.
+     - ``powerdown`` on the synthesised netlist now; the flow is pending.
+   * - 7
+     - The whole-circuit transient could exceed the default 30-minute run
+       limit.
+     - medium
+     - ``calibrate`` has a 60-minute limit and runs once per corner. Faults
+       aim at short benches.
+     - Bench wall times of the CI run in ``doc/bench_times.rst``.
+   * - 8
+     - With a 10 uA unit the calibrated codes lie at 11 to 20, not 16 to
+       28, and one code moves XIN by about 0.04 V.
+     - medium
+     - The window budget uses codes 10 to 22 and the envelope sweep.
+     - ``calibrate`` prints the frozen code at every corner.
+   * - 9
+     - Leaving bypass did not restart the search. A code searched while the
+       amplifier and detector were off stayed frozen at 0 or 63 with READY
+       high.
+     - high
+     - BYPASS high also resets the FSM asynchronously, and READY takes its
+       bypass term outside the reset state. Leaving bypass restarts from
+       full code with READY low.
+     - ``make test-rtl`` (bypass entered and left).
+   * - 10
+     - At Q 50,000 the code-32 trial can be judged before the crystal has
+       started, which freezes code 32 or more with XIN too high.
+     - high
+     - The FSM stays at full code for at least 1.5 N and until the
+       comparator reads above the threshold, with READY low.
+     - ``make test-rtl`` (slow start). The calibrated amplitude at Q 50,000
+       needs the model and is pending.
+   * - 11
+     - An AC-coupled squarer can not hold a stopped or slow tester clock in
+       bypass. Its input returns to the trip point within microseconds and
+       CLK_OUT floats between the rails.
+     - medium
+     - In bypass the self-biased stage is disabled and a DC-coupled gate
+       from XIN drives the sizing chain.
+     - ``bypass`` (clock stopped low and high for 100 us each).

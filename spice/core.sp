@@ -1,0 +1,99 @@
+* ---------------------------------------------------------------------------
+* core.sp  Pierce amplifier, feedback bias and current DAC
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
+* Gates
+* ---------------------------------------------------------------------------
+.subckt core_inv a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends core_inv
+
+.subckt core_nor2 a b y vdd vss
+xpa mid a vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xpb y   b mid vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xna y   a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnb y   b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends core_nor2
+
+.subckt core_nand2 a b y vdd vss
+xpa y   a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpb y   b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xna y   a mid vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+.ends core_nand2
+
+* ---------------------------------------------------------------------------
+* DAC bit driver
+* ---------------------------------------------------------------------------
+* gate = mirror line when code and enable are high, else VDD
+.subckt core_bit_driver code en mirror gate vdd vss
+xnand code en onb vdd vss core_nand2
+xinv  onb  on     vdd vss core_inv
+
+* transmission gate to the mirror line
+xtn gate on  mirror vss sg13_lv_nmos w=1u l=0.13u ng=1
+xtp gate onb mirror vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* off state
+xoff gate on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+.ends core_bit_driver
+
+* ---------------------------------------------------------------------------
+* Core
+* ---------------------------------------------------------------------------
+.subckt core XIN XOUT IREF PD BYPASS CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDD VSS
+
+* enable
+xnor PD BYPASS en VDD VSS core_nor2
+xenb en enb VDD VSS core_inv
+
+* amplifier
+* gm/ID of 15 to 17 at 0.63 mA (weak to moderate inversion) gives 10 to 11 mS
+* at ss, 1.08 V, 85 C, twice the 5.5 mS floor. Short L keeps Cgs near 0.5 pF.
+xamp    XOUT gate VSS VSS sg13_lv_nmos w=320u l=0.3u ng=32
+xstop   XIN  gate VSS     rppd  w=4u l=2u b=0
+
+* Bias settles in about 0.5 us after enable at the rhigh corners with 17 pF on
+* XIN, and X^2/R across the crystal stays near 6 ohm.
+xfb     XOUT XIN  VSS     rhigh w=1u l=10u b=3
+
+* power-down clamp
+xclamp  XIN  PD   VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+* reference diode and its series switch
+* One unit at IREF, so one DAC unit carries 10 uA.
+xdiode  mirror mirror VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+xiref   mirror en     IREF VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xmrpu   mirror en     VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* bit drivers
+xbit5 CODE5 en mirror gate5 VDD VSS core_bit_driver
+xbit4 CODE4 en mirror gate4 VDD VSS core_bit_driver
+xbit3 CODE3 en mirror gate3 VDD VSS core_bit_driver
+xbit2 CODE2 en mirror gate2 VDD VSS core_bit_driver
+xbit1 CODE1 en mirror gate1 VDD VSS core_bit_driver
+xbit0 CODE0 en mirror gate0 VDD VSS core_bit_driver
+
+* DAC units
+* Unit 8u/1u: knee near 0.15 V at 10 uA, 1 Mohm out, 8 um2 of gate for
+* matching. Each bit repeats the unit finger.
+xdac5   XOUT gate5 VDD VDD sg13_lv_pmos w=256u l=1u ng=32
+xdac4   XOUT gate4 VDD VDD sg13_lv_pmos w=128u l=1u ng=16
+xdac3   XOUT gate3 VDD VDD sg13_lv_pmos w=64u  l=1u ng=8
+xdac2   XOUT gate2 VDD VDD sg13_lv_pmos w=32u  l=1u ng=4
+xdac1   XOUT gate1 VDD VDD sg13_lv_pmos w=16u  l=1u ng=2
+xdac0   XOUT gate0 VDD VDD sg13_lv_pmos w=8u   l=1u ng=1
+
+* estimated wire load
+cwxin    XIN    VSS 100f
+cwxout   XOUT   VSS 100f
+cwmirror mirror VSS 50f
+cwgate5  gate5  VSS 30f
+cwgate4  gate4  VSS 20f
+cwgate3  gate3  VSS 15f
+cwgate2  gate2  VSS 10f
+cwgate1  gate1  VSS 10f
+cwgate0  gate0  VSS 10f
+.ends core

@@ -1,0 +1,304 @@
+// ---------------------------------------------------------------------------
+// fsm_tb.sv  Self-checking sequencing test of the search FSM
+// ---------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module fsm_tb;
+
+  localparam real PERIOD = 500.0;
+
+  logic       clk = 1'b0;
+  logic       reset_n;
+  logic       pd;
+  logic       bypass;
+  logic [3:0] wait_code;
+  logic       cmp;
+  logic [5:0] code;
+  logic       ready;
+
+  int passed    = 0;
+  int failed    = 0;
+  int unknowns  = 0;
+  bit armed     = 1'b0;
+  int cycle     = 0;
+  int release_cycle;
+  int changes[$];
+
+  // Stand-in amplitude, rising with the code
+  real threshold = 0.5;
+  bit  hold_low  = 1'b0;
+
+  function automatic real amplitude(input int value);
+    return 0.20 + 0.02 * value;
+  endfunction
+
+  function automatic int expected_code(input real level);
+    int best = 0;
+    for (int value = 0; value < 64; value++)
+      if (amplitude(value) <= level) best = value;
+    return best;
+  endfunction
+
+  // Comparator delay well below one clock period
+  always @(code, threshold, hold_low)
+    cmp <= #150 !hold_low && amplitude(code) > threshold;
+
+  aurvex_fsm dut (
+    .CLK     (clk),
+    .RESET_N (reset_n),
+    .PD      (pd),
+    .BYPASS  (bypass),
+    .WAIT    (wait_code),
+    .CMP     (cmp),
+    .CODE    (code),
+    .READY   (ready)
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+  always @(posedge clk) cycle++;
+
+  // Unknown outputs
+  always @(code, ready)
+    if (armed && (^{code, ready} === 1'bx)) begin
+      unknowns++;
+      $display("FAIL %t: unknown output CODE=%b READY=%b", $time, code, ready);
+    end
+
+  always @(posedge clk)
+    if (armed && (^{code, ready} === 1'bx)) unknowns++;
+
+  always @(code) changes.push_back(cycle - release_cycle);
+
+  // Helpers
+  task automatic check(input bit ok, input string what);
+    if (ok) passed++;
+    else begin
+      failed++;
+      $display("FAIL %t: %s", $time, what);
+    end
+  endtask
+
+  task automatic low_phase();
+    @(negedge clk);
+    #(PERIOD / 4);
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge clk);
+    #(PERIOD / 4);
+  endtask
+
+  function automatic int unit(input int value);
+    return 4 << value;
+  endfunction
+
+  task automatic mark_release();
+    release_cycle = cycle;
+    changes.delete();
+  endtask
+
+  task automatic check_restart(input string what);
+    check(code == 6'd63 && ready == 1'b0,
+          $sformatf("%s: CODE=%0d READY=%b, expected full code and not ready",
+                    what, code, ready));
+  endtask
+
+  // Waits for READY after a release and checks time and code
+  task automatic check_freeze(input string what, input int edges = -1);
+    int nominal = 8 * unit(wait_code) + 2;
+    int taken;
+    fork
+      @(posedge ready);
+      repeat (nominal + 200) @(posedge clk);
+    join_any
+    disable fork;
+    taken = cycle - release_cycle;
+    if (edges < 0) edges = nominal;
+    check(ready === 1'b1, $sformatf("%s: READY never rose", what));
+    check(taken >= edges && taken <= edges + 2,
+          $sformatf("%s: froze after %0d cycles, expected %0d", what, taken, edges));
+    check(code == expected_code(threshold),
+          $sformatf("%s: froze at code %0d, expected %0d", what, code,
+                    expected_code(threshold)));
+  endtask
+
+  task automatic check_held(input string what);
+    logic [5:0] frozen_code = code;
+    cycles(3 * unit(wait_code));
+    check(code == frozen_code && ready == 1'b1,
+          $sformatf("%s: code or READY moved after the freeze", what));
+  endtask
+
+  // Power-down, then release at mid low phase
+  task automatic enable_search(input int value, input real level);
+    low_phase();
+    pd        = 1'b1;
+    wait_code = 4'(value);
+    threshold = level;
+    cycles(2);
+    check_restart("power-down");
+    low_phase();
+    pd = 1'b0;
+    mark_release();
+    #1 check_restart("enable edge");
+  endtask
+
+  task automatic pulse(input string pin, input int edge_index, input real width);
+    cycles(edge_index - (cycle - release_cycle));
+    if (pin == "PD") pd = 1'b1;
+    else             reset_n = 1'b0;
+    #1 check(ready == 1'b0 && code == 6'd63,
+             $sformatf("%s pulse at cycle %0d: did not reset", pin, edge_index));
+    #(width - 1.0);
+    if (pin == "PD") pd = 1'b0;
+    else             reset_n = 1'b1;
+    mark_release();
+    #1 check_restart($sformatf("%s pulse at cycle %0d, after release", pin, edge_index));
+    check_freeze($sformatf("%s pulse at cycle %0d", pin, edge_index));
+  endtask
+
+  // Code changes of a WAIT 2 search, in cycles after the release
+  int  starts[6] = '{26, 34, 66, 90, 106, 122};
+  real levels[]  = '{0.19, 0.21, 0.23, 0.41, 0.51, 0.53, 0.65, 0.83, 0.85, 1.15,
+                     1.45};
+  int  high_cycle;
+
+  // Sequence
+  initial begin
+    $timeformat(-9, 0, " ns", 0);
+
+    reset_n   = 1'b0;
+    pd        = 1'b1;
+    bypass    = 1'b0;
+    wait_code = 4'd2;
+    #1 armed = 1'b1;
+
+    // Power-up, PD released before RESET_N
+    cycles(3);
+    check_restart("reset and power-down");
+    low_phase();
+    pd = 1'b0;
+    cycles(4);
+    check_restart("RESET_N still low");
+    low_phase();
+    reset_n = 1'b1;
+    mark_release();
+    check_freeze("PD before RESET_N");
+    foreach (starts[index])
+      check(changes.size() > index && changes[index] == starts[index],
+            $sformatf("tapered waits: change %0d at cycle %0d, expected %0d",
+                      index, changes.size() > index ? changes[index] : -1,
+                      starts[index]));
+    check_held("PD before RESET_N");
+
+    // Power-up, RESET_N released before PD
+    low_phase();
+    reset_n = 1'b0;
+    pd      = 1'b1;
+    cycles(3);
+    low_phase();
+    reset_n = 1'b1;
+    cycles(4);
+    check_restart("PD still high");
+    low_phase();
+    pd = 1'b0;
+    mark_release();
+    check_freeze("RESET_N before PD");
+
+    // Two enables after a freeze
+    for (int index = 0; index < 2; index++) begin
+      enable_search(2, 0.51);
+      check_freeze($sformatf("enable %0d after a freeze", index + 1));
+      check_held($sformatf("enable %0d after a freeze", index + 1));
+    end
+
+    // Threshold sweep, WAIT 1 and 2
+    foreach (levels[index]) begin
+      enable_search(1, levels[index]);
+      check_freeze($sformatf("WAIT 1, threshold %.2f V", levels[index]));
+    end
+    foreach (levels[index]) begin
+      enable_search(2, levels[index]);
+      check_freeze($sformatf("WAIT 2, threshold %.2f V", levels[index]));
+    end
+
+    // Longer time base
+    enable_search(3, 0.65);
+    check_freeze("WAIT 3");
+
+    // PD pulse inside every trial, short and long
+    foreach (starts[index]) begin
+      enable_search(2, 0.53);
+      pulse("PD", starts[index] + 3, index % 2 ? 50.0 : 1.3 * PERIOD);
+    end
+
+    // RESET_N in mid-search
+    foreach (starts[index]) begin
+      if (index % 2) continue;
+      enable_search(2, 0.41);
+      pulse("RESET_N", starts[index] + 5, 0.8 * PERIOD);
+    end
+    enable_search(2, 0.41);
+    pulse("RESET_N", 12, 0.8 * PERIOD);
+
+    // Bypass in mid-search, then left
+    enable_search(2, 0.65);
+    cycles(70);
+    bypass = 1'b1;
+    #1 check(ready == 1'b1 && code == 6'd63, "bypass entered: READY low or code kept");
+    cycles(20);
+    check(ready == 1'b1 && code == 6'd63, "bypass held: READY low or code moved");
+    pd = 1'b1;
+    #1 check(ready == 1'b0, "bypass with PD high: READY high");
+    cycles(3);
+    pd = 1'b0;
+    #1 check(ready == 1'b1, "bypass after PD: READY low");
+    cycles(3);
+    low_phase();
+    bypass = 1'b0;
+    mark_release();
+    #1 check_restart("bypass left");
+    cycles(3);
+    check_restart("bypass left, synchroniser");
+    check_freeze("after bypass");
+
+    // Bypass after a freeze
+    low_phase();
+    bypass = 1'b1;
+    #1 check(ready == 1'b1 && code == 6'd63, "bypass after a freeze");
+    cycles(5);
+    low_phase();
+    bypass = 1'b0;
+    mark_release();
+    #1 check_restart("bypass after a freeze, left");
+    check_freeze("bypass after a freeze, search");
+
+    // Slow start, comparator low through the full-code wait
+    hold_low = 1'b1;
+    enable_search(2, 0.53);
+    cycles(2 + 3 * unit(2) / 2 + 2);
+    check_restart("slow start, end of full-code wait");
+    cycles(4 * unit(2));
+    check_restart("slow start, long after the full-code wait");
+    hold_low = 1'b0;
+    high_cycle = cycle - release_cycle;
+    @(code);
+    check(code == 6'd32 && cycle - release_cycle == high_cycle + 3,
+          $sformatf("slow start: trial 32 at cycle %0d, comparator high at %0d",
+                    cycle - release_cycle, high_cycle));
+    check_freeze("slow start", cycle - release_cycle + 13 * unit(2) / 2);
+
+    // Comparator that never reads high
+    hold_low = 1'b1;
+    enable_search(1, 0.53);
+    cycles(20 * unit(1));
+    check_restart("comparator never high");
+    hold_low = 1'b0;
+
+    check(unknowns == 0, $sformatf("%0d unknown outputs after reset", unknowns));
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish(0);
+  end
+
+endmodule
