@@ -12,7 +12,9 @@ BUILD       := build
 
 export CELLS
 
-.PHONY: rtl test-rtl test-netlist
+.PHONY: all rtl test-rtl test-netlist test-python sim signoff test
+
+all: rtl
 
 # ---------------------------------------------------------------------------
 # Search FSM
@@ -58,3 +60,27 @@ test-rtl: $(FSM_BUILD)/fsm_tb_rtl.vvp
 test-netlist: $(FSM_BUILD)/fsm_tb_netlist.vvp
 	vvp -n $< | tee $(FSM_BUILD)/fsm_tb_netlist.log
 	@$(PASSED) $(FSM_BUILD)/fsm_tb_netlist.log
+
+# ---------------------------------------------------------------------------
+# Measurement helpers
+# ---------------------------------------------------------------------------
+
+test-python:
+	python3 -m pytest -q tests
+
+# ---------------------------------------------------------------------------
+# Simulation and sign-off
+# ---------------------------------------------------------------------------
+
+CALIBRATE_TT := $(BUILD)/signoff/aurvex.sim.calibrate/spec/calibrate/tt
+
+sim: rtl
+	signoff sim signoff/aurvex.toml calibrate --corner tt
+	mkdir -p $(BUILD)/sim
+	python3 bench/plot_calibrate.py $(CALIBRATE_TT)/calibrate.dat $(BUILD)/sim/calibrate_tt.png
+	@echo "plot: $(BUILD)/sim/calibrate_tt.png"
+
+signoff: rtl
+	signoff run signoff/aurvex.toml
+
+test: test-rtl test-netlist test-python signoff

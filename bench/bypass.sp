@@ -5,6 +5,7 @@
 .include spice/squarer.sp
 .include spice/aurvex_analog.sp
 .include bench/xtal.sp
+.include bench/bias.sp
 
 * supply and controls
 Vdd   vdd    0     {vdd}
@@ -12,8 +13,12 @@ Vpd   pd_s   0     0
 Rpd   pd_s   pd    200
 Vbyp  byp_s  0     {vdd}
 Rbyp  byp_s  byp   200
-Iref  iref   0     10u
-Iofs  0      iofs  10u
+
+* bias generator on, its branches in the IP open
+Vgen  vgen   0     {vdd}
+Irefn vgen   refn  10u
+Irefp refp   0     10u
+Xbias iref iofs refn refp vgen 0 bias_generator
 Rcode vdd    code  100
 
 * tester clock at the crystal terminal, 25 MHz bursts with 1 ns edges
@@ -45,7 +50,7 @@ meas tran lowmax max v(clk_out) from=10u to=103u
 meas tran highmin min v(clk_out) from=110u to=205u
 let stop_error = lowmax
 let high_error = vsup - highmin
-if high_error > stop_error
+if high_error gt stop_error
   let stop_error = high_error
 end
 echo "bypass_stop_error_v = $&stop_error"
@@ -54,7 +59,7 @@ echo "bypass_stop_error_v = $&stop_error"
 meas tran ilow avg i(vdd) from=50u to=100u
 meas tran ihigh avg i(vdd) from=150u to=200u
 let static = -1e6 * ilow
-if -1e6 * ihigh > static
+if -1e6 * ihigh gt static
   let static = -1e6 * ihigh
 end
 echo "bypass_static_ua = $&static"

@@ -12,15 +12,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, "bench")
 import measure  # noqa: E402
 
-CODE_BITS = ["v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
-
-
-def main(data_path, image_path, vdd):
+def main(data_path, image_path):
     data = measure.read_wrdata(data_path)
     time_us = [t * 1e6 for t in data["time"]]
-    code = [0] * len(time_us)
-    for weight, name in zip((32, 16, 8, 4, 2, 1), CODE_BITS):
-        code = [c + weight * (v > vdd / 2) for c, v in zip(code, measure.column(data, name))]
+    code = measure.column(data, "code")
 
     figure, (xin_axis, code_axis, clk_axis) = plt.subplots(
         3, 1, figsize=(6.4, 4.8), dpi=90, sharex=True,
@@ -38,6 +33,6 @@ def main(data_path, image_path, vdd):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: plot_calibrate.py DATA PNG VDD")
-    main(sys.argv[1], sys.argv[2], float(sys.argv[3]))
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_calibrate.py DATA PNG")
+    main(sys.argv[1], sys.argv[2])

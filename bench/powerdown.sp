@@ -6,6 +6,7 @@
 .include spice/aurvex_analog.sp
 .include build/fsm/aurvex_fsm.sp
 .include bench/xtal.sp
+.include bench/bias.sp
 
 * supply and controls
 Vdd   vdd    0     {vdd}
@@ -23,8 +24,10 @@ Rw1   wait1  vdd   200
 Rw0   wait0  0     200
 
 * bias generator off with PD
-Iref  iref   0     0
-Iofs  0      iofs  0
+Vgen  vgen   0     {vdd}
+Irefn vgen   refn  0
+Irefp refp   0     0
+Xbias iref iofs refn refp vgen 0 bias_generator
 
 Xana  xin xout iref iofs pd byp code5 code4 code3 code2 code1 code0 cmp clk_out vdd 0 aurvex_analog
 Xfsm  clk rstn pd byp wait3 wait2 wait1 wait0 cmp code5 code4 code3 code2 code1 code0 ready vdd 0 aurvex_fsm
@@ -36,7 +39,7 @@ Cclk  clk_out 0 100f
 save i(vdd)
 tran 1n 20u 0 5n
 meas tran isupply avg i(vdd) from=10u to=20u
-if isupply > 0
+if isupply gt 0
   echo "powerdown: supply current flows into the source"
 else
   let idd = -isupply * 1e6

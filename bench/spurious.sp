@@ -8,6 +8,7 @@ spurious: XIN with the motional arm removed, package in place, full code
 .include spice/squarer.sp
 .include spice/aurvex_analog.sp
 .include bench/xtal.sp
+.include bench/bias.sp
 .include bench/enable.sp
 
 * full code forced

@@ -5,6 +5,7 @@
 .include spice/squarer.sp
 .include spice/aurvex_analog.sp
 .include bench/xtal.sp
+.include bench/bias.sp
 .include bench/enable.sp
 
 * full code forced
