@@ -10,7 +10,7 @@
 
 * The ngspice default reltol halves the step count against the 1e-4 of the
 * other benches and keeps this 121 us run inside its time limit. The startup
-* bench moved by 2% between the two at tt.
+* bench moved by 0.5% between the two at tt.
 .option reltol=1e-3
 
 * ---------------------------------------------------------------------------
