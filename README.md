@@ -49,7 +49,41 @@ The IP has the following ports. Digital pins swing between VSS and VDD.
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/aurvex.toml`, run by
+`.ci/run` in a clean clone on the schematic netlists (no layout is drawn or
+extracted yet). The FSM acts through d_cosim in `calibrate` and as
+synthesised kit cells in `powerdown`.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| Negative resistance, full code (ohm) | 250 min | 430 | 400 | 471 | 463 | met |
+| Negative resistance, stretch (ohm) | 500 min | 430 | 400 | 471 | 463 | missed, stretch |
+| XIN peak-to-peak 120 us after enable (V) | 0.4 to 0.7 | 0.584 | 0.567 | 0.541 | 0.607 | met |
+| Drive level (uW) | 100 max | 26.6 | 25.1 | 23.0 | 28.7 | met |
+| Output duty cycle (%) | 45 to 55 | 51.3 | 51.2 | 51.4 | 51.3 | met |
+| Code frozen after enable (us) | 70 max | 64.6 | 64.6 | 64.6 | 64.6 | met |
+| Frozen code | | 22 | 22 | 17 | 22 | |
+| Supply current after calibration (mA) | 0.9 max | 0.315 | | | | met |
+| CLK_OUT frequency (MHz) | 24.9 to 25.1 | 24.982 | 24.981 | 24.982 | 24.984 | met |
+| XIN peak-to-peak, motional arm removed (mV) | 10 max | 0.016 | 0.032 | 0.036 | 0.005 | met |
+| Enable to XIN at 0.7 V peak-to-peak (us) | 12 max | 7.14 | 7.72 | 7.48 | 6.76 | met |
+| Enable to CLK_OUT at crystal frequency (us) | 15 max | 0.93 | 1.22 | 1.75 | 0.67 | met |
+| Power-down current, 1.32 V, 85 C (uA) | 1 max | | | | 1.80 | missed, pending |
+| Detector threshold, XIN peak-to-peak (V) | 0.47 to 0.67 | 0.589 to 0.609 | 0.574 to 0.597 | 0.564 to 0.576 | see note | met where run |
+| Bypass duty cycle (%) | 45 to 55 | 49.6 | 49.6 | 49.3 | 49.7 | met |
+| Bypass, CLK_OUT off its rail with the clock stopped (V) | 0.12 max | below 0.001 | below 0.001 | below 0.001 | below 0.001 | met |
+| Bypass static current (uA) | 5 max | 0.004 | 0.011 | 0.0002 | 0.005 | met |
+
+The detector threshold at ff_cold timed out in that run after 30 minutes
+on a loaded machine. The bench now stops at 20 us and has a 45-minute
+limit. A plain ngspice run of the same bench at ff_cold gave 0.608 to
+0.623 V. Rows that are not met or not built yet stand in `signoff/pending`,
+which CI prints. The model, the FSM bench and reset rows, and the FSM flow
+are not built yet.
+
+![Calibration at the typical corner](doc/img/calibrate_tt.png)
+
+XIN, CODE and CLK_OUT of the `calibrate` bench at tt, from the same run.
 
 ## 3 Set-up
 
@@ -64,8 +98,8 @@ make sim     # calibrate bench at the typical corner, plot in build/sim/calibrat
 make test    # FSM tests, measurement tests, then signoff run on signoff/aurvex.toml
 ```
 
-`make sim` takes about half an hour on one core. `make test` runs every
-bench at every corner and takes about an hour on eight cores.
+`make sim` takes about 25 minutes on one core. `make test` runs every
+bench at every corner and took 43 minutes on eight cores.
 
 ## 4 Contents
 
