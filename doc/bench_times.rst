@@ -20,42 +20,42 @@ runs are AC sweeps that finish within seconds.
      - ss_cold
      - ff_cold
    * - calibrate
-     - 24.5 min
-     - 21.8 min
-     - 23.1 min
-     - 28.8 min
+     - 22.9 min
+     - 20.5 min
+     - 21.7 min
+     - 27.2 min
    * - detector_threshold
-     - 24.4 min
-     - 17.6 min
-     - 29.5 min
-     - over 30 min, stopped
+     - 9.4 min
+     - 7.0 min
+     - 10.8 min
+     - 12.2 min
    * - bypass
-     - 12.8 min
-     - 11.9 min
-     - 13.2 min
-     - 13.7 min
+     - 12.1 min
+     - 10.9 min
+     - 12.3 min
+     - 13.1 min
    * - startup
+     - 5.6 min
+     - 5.2 min
+     - 5.4 min
      - 6.2 min
-     - 5.8 min
-     - 5.7 min
-     - 6.4 min
    * - spurious
-     - 2.8 min
-     - 2.8 min
-     - 2.8 min
-     - 2.9 min
+     - 2.5 min
+     - 2.5 min
+     - 2.5 min
+     - 2.3 min
    * - powerdown
      -
      -
      -
-     - 6.4 min (85 C)
+     - 5.5 min (85 C)
    * - negres
      - under 1 s
      - under 1 s
      - under 1 s
      - under 1 s
 
-The whole ``.ci/run`` took 43 minutes. The detector-threshold run at
-ff_cold passed its 30-minute limit in that run, so the bench now stops at
-20 us instead of 40 us (the last trip is at 14.1 us) and has a 45-minute
-limit.
+The whole ``.ci/run`` took 34 minutes. An earlier run, with the
+detector-threshold bench running to 40 us, took 43 minutes and stopped that
+bench at ff_cold at its 30-minute limit. The bench now stops at 20 us (the
+last trip is at 14.1 us) and has a 45-minute limit.

@@ -48,11 +48,11 @@ less.
 1.5 Power-down current of the logic
 -----------------------------------
 
-The powerdown bench gave 1.79 uA at ff_cold, 1.32 V and 85 C against the
-1 uA limit (schematic, synthesised FSM as kit cells, ``signoff sim`` of
-``powerdown``). A run with the FSM on its own supply source split it into
-1.61 uA for the 208 kit cells of the FSM and 0.18 uA for the analog
-blocks. The plan had allowed 0.4 uA for the logic. A switched supply for
+The powerdown bench gave 1.80 uA at ff_cold, 1.32 V and 85 C against the
+1 uA limit (schematic, synthesised FSM as kit cells, ``signoff run`` in
+CI). A plain ngspice run of an earlier version of the deck, with the FSM on
+its own supply source, gave 1.79 uA in all and split it into 1.61 uA for
+the 208 kit cells of the FSM and 0.18 uA for the analog blocks. The plan had allowed 0.4 uA for the logic. A switched supply for
 the logic, with isolation of READY and a reset that holds while the supply
 returns, or a much smaller FSM is needed. The row is on the pending list.
 

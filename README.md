@@ -69,15 +69,13 @@ synthesised kit cells in `powerdown`.
 | Enable to XIN at 0.7 V peak-to-peak (us) | 12 max | 7.14 | 7.72 | 7.48 | 6.76 | met |
 | Enable to CLK_OUT at crystal frequency (us) | 15 max | 0.93 | 1.22 | 1.75 | 0.67 | met |
 | Power-down current, 1.32 V, 85 C (uA) | 1 max | | | | 1.80 | missed, pending |
-| Detector threshold, XIN peak-to-peak (V) | 0.47 to 0.67 | 0.589 to 0.609 | 0.574 to 0.597 | 0.564 to 0.576 | see note | met where run |
+| Detector threshold, XIN peak-to-peak (V) | 0.47 to 0.67 | 0.589 to 0.609 | 0.574 to 0.597 | 0.564 to 0.576 | 0.607 to 0.621 | met |
 | Bypass duty cycle (%) | 45 to 55 | 49.6 | 49.6 | 49.3 | 49.7 | met |
 | Bypass, CLK_OUT off its rail with the clock stopped (V) | 0.12 max | below 0.001 | below 0.001 | below 0.001 | below 0.001 | met |
 | Bypass static current (uA) | 5 max | 0.004 | 0.011 | 0.0002 | 0.005 | met |
 
-The detector threshold at ff_cold timed out in that run after 30 minutes
-on a loaded machine. The bench now stops at 20 us and has a 45-minute
-limit. A plain ngspice run of the same bench at ff_cold gave 0.608 to
-0.623 V. Rows that are not met or not built yet stand in `signoff/pending`,
+The detector threshold is given for codes 32, 48 and 63, lowest to
+highest. Rows that are not met or not built yet stand in `signoff/pending`,
 which CI prints. The model, the FSM bench and reset rows, and the FSM flow
 are not built yet.
 
@@ -99,7 +97,7 @@ make test    # FSM tests, measurement tests, then signoff run on signoff/aurvex.
 ```
 
 `make sim` takes about 25 minutes on one core. `make test` runs every
-bench at every corner and took 43 minutes on eight cores.
+bench at every corner and took 34 minutes on eight cores.
 
 ## 4 Contents
 
