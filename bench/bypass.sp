@@ -22,11 +22,16 @@ Xbias iref iofs refn refp vgen 0 bias_generator
 Rcode vdd    code  100
 
 * tester clock at the crystal terminal, 25 MHz bursts with 1 ns edges
-* run 1 to 3 us, low to 103 us, run 103 to 105 us, high to 205 us, run to 207 us
-Vtst  tst_s  0     pulse(0 {vdd} 0 1n 1n 19n 40n)
-Vgate gate_s 0     pwl(0 1 3u 1 3.001u 0 103u 0 103.001u 1 105u 1 105.001u 2 205u 2 205.001u 1)
-Btst  tst_g  0     v = v(gate_s) > 1.5 ? {vdd} : (v(gate_s) > 0.5 ? v(tst_s) : 0)
-Rtst  tst_g  xa    50
+* Each edge rings the package at GHz, so a burst costs far more steps than
+* a stopped window. The first burst carries the duty-cycle measurement, the
+* two short ones set the level before each stop.
+* run 1 to 2.28 us, low to 102.3 us, run 102.3 to 102.5 us, high to
+* 202.5 us, run to 202.7 us
+Vrun1 tst_a  0      pulse(0 {vdd}  1u     1n 1n 19n 40n 32)
+Vrun2 tst_b  tst_a  pulse(0 {vdd}  102.3u 1n 1n 19n 40n 5)
+Vhigh tst_c  tst_b  pwl(0 0 102.5u 0 102.501u {vdd})
+Vrun3 tst_d  tst_c  pulse(0 {-vdd} 202.5u 1n 1n 19n 40n 5)
+Rtst  tst_d  xa     50
 
 Xana  xin xout iref iofs pd byp code code code code code code cmp clk_out vdd 0 aurvex_analog
 Xbrd  xin xout xa xb board
@@ -34,7 +39,7 @@ Cclk  clk_out 0 100f
 
 .control
 save v(clk_out) v(xin) v(vdd) i(vdd)
-tran 0.2n 207u 0 2n
+tran 1n 203u 0 100n
 meas tran vsup find v(vdd) at=2u
 let half = vsup / 2
 
@@ -46,8 +51,8 @@ let duty = 100 * (tf1 - tr1) / ((tr2 - tr1) / 20)
 echo "bypass_duty_pct = $&duty"
 
 * CLK_OUT must hold the level of the stopped clock
-meas tran lowmax max v(clk_out) from=10u to=103u
-meas tran highmin min v(clk_out) from=110u to=205u
+meas tran lowmax max v(clk_out) from=2.5u to=102.3u
+meas tran highmin min v(clk_out) from=102.7u to=202.5u
 let stop_error = lowmax
 let high_error = vsup - highmin
 if high_error gt stop_error
