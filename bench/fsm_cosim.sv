@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// fsm_cosim.sv  Search FSM with vector ports for d_cosim
+// fsm_cosim.sv  Search logic with vector ports for d_cosim
 // ---------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -12,7 +12,7 @@ module fsm_cosim (
   output logic [6:0] state
 );
 
-  aurvex_fsm fsm (
+  aurvex_logic logic_top (
     .CLK     (pins[8]),
     .RESET_N (pins[7]),
     .PD      (pins[6]),

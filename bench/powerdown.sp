@@ -4,7 +4,10 @@
 .include spice/comparator.sp
 .include spice/squarer.sp
 .include spice/aurvex_analog.sp
+.include spice/logic_supply.sp
 .include build/fsm/aurvex_fsm.sp
+.include build/fsm/aurvex_aon.sp
+.include spice/aurvex_logic.sp
 .include bench/xtal.sp
 .include bench/bias.sp
 
@@ -30,7 +33,7 @@ Irefp refp   0     0
 Xbias iref iofs refn refp vgen 0 bias_generator
 
 Xana  xin xout iref iofs pd byp code5 code4 code3 code2 code1 code0 cmp clk_out vdd 0 aurvex_analog
-Xfsm  clk rstn pd byp wait3 wait2 wait1 wait0 cmp code5 code4 code3 code2 code1 code0 ready vdd 0 aurvex_fsm
+Xlog  clk rstn pd byp wait3 wait2 wait1 wait0 cmp code5 code4 code3 code2 code1 code0 ready vdd 0 aurvex_logic
 Xbrd  xin xout xa xb board
 Xxtal xa xb xtal_q400
 Cclk  clk_out 0 100f

@@ -86,6 +86,57 @@ its mismatch is multiplied about five times. The comparator adds only about
 7 mV sigma. The offset current needs its own return path, or the replica a
 larger current of its own. The mismatch row is on the pending list.
 
+1.9 Decoupling of the DAC bias lines
+-----------------------------------
+
+One attempt was made to lower the output conductance at XOUT toward the
+500 ohm stretch goal. XOUT couples into the mirror line and the gate lines
+through the DAC's gate-drain capacitance. A cmim of about 2 pF on the mirror
+line alone added 4 ohm at ss_hot, 2 pF on the mirror and bit-5 lines with
+1.0 pF on bit 4 added 15 to 20 ohm at every corner (400 to 415 ohm at
+ss_hot), and wider transmission gates added less. A longer amplifier (0.45
+to 0.8 um at the same gm/ID) added at most 5 ohm more. The three capacitors
+were kept (plain ngspice runs of the ``negres`` deck on the schematic core).
+The stretch goal stays missed, because the rest of the loss is the
+amplifier's own drain conductance at a VDS of only one VGS.
+
+1.10 Power-down current of the logic, fixed
+-------------------------------------------
+
+The search FSM now runs on VDDL, a switched supply behind a 5 um PMOS
+header with 2.4 pF of cmim decoupling. A 14-cell always-on part on VDD
+holds the FSM in reset, releases it two CLK edges after PD falls, and drives
+CODE and READY low in power-down. Its clock is held by PD. The powerdown
+bench gave 0.300 uA at ff_cold, 85 C (schematic, ``signoff sim
+signoff/aurvex.toml powerdown --corner ff_cold --at temp=85``), split by a
+plain ngspice run of the same deck into 185 nA analog, 98 nA always-on and
+17 nA header.
+
+1.11 Offset current through two mirrors
+---------------------------------------
+
+The offset current of the detector now flows from the IOFS pin straight
+through the offset resistor into the bias string, so it passes no mirror,
+and the replica has its own 8 uA sink with a fourfold wider device. With
+IOFS R_OFS at 0.2 V the threshold first fell to 0.47 V at tt, because the
+hold gains only about 0.38 V per volt of XIN peak-to-peak. R_OFS was
+lengthened to 96 um (0.25 V), which gave 0.584 V. That raised the IOFS pin
+to 0.84 V at ss_cold, where the bias generator's PMOS kept only 0.24 V and
+lost 5.6% of its current, so the bias resistor RB was shortened from 36 to
+17 um. Ten mismatch samples at tt gave a threshold sigma of 8.6 mV at XIN
+(``signoff sim signoff/aurvex.toml detector_threshold_single --corner tt``,
+schematic core).
+
+1.12 Wake-up bench at ss_cold
+-----------------------------
+
+The wake-up deck stops with a time step too small at node PD about 5 ns
+after PD falls at ss_cold, when the header turns on into the discharged
+VDDL. Gear and trapezoidal integration, reltol 1e-3, smaller maximum steps,
+a slower PD edge, more capacitance on PD, a larger gmin and rshunt all
+stopped at the same point (plain ngspice runs of the signoff deck). The
+cause is not found, and the wake-up rows stand in ``signoff/pending``.
+
 2 Logic and benches
 ===================
 
@@ -154,3 +205,75 @@ the startup bench moved by 0.5% between the two settings (8.07 against
 A ``let`` line with ``>`` is read by ngspice as an output redirection, so
 the first calibrate run wrote a file named ``half)`` and printed no code.
 The benches use ``gt`` in expressions.
+
+2.9 Testbench read of CODE at READY
+-----------------------------------
+
+With READY and CODE leaving the same clock edge through their own
+isolation gates, the testbench read CODE in the time step in which READY
+rose and saw the code one LSB high in 34 checks. The check now reads CODE
+1 ns after READY.
+
+2.10 Operating point of the switched supply
+-------------------------------------------
+
+With PD high VDDL floats, and the operating point at ss and -40 C stayed
+in gmin and source stepping for over three minutes. The wake-up bench
+starts from ``uic`` with VDDL discharged and lets the logic settle while
+PD is high.
+
+2.11 Calibrate time step
+------------------------
+
+A 1 ns maximum step against 0.4 ns at tt froze code 24 instead of 21 and
+moved XIN from 0.580 to 0.549 V peak-to-peak, over the 1% allowed, and it
+was not faster (21 against 23 minutes, plain ngspice, schematic core). The
+bench keeps 0.4 ns.
+
+2.12 Bypass bench run time
+--------------------------
+
+Each 1 ns edge of the tester clock rings the package model at GHz, so the
+three 2 us bursts of the bypass bench took about 200,000 time points while
+the stopped windows took a few hundred. The first burst now runs 32 cycles
+and the other two 5 cycles, and the bench takes under 2 minutes at tt with
+the same figures (``signoff sim signoff/aurvex.toml bypass --corner tt``).
+
+3 Layout
+========
+
+3.1 First DRC run of the core
+-----------------------------
+
+The first ``signoff run signoff/core.toml`` failed DRC. 328 contacts were
+off the 5 nm grid, ring contacts lacked the 0.07 um active enclosure
+(Cnt.c, Cnt.g2), the Metal1 of each guard ring was drawn in four pieces with
+0.04 um gaps (M1.b), and one port spine was under the Metal2 minimum area
+(M2.d). Every coordinate now snaps to 5 nm, contact arrays sit 0.07 um
+inside their active, ring sides overlap and spines are at least 1.4 um
+long.
+
+3.2 Rule bench without the netlist
+----------------------------------
+
+signoff refused the first rule bench because its command did not read
+``$SIGNOFF_NETLIST``. ``layout/rules.py`` now takes ``--netlist`` and fails
+unless that netlist holds the cell of the GDS.
+
+3.3 Extracted core in the whole-circuit run
+-------------------------------------------
+
+The extracted core holds 195 transistors against 71 in the schematic,
+because each DAC unit and each of the 36 dummy units is its own device. The
+calibrate bench took 44 minutes at tt on it against 23 on the schematic
+(``signoff sim signoff/aurvex.toml calibrate --corner tt``), so its limit
+was raised to 90 minutes.
+
+3.4 Planted circuit fault on the extracted core
+-----------------------------------------------
+
+The first planted circuit fault edited the IREF diode in ``spice/core.sp``.
+Once the benches simulate the extracted core, that edit no longer reaches
+any run, so the fault moved to the detector's offset resistor, which is
+still simulated from its schematic.
+

@@ -7,7 +7,10 @@ Aurvex design review findings
 
 The plan was reviewed before design work by working concrete cases through
 it by hand and with small calculations. No circuit was simulated in the
-review. A second reading of the plan added findings 9 to 11. Each finding is
+review. A second reading of the plan added findings 9 to 11. The switched
+logic supply, the rebuilt detector offset path, the run budget and the drawn
+core were reviewed again in the same way, with short ngspice runs of single
+kit cells and devices, and added findings 12 to 15. Each finding is
 listed below with the test or run that now covers it. Where that run is not
 built yet, the finding is on the pending list (``signoff/pending``).
 
@@ -116,3 +119,40 @@ coverage.
      - In bypass the self-biased stage is disabled and a DC-coupled gate
        from XIN drives the sizing chain.
      - ``bypass`` (clock stopped low and high for 100 us each).
+   * - 12
+     - A row that holds each of ten samples inside 0.47 to 0.67 V does not
+       protect the swing row. A sample at 0.47 V calibrates toward 0.36 to
+       0.40 V at ss_cold, one at 0.67 V toward 0.69 to 0.72 V at ff_cold,
+       and at a 35 mV sigma ten samples pass nine times in ten.
+     - high
+     - The typical threshold must lie in 0.51 to 0.65 V over mismatch,
+       judged with the 3sigma statistic on ten fixed-seed samples. The
+       offset current now flows in the offset resistor through no mirror.
+     - ``detector_threshold_mismatch`` (``detector_threshold_single``, ten
+       samples at tt, 3sigma).
+   * - 13
+     - With the offset resistor returning into the replica's source, the
+       replica current is the sink less the offset current. At 2 uA each 1%
+       of copy error is about 8 mV at XIN. Raising it in the same device
+       adds about 54 mV of PTAT VGS.
+     - medium
+     - The replica runs at 8 uA or more and is widened by the same ratio.
+     - ``detector_threshold_mismatch``; ``detector_threshold`` at every
+       corner.
+   * - 14
+     - Two ten-sample mismatch rows, four model transistor runs, a model
+       fault and a wake-up bench bring the benches from 218 to about 330
+       CPU-minutes, 41 minutes on eight cores.
+     - medium
+     - A budget of 200 CPU-minutes, bench by bench. Single-code threshold
+       deck for mismatch, tester clock in short bursts in ``bypass``.
+     - ``doc/bench_times.rst`` from the clean-clone CI run.
+   * - 15
+     - The always-on part needs isolation gates, two flip-flops and a reset
+       gate. A reset flip-flop leaks 22 nA at ff, 1.32 V and 85 C but 72 nA
+       with CLK running, about 190 nA against a 50 nA budget.
+     - medium
+     - PD also gates the clock of the always-on flip-flops. Budget 0.1 uA
+       always-on, 0.30 uA in all.
+     - ``powerdown_current`` at ff_cold, 85 C, on the kit-cell netlist with
+       the header; ``wakeup`` at every corner; ``make test-rtl``.

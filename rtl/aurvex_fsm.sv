@@ -1,27 +1,23 @@
 // ---------------------------------------------------------------------------
-// aurvex_fsm.sv  Drive-code search state machine
+// aurvex_fsm.sv  Drive-code search state machine, switched supply
 // ---------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
 module aurvex_fsm (
   input  logic       CLK,
-  input  logic       RESET_N,
-  input  logic       PD,
-  input  logic       BYPASS,
+  input  logic       ENABLE,
   input  logic [3:0] WAIT,
   input  logic       CMP,
   output logic [5:0] CODE,
-  output logic       READY
+  output logic       FROZEN,
+  output logic       ALIVE
 );
 
   // Phase p from 1 to 6 tries bit 6 - p
   localparam logic [2:0] FULL = 3'd0;
   localparam logic [2:0] BIT0 = 3'd6;
 
-  logic        clear_n;
-  logic [1:0]  release_sync;
-  logic        enable;
   logic        search_clk;
   logic [1:0]  cmp_sync;
   logic        above;
@@ -37,17 +33,9 @@ module aurvex_fsm (
   logic [5:0]  code;
   logic        frozen;
 
-  // Asynchronous reset
-  // BYPASS is part of the reset, so leaving bypass restarts the search from
-  // full code instead of keeping a code found while the analog part was off.
-  assign clear_n = RESET_N & ~PD & ~BYPASS;
-
-  // Release synchroniser
-  always_ff @(posedge CLK or negedge clear_n)
-    if (!clear_n) release_sync <= 2'b00;
-    else          release_sync <= {release_sync[0], 1'b1};
-
-  assign enable = release_sync[1];
+  // Supply sense
+  // A tie-high cell on this supply, read by the always-on release.
+  assign ALIVE = 1'b1;
 
   // Search clock
   // The gate also closes once the code is frozen, so the counter makes no
@@ -55,12 +43,12 @@ module aurvex_fsm (
   sg13g2_lgcp_1 clock_gate (
     .GCLK (search_clk),
     .CLK  (CLK),
-    .GATE (enable & ~frozen)
+    .GATE (ENABLE & ~frozen)
   );
 
   // Comparator synchroniser
-  always_ff @(posedge search_clk or negedge clear_n)
-    if (!clear_n) cmp_sync <= 2'b00;
+  always_ff @(posedge search_clk or negedge ENABLE)
+    if (!ENABLE) cmp_sync <= 2'b00;
     else          cmp_sync <= {cmp_sync[0], CMP};
 
   assign above = cmp_sync[1];
@@ -90,8 +78,8 @@ module aurvex_fsm (
   assign trial   = 6'b100000 >> (phase - 3'd1);
 
   // Search and freeze
-  always_ff @(posedge search_clk or negedge clear_n)
-    if (!clear_n) begin
+  always_ff @(posedge search_clk or negedge ENABLE)
+    if (!ENABLE) begin
       count  <= '0;
       halves <= '0;
       phase  <= FULL;
@@ -110,7 +98,7 @@ module aurvex_fsm (
     end
 
   // Outputs
-  assign CODE  = code;
-  assign READY = ~PD & (BYPASS | frozen);
+  assign CODE   = code;
+  assign FROZEN = frozen;
 
 endmodule

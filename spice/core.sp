@@ -68,6 +68,14 @@ xdiode  mirror mirror VDD VDD sg13_lv_pmos w=8u l=1u ng=1
 xiref   mirror en     IREF VSS sg13_lv_nmos w=4u l=0.13u ng=1
 xmrpu   mirror en     VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
+* XOUT ripple decoupling
+* XOUT couples into the mirror and the two largest gate lines through the
+* DAC's gate-drain capacitance, which the 10 uA diode can not hold at
+* 25 MHz. About 2 pF on each adds 15 to 20 ohm of negative resistance.
+xcmir   mirror VDD    cap_cmim w=36u l=36u
+xcg5    gate5  VDD    cap_cmim w=36u l=36u
+xcg4    gate4  VDD    cap_cmim w=26u l=26u
+
 * bit drivers
 xbit5 CODE5 en mirror gate5 VDD VSS core_bit_driver
 xbit4 CODE4 en mirror gate4 VDD VSS core_bit_driver
@@ -86,14 +94,4 @@ xdac2   XOUT gate2 VDD VDD sg13_lv_pmos w=32u  l=1u ng=4
 xdac1   XOUT gate1 VDD VDD sg13_lv_pmos w=16u  l=1u ng=2
 xdac0   XOUT gate0 VDD VDD sg13_lv_pmos w=8u   l=1u ng=1
 
-* estimated wire load
-cwxin    XIN    VSS 100f
-cwxout   XOUT   VSS 100f
-cwmirror mirror VSS 50f
-cwgate5  gate5  VSS 30f
-cwgate4  gate4  VSS 20f
-cwgate3  gate3  VSS 15f
-cwgate2  gate2  VSS 10f
-cwgate1  gate1  VSS 10f
-cwgate0  gate0  VSS 10f
 .ends core

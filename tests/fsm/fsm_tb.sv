@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// fsm_tb.sv  Self-checking sequencing test of the search FSM
+// fsm_tb.sv  Self-checking sequencing test of the search logic
 // ---------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -44,7 +44,7 @@ module fsm_tb;
   always @(code, threshold, hold_low)
     cmp <= #150 !hold_low && amplitude(code) > threshold;
 
-  aurvex_fsm dut (
+  aurvex_logic dut (
     .CLK     (clk),
     .RESET_N (reset_n),
     .PD      (pd),
@@ -104,6 +104,21 @@ module fsm_tb;
                     what, code, ready));
   endtask
 
+  task automatic check_isolated(input string what);
+    check(code == 6'd0 && ready == 1'b0,
+          $sformatf("%s: CODE=%0d READY=%b, expected both low in power-down",
+                    what, code, ready));
+  endtask
+
+  // Switched supply still down, seen by the always-on release
+  task automatic supply_down();
+    force dut.alive = 1'b0;
+  endtask
+
+  task automatic supply_up();
+    release dut.alive;
+  endtask
+
   // Waits for READY after a release and checks time and code
   task automatic check_freeze(input string what, input int edges = -1);
     int nominal = 8 * unit(wait_code) + 2;
@@ -114,6 +129,10 @@ module fsm_tb;
     join_any
     disable fork;
     taken = cycle - release_cycle;
+
+    // READY and CODE leave the same clock edge through gates of their own,
+    // so CODE is read once that time step has settled.
+    #1;
     if (edges < 0) edges = nominal;
     check(ready === 1'b1, $sformatf("%s: READY never rose", what));
     check(taken >= edges && taken <= edges + 2,
@@ -137,7 +156,7 @@ module fsm_tb;
     wait_code = 4'(value);
     threshold = level;
     cycles(2);
-    check_restart("power-down");
+    check_isolated("power-down");
     low_phase();
     pd = 1'b0;
     mark_release();
@@ -148,8 +167,9 @@ module fsm_tb;
     cycles(edge_index - (cycle - release_cycle));
     if (pin == "PD") pd = 1'b1;
     else             reset_n = 1'b0;
-    #1 check(ready == 1'b0 && code == 6'd63,
-             $sformatf("%s pulse at cycle %0d: did not reset", pin, edge_index));
+    #1 check(ready == 1'b0 && code == (pin == "PD" ? 6'd0 : 6'd63),
+             $sformatf("%s pulse at cycle %0d: did not reset or isolate", pin,
+                       edge_index));
     #(width - 1.0);
     if (pin == "PD") pd = 1'b0;
     else             reset_n = 1'b1;
@@ -176,7 +196,7 @@ module fsm_tb;
 
     // Power-up, PD released before RESET_N
     cycles(3);
-    check_restart("reset and power-down");
+    check_isolated("reset and power-down");
     low_phase();
     pd = 1'b0;
     cycles(4);
@@ -200,7 +220,7 @@ module fsm_tb;
     low_phase();
     reset_n = 1'b1;
     cycles(4);
-    check_restart("PD still high");
+    check_isolated("PD still high");
     low_phase();
     pd = 1'b0;
     mark_release();
@@ -295,6 +315,86 @@ module fsm_tb;
     cycles(20 * unit(1));
     check_restart("comparator never high");
     hold_low = 1'b0;
+
+    // PD and BYPASS, released in both orders
+    for (int order = 0; order < 2; order++) begin
+      low_phase();
+      pd     = 1'b1;
+      bypass = 1'b1;
+      cycles(3);
+      check_isolated($sformatf("PD and BYPASS, order %0d", order));
+      low_phase();
+      if (order == 0) begin
+        pd = 1'b0;
+        #1 check(ready == 1'b1 && code == 6'd63, "PD left in bypass: READY low or code moved");
+        cycles(4);
+        check(ready == 1'b1 && code == 6'd63, "bypass after PD, held");
+        low_phase();
+        bypass = 1'b0;
+      end else begin
+        bypass = 1'b0;
+        cycles(4);
+        check_isolated("BYPASS left in power-down");
+        low_phase();
+        pd = 1'b0;
+      end
+      mark_release();
+      #1 check_restart($sformatf("PD and BYPASS, order %0d, released", order));
+      check_freeze($sformatf("PD and BYPASS, order %0d", order));
+    end
+
+    // RESET_N and BYPASS, released in both orders
+    for (int order = 0; order < 2; order++) begin
+      low_phase();
+      reset_n = 1'b0;
+      bypass  = 1'b1;
+      #1 check(ready == 1'b1 && code == 6'd63, "RESET_N in bypass: READY low or code moved");
+      cycles(3);
+      low_phase();
+      if (order == 0) begin
+        reset_n = 1'b1;
+        cycles(4);
+        check(ready == 1'b1 && code == 6'd63, "RESET_N left in bypass");
+        low_phase();
+        bypass = 1'b0;
+      end else begin
+        bypass = 1'b0;
+        cycles(4);
+        check_restart("BYPASS left with RESET_N low");
+        low_phase();
+        reset_n = 1'b1;
+      end
+      mark_release();
+      #1 check_restart($sformatf("RESET_N and BYPASS, order %0d, released", order));
+      check_freeze($sformatf("RESET_N and BYPASS, order %0d", order));
+    end
+
+    // Switched supply late after the enable edge
+    low_phase();
+    pd = 1'b1;
+    supply_down();
+    cycles(3);
+    check_isolated("supply down");
+    low_phase();
+    pd = 1'b0;
+    cycles(6);
+    check_restart("supply still down after the enable edge");
+    low_phase();
+    supply_up();
+    mark_release();
+    #1 check_restart("supply up");
+    check_freeze("supply up late");
+
+    // PD pulse shorter than a clock period after a freeze
+    cycles(5);
+    low_phase();
+    pd = 1'b1;
+    #1 check_isolated("short PD pulse after a freeze");
+    #(0.4 * PERIOD);
+    pd = 1'b0;
+    mark_release();
+    #1 check_restart("short PD pulse after a freeze, released");
+    check_freeze("short PD pulse after a freeze");
 
     check(unknowns == 0, $sformatf("%0d unknown outputs after reset", unknowns));
     $display("%0d passed, %0d failed", passed, failed);

@@ -1,0 +1,107 @@
+* Aurvex wake-up bench, search logic on its switched supply
+.include spice/logic_supply.sp
+.include build/fsm/aurvex_fsm.sp
+.include build/fsm/aurvex_aon.sp
+.include spice/aurvex_logic.sp
+
+* Gear integration stopped at PD and CLK edges with a time step too small at
+* tt (reltol 1e-4 and 1e-3, with and without uic), so this deck integrates
+* by trapezoid.
+.option method=trap
+
+* ---------------------------------------------------------------------------
+* Pins
+* ---------------------------------------------------------------------------
+* PD falls at 0.6 us while CLK is high, so the first release edge is at 1.0 us
+* and the release at 1.5 us. The pulse from 1.85 to 2.05 us is shorter than
+* one CLK period and again ends while CLK is high, so the release returns at
+* 3.0 us.
+Vdd   vdd    0     {vdd}
+Vpd   pd_s   0     pwl(0 {vdd} 0.6u {vdd} 0.602u 0 1.85u 0 1.852u {vdd} 2.05u {vdd} 2.052u 0)
+Rpd   pd_s   pd    200
+Cpd   pd     0     20f
+Vbyp  byp_s  0     0
+Rbyp  byp_s  byp   200
+Vrst  rst_s  0     {vdd}
+Rrst  rst_s  rstn  200
+Vclk  clk_s  0     pulse(0 {vdd} 0 1n 1n 249n 500n)
+Rclk  clk_s  clk   200
+Cclkp clk    0     5f
+Vcmp  cmp_s  0     {vdd}
+Rcmp  cmp_s  cmp   200
+Rw3   wait3  0     200
+Rw2   wait2  0     200
+Rw1   wait1  0     200
+Rw0   wait0  0     200
+
+* ---------------------------------------------------------------------------
+* Search logic and its loads
+* ---------------------------------------------------------------------------
+Xlog  clk rstn pd byp wait3 wait2 wait1 wait0 cmp code5 code4 code3 code2 code1 code0 ready vdd 0 aurvex_logic
+
+* core bit-driver gate and wiring on each code pin, pin load on READY
+Cc5   code5  0     10f
+Cc4   code4  0     10f
+Cc3   code3  0     10f
+Cc2   code2  0     10f
+Cc1   code1  0     10f
+Cc0   code0  0     10f
+Crdy  ready  0     100f
+
+.control
+save v(vdd) v(xlog.vddl) v(xlog.enable) v(ready) v(code5) v(code4) v(code3) v(code2)
++ v(code1) v(code0)
+
+* The supply starts discharged and the logic settles while PD is high.
+tran 1n 3.3u 0 1n uic
+
+* code and READY as numbers
+meas tran vsup find v(vdd) at=0.5u
+let half = vsup / 2
+let code = 32 * (v(code5) gt half) + 16 * (v(code4) gt half) + 8 * (v(code3) gt half)
++ + 4 * (v(code2) gt half) + 2 * (v(code1) gt half) + (v(code0) gt half)
+let ready_high = v(ready) gt half
+
+* supply settling after each enable edge
+let settled = vsup - 0.02
+meas tran vddl_up when v(xlog.vddl)=$&settled rise=1 from=0.6u
+meas tran vddl_back when v(xlog.vddl)=$&settled rise=1 from=2.05u
+let vddl_settle_ns = max(vddl_up - 0.601e-6, vddl_back - 2.051e-6) * 1e9
+echo "vddl_settle_ns = $&vddl_settle_ns"
+
+* supply droop once the search runs
+meas tran vddl_low min v(xlog.vddl) from=1.5u to=1.85u
+meas tran vddl_low_back min v(xlog.vddl) from=3.0u to=3.25u
+let vddl_droop_mv = (vsup - min(vddl_low, vddl_low_back)) * 1e3
+echo "vddl_droop_mv = $&vddl_droop_mv"
+
+* release two CLK edges after each enable edge
+meas tran release_up when v(xlog.enable)=$&half rise=1
+meas tran release_down when v(xlog.enable)=$&half fall=1 from=1.8u
+meas tran release_back when v(xlog.enable)=$&half rise=1 from=1.9u
+
+* full code and READY low once the supply is up, both low in power-down
+meas tran code_off find code at=0.55u
+meas tran ready_off find ready_high at=0.55u
+meas tran code_wake1 find code at=0.9u
+meas tran code_wake2 find code at=1.45u
+meas tran code_wake3 find code at=1.8u
+meas tran ready_wake max ready_high from=0.9u to=1.8u
+meas tran code_pulse find code at=2.0u
+meas tran ready_pulse find ready_high at=2.0u
+meas tran code_back1 find code at=2.3u
+meas tran code_back2 find code at=2.95u
+meas tran code_back3 find code at=3.25u
+meas tran ready_back max ready_high from=2.3u to=3.25u
+
+let errors = (code_off ne 0) + (ready_off ne 0)
++ + (code_wake1 ne 63) + (code_wake2 ne 63) + (code_wake3 ne 63) + (ready_wake ne 0)
++ + (abs(release_up - 1.5e-6) gt 50e-9)
++ + (code_pulse ne 0) + (ready_pulse ne 0) + (release_down gt 1.9e-6)
++ + (code_back1 ne 63) + (code_back2 ne 63) + (code_back3 ne 63) + (ready_back ne 0)
++ + (abs(release_back - 3.0e-6) gt 50e-9)
+let wake_errors = errors gt 0
+echo "wake_check_failures = $&errors"
+echo "wake_errors = $&wake_errors"
+.endc
+.end
