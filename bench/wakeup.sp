@@ -4,10 +4,10 @@
 .include build/fsm/aurvex_aon.sp
 .include spice/aurvex_logic.sp
 
-* Gear integration stopped at PD and CLK edges with a time step too small at
-* tt (reltol 1e-4 and 1e-3, with and without uic), so this deck integrates
-* by trapezoid.
-.option method=trap
+* Second-order Gear and trapezoidal integration stop with a time step too
+* small at node PD when the header turns on at the ss corners, so this deck
+* integrates by backward Euler.
+.option method=gear maxord=1
 
 * ---------------------------------------------------------------------------
 * Pins
@@ -63,11 +63,24 @@ let code = 32 * (v(code5) gt half) + 16 * (v(code4) gt half) + 8 * (v(code3) gt 
 let ready_high = v(ready) gt half
 
 * supply settling after each enable edge
+* Taken as the last time VDDL is more than 20 mV under VDD, because in the
+* short pulse at -40 C it may never fall that far.
 let settled = vsup - 0.02
-meas tran vddl_up when v(xlog.vddl)=$&settled rise=1 from=0.6u
-meas tran vddl_back when v(xlog.vddl)=$&settled rise=1 from=2.05u
-let vddl_settle_ns = max(vddl_up - 0.601e-6, vddl_back - 2.051e-6) * 1e9
-echo "vddl_settle_ns = $&vddl_settle_ns"
+let low_up = (time gt 0.601e-6) * (time lt 1.5e-6) * (v(xlog.vddl) lt settled)
+let low_back = (time gt 2.051e-6) * (time lt 2.9e-6) * (v(xlog.vddl) lt settled)
+let last_up = vecmax(low_up * time)
+let last_back = vecmax(low_back * time)
+if last_up eq 0
+  echo "wakeup: VDDL never below VDD less 20 mV after the long power-down"
+else
+  let settle_up = last_up - 0.601e-6
+  let settle_back = 0
+  if last_back gt 0
+    let settle_back = last_back - 2.051e-6
+  end
+  let vddl_settle_ns = max(settle_up, settle_back) * 1e9
+  echo "vddl_settle_ns = $&vddl_settle_ns"
+end
 
 * supply droop once the search runs
 meas tran vddl_low min v(xlog.vddl) from=1.5u to=1.85u

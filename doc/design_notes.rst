@@ -127,15 +127,21 @@ lost 5.6% of its current, so the bias resistor RB was shortened from 36 to
 (``signoff sim signoff/aurvex.toml detector_threshold_single --corner tt``,
 schematic core).
 
-1.12 Wake-up bench at ss_cold
------------------------------
+1.12 Wake-up bench at the ss corners
+------------------------------------
 
-The wake-up deck stops with a time step too small at node PD about 5 ns
+The wake-up deck stopped with a time step too small at node PD about 5 ns
 after PD falls at ss_cold, when the header turns on into the discharged
-VDDL. Gear and trapezoidal integration, reltol 1e-3, smaller maximum steps,
-a slower PD edge, more capacitance on PD, a larger gmin and rshunt all
-stopped at the same point (plain ngspice runs of the signoff deck). The
-cause is not found, and the wake-up rows stand in ``signoff/pending``.
+VDDL, and at the release edge at ss with bcs passives. Second-order Gear
+and trapezoidal integration, reltol 1e-3, smaller maximum steps, a slower
+PD edge, more capacitance on PD, a larger gmin and rshunt all stopped at
+the same point (plain ngspice runs of the signoff deck). Backward Euler
+(Gear of order 1) runs through. At -40 C VDDL stays within 20 mV of VDD
+through the short PD pulse, so the settling time is now taken as the last
+time VDDL is more than 20 mV under VDD rather than its next rising crossing.
+With both changes the bench met its rows at the four corners, 6.9 to 16.4 ns
+(``signoff sim signoff/aurvex.toml wakeup --corner
+tt,ss_hot,ss_cold,ff_cold``, kit-cell logic).
 
 2 Logic and benches
 ===================
