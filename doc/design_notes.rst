@@ -272,8 +272,14 @@ unless that netlist holds the cell of the GDS.
 The extracted core holds 195 transistors against 71 in the schematic,
 because each DAC unit and each of the 36 dummy units is its own device. The
 calibrate bench took 44 minutes at tt on it against 23 on the schematic
-(``signoff sim signoff/aurvex.toml calibrate --corner tt``), so its limit
-was raised to 90 minutes.
+(``signoff sim signoff/aurvex.toml calibrate --corner tt``). In the first
+clean-clone CI run on the extracted core, with up to 16 ngspice runs on
+eight cores for part of the time, calibrate passed its 90-minute limit at
+every corner and the three-code threshold deck its 15-minute limit. The
+whole-circuit benches therefore simulate the core's schematic again, and
+the drawn core is signed off on its own in ``signoff/core.toml``. The item
+is listed in ``signoff/pending``. Fewer simulated devices (dummies that
+extract as no device) or a shorter calibrate run are needed first.
 
 3.4 Planted circuit fault on the extracted core
 -----------------------------------------------
