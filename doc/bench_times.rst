@@ -82,8 +82,8 @@ Euler, so their times are short. The drawn core's own run,
 2 Budget
 ========
 
-The benches took over 700 CPU-minutes on the extracted core against the
-budget of 200, and the run was stopped by its own time limits, so the
+The bench runs took over 650 minutes in all on the extracted core against a
+budget of 200 CPU-minutes, and the run was stopped by its own time limits, so the
 whole-circuit benches of ``signoff/aurvex.toml`` simulate the core's
 schematic again. On the schematic, the earlier clean-clone CI run took 23
 to 27 minutes a corner for calibrate, and the benches changed since then
