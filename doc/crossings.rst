@@ -109,25 +109,28 @@ rows of ``signoff/aurvex.toml``.
      - 51.1
    * - VDDL settling after PD falls (ns)
      - 250 max
-     - no figure
+     - 15.4
      - 9.1
-     - no figure
+     - 14.7
      - 7.4
    * - Wake-up errors
      - 0
-     - no figure
      - 0
-     - no figure
+     - 0
+     - 0
      - 0
 
 3 Failures
 ==========
 
-The wake-up bench stopped with a time step too small at both corners with
-ss devices: at ss_cold_typ at node PD about 5 ns after PD falls, and at
-ss_bcs at the release edge 1.5 us after it, once VDDL had settled in 14.5 ns.
-It fails in the same way at ss_cold in ``signoff/aurvex.toml``. The cause is
-not found, and the case is listed in ``signoff/pending``.
+The wake-up bench first stopped with a time step too small at both corners
+with ss devices: at ss_cold_typ at node PD about 5 ns after PD falls, and at
+ss_bcs at the release edge 1.5 us after it. The deck now integrates by
+backward Euler and takes the settling time as the last time VDDL is more
+than 20 mV under VDD (design note 1.12). It was run again at those two
+corners with ``signoff sim crossings/aurvex_crossings.toml wakeup --corner
+ss_cold_typ,ss_bcs`` and met both rows, and those are the figures given.
+The ff_hot_low and ff_wcs figures come from the first deck.
 
 The startup run at ff_wcs passed its 30-minute limit in that run, with
 about 16 ngspice runs sharing eight cores, and gave no figure. It was run
