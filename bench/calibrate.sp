@@ -62,7 +62,7 @@ Cclk  clk_out 0 100f
 
 .control
 save v(xin) v(clk_out) v(ready) v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xana.xdet.ref) i(v.xxtal.vsense) i(vdd)
++ v(xana.ref) i(v.xxtal.vsense) i(vdd)
 tran 0.4n 121u 0 0.4n
 
 * frozen code and the replica sink's headroom
@@ -72,7 +72,7 @@ let code = 32 * (v(code5) gt half) + 16 * (v(code4) gt half) + 8 * (v(code3) gt 
 + + 4 * (v(code2) gt half) + 2 * (v(code1) gt half) + (v(code0) gt half)
 meas tran frozen find code at=120u
 echo "code = $&frozen"
-meas tran replica_sink_vds find v(xana.xdet.ref) at=120u
+meas tran replica_sink_vds find v(xana.ref) at=120u
 
 set wr_singlescale
 set wr_vecnames
