@@ -289,3 +289,11 @@ Once the benches simulate the extracted core, that edit no longer reaches
 any run, so the fault moved to the detector's offset resistor, which is
 still simulated from its schematic.
 
+
+2.13 Replica probe in the calibrate bench
+-----------------------------------------
+
+After the detector was rebuilt, the calibrate bench probed the replica sink
+as ``v(xana.xdet.ref)``. REF is a port of the detector, so ngspice names
+that net after the analog top (``xana.ref``), and the measure failed at
+120 us, which voided the run. The bench now probes ``v(xana.ref)``.
