@@ -13,7 +13,7 @@ BUILD       := build
 export CELLS
 
 .PHONY: all rtl test-rtl test-netlist test-python sim signoff test
-.PHONY: layout layout-png signoff-core crossings
+.PHONY: layout layout-png signoff-core crossings datasheet-curves
 
 all: rtl
 
@@ -68,6 +68,21 @@ test-netlist: $(FSM_BUILD)/fsm_tb_netlist.vvp
 	@$(PASSED) $(FSM_BUILD)/fsm_tb_netlist.log
 
 # ---------------------------------------------------------------------------
+# Routed search logic, stock OpenROAD flow
+# ---------------------------------------------------------------------------
+
+FLOW_BUILD := $(BUILD)/flow
+FLOW_SPICE := $(FLOW_BUILD)/aurvex_fsm.sp $(FLOW_BUILD)/aurvex_aon.sp
+
+.PHONY: flow
+
+# Both parts routed, about three minutes on two cores
+flow: $(FLOW_SPICE)
+
+$(FLOW_SPICE) &: $(FSM_PARTS) $(FSM_SPICE) $(wildcard flow/*)
+	flow/run.sh $(FLOW_BUILD) --spice
+
+# ---------------------------------------------------------------------------
 # Drawn core
 # ---------------------------------------------------------------------------
 
@@ -103,11 +118,45 @@ sim: rtl layout
 	python3 bench/plot_calibrate.py $(CALIBRATE_TT)/calibrate.dat $(BUILD)/sim/calibrate_tt.png
 	@echo "plot: $(BUILD)/sim/calibrate_tt.png"
 
-signoff: rtl layout
+signoff: rtl layout flow
 	signoff run signoff/aurvex.toml
 
 # Corner crossings, run once outside CI, figures kept in doc/crossings.rst
 crossings: rtl layout
 	signoff run crossings/aurvex_crossings.toml
 
+# ---------------------------------------------------------------------------
+# Datasheet sweeps
+# ---------------------------------------------------------------------------
+
+DATASHEET         := $(BUILD)/datasheet
+DATASHEET_CORNERS := tt,ss_hot,ss_cold,ff_cold
+DATASHEET_LOADS   := 6,7,8,9,10,11,12,13,14,15,16,17,18
+
+# Outside CI. Two ngspice runs at a time, about a minute in all.
+datasheet-curves: layout
+	signoff sim signoff/aurvex.toml negres_load -j 2 --corner $(DATASHEET_CORNERS) \
+	  --at load_pf=$(DATASHEET_LOADS) --out $(DATASHEET)/negres_load
+	signoff sim signoff/core.toml negres -j 2 --corner $(DATASHEET_CORNERS) \
+	  --out $(DATASHEET)/negres_extracted
+	signoff sim signoff/aurvex.toml squarer_noise -j 2 --corner $(DATASHEET_CORNERS) \
+	  --out $(DATASHEET)/squarer_noise
+	signoff sim signoff/aurvex.toml comparator_offset -j 2 --corner tt --samples 10 \
+	  --out $(DATASHEET)/comparator_offset
+	python3 bench/datasheet_curves.py $(DATASHEET) doc/img/negres_load.png \
+	  | tee $(DATASHEET)/tables.rst
+
 test: test-rtl test-netlist layout test-python signoff-core signoff
+
+# ---------------------------------------------------------------------------
+# Model records, outside CI
+# ---------------------------------------------------------------------------
+
+MODEL_PARAMS  := tests/cases/model_params_tt.txt
+MODEL_SAMPLES := tests/cases/detector_threshold_samples.txt
+
+.PHONY: model-records
+
+# About 16 minutes on one core, most of it the WAIT 11 and 12 runs at Q 50000
+model-records:
+	python3 model/records.py $(MODEL_PARAMS) $(MODEL_SAMPLES) $(BUILD)/model doc/model_records.rst

@@ -5,8 +5,8 @@
 .include spice/squarer.sp
 .include spice/aurvex_analog.sp
 .include spice/logic_supply.sp
-.include build/fsm/aurvex_fsm.sp
-.include build/fsm/aurvex_aon.sp
+.include build/flow/aurvex_fsm.sp
+.include build/flow/aurvex_aon.sp
 .include spice/aurvex_logic.sp
 .include bench/xtal.sp
 .include bench/bias.sp

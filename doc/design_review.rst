@@ -11,8 +11,7 @@ review. A second reading of the plan added findings 9 to 11. The switched
 logic supply, the rebuilt detector offset path, the run budget and the drawn
 core were reviewed again in the same way, with short ngspice runs of single
 kit cells and devices, and added findings 12 to 15. Each finding is
-listed below with the test or run that now covers it. Where that run is not
-built yet, the finding is on the pending list (``signoff/pending``).
+listed below with the test or run that now covers it.
 
 2 Findings
 ==========
@@ -38,9 +37,9 @@ coverage.
      - Waits tapered by bit (full code 1.5 N, bit 5 0.5 N, bit 4 2 N, bit 3
        1.5 N, bits 2 and 1 N, bit 0 0.5 N). The freeze stays at 8 N plus the
        synchroniser.
-     - ``make test-rtl`` (frozen code against a stand-in threshold, freeze
-       time); ``calibrate`` at every corner. The envelope sweep of
-       ``fsm_bench`` is pending.
+     - ``fsm_bench`` (amplitude steps through the threshold in both orders
+       around the detector model, WAIT 1 and 15); ``calibrate`` and
+       ``model`` at every corner; ``make model-records`` (WAIT 1 to 12).
    * - 2
      - The DAC fixes the average current, so the DC level of XIN falls by
        0.16 to 0.44 V with amplitude. A DC-coupled replica follower runs
@@ -79,8 +78,9 @@ coverage.
        1.9 uA by gate tunnelling at 1.32 V.
      - high
      - The flow places fill cells only, and ``powerdown`` simulates the
-       routed netlist once the flow exists.
-     - ``powerdown`` on the synthesised netlist now; the flow is pending.
+       routed netlist.
+     - ``fsm_flow`` (fails on any decap cell); ``powerdown`` at ff_cold and
+       85 C on the routed netlists, fill included.
    * - 7
      - The whole-circuit transient could exceed the default 30-minute run
        limit.
@@ -109,8 +109,8 @@ coverage.
      - high
      - The FSM stays at full code for at least 1.5 N and until the
        comparator reads above the threshold, with READY low.
-     - ``make test-rtl`` (slow start). The calibrated amplitude at Q 50,000
-       needs the model and is pending.
+     - ``make test-rtl`` (slow start); ``q50k_calibrated_amplitude``
+       (``model_q50k``, WAIT 9, at every corner).
    * - 11
      - An AC-coupled squarer can not hold a stopped or slow tester clock in
        bypass. Its input returns to the trip point within microseconds and

@@ -1,0 +1,751 @@
+=================================
+Aurvex 25 MHz crystal oscillator
+=================================
+
+1 Description
+=============
+
+Aurvex is a 25 MHz Pierce crystal oscillator IP on IHP SG13G2 for the
+reference clock of an Ethernet or optical-link PHY. It runs on the 1.2 V
+MOS devices from 1.08 to 1.32 V over -40 to 85 C. A common-source NMOS
+amplifier, biased through an rhigh feedback resistor, drives the crystal,
+and a six-bit binary-weighted PMOS current DAC sets its bias current and
+with it the transconductance. The drive is set once after each enable edge.
+The DAC starts at full code for a fast start, then a search FSM resolves
+the code MSB first against an AC-coupled peak detector and a comparator,
+and freezes it. No amplitude loop runs afterwards. A self-biased squaring
+buffer turns XIN into CLK_OUT. Power-down and an ATE bypass, which passes a
+tester clock forced on XIN, are pins.
+
+The IP contains the blocks listed below. The currents are the typical
+budgets after calibration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+     - Current at tt
+   * - core
+     - NMOS common-source amplifier, rppd gate stopper of about 150 ohm, rhigh feedback resistor, six-bit PMOS current DAC with its IREF mirror and bit drivers
+     - 0.20 mA
+   * - detector
+     - cmim coupling from XIN, NMOS source-follower peak detector with cmim hold capacitor, replica follower behind an rhigh-cmim low-pass, IOFS in an rppd offset resistor
+     - 0.04 mA
+   * - comparator
+     - five-transistor OTA with a PMOS input pair, then an inverter
+     - 0.02 mA
+   * - squarer
+     - cmim coupling, NOR stage self-biased by rhigh, second NOR stage and sizing chain
+     - 0.15 mA
+   * - search logic
+     - search FSM on a switched supply VDDL behind a PMOS header, always-on release and output isolation
+     - a few uA
+
+The core is drawn and measures 76.6 by 239.3 um (18,337 um2). It has zero
+DRC errors and an LVS match in ``signoff run signoff/core.toml``. The other
+blocks are schematics.
+
+2 Ports
+=======
+
+The IP has the ports listed below. Digital pins swing between VSS and VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - XIN
+     - analog
+     - crystal, amplifier gate through the gate stopper, detector and squarer input, tester clock in bypass
+   * - XOUT
+     - analog
+     - crystal, amplifier drain and DAC output
+   * - IREF
+     - analog
+     - DAC reference, 10 uA sunk by the bias generator
+   * - IOFS
+     - analog
+     - detector offset current, 10 uA sourced by the bias generator
+   * - CLK
+     - input
+     - 2 MHz search clock, free-running
+   * - RESET_N
+     - input
+     - search reset, asserted low, asynchronous
+   * - PD
+     - input
+     - power-down when high, its falling edge is the enable edge
+   * - BYPASS
+     - input
+     - amplifier, DAC and detector off, CLK_OUT follows XIN, search held in reset
+   * - WAIT[3:0]
+     - input
+     - search time base N = 2^(WAIT+2) CLK cycles, WAIT of 1 or more
+   * - CLK_OUT
+     - output
+     - 25 MHz clock
+   * - READY
+     - output
+     - code frozen, or bypass, low in power-down
+   * - CODE[5:0]
+     - output
+     - frozen code, for test, low in power-down
+
+3 Operation
+===========
+
+3.1 Modes
+---------
+
+The mode is set by PD and BYPASS as given below. RESET_N low holds the
+search in reset in every mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - PD
+     - BYPASS
+     - Mode
+     - CLK_OUT
+     - READY
+   * - 1
+     - x
+     - power-down
+     - low
+     - low
+   * - 0
+     - 0
+     - oscillator, search then frozen code
+     - XIN squared
+     - high once frozen
+   * - 0
+     - 1
+     - bypass
+     - follows the tester clock on XIN
+     - high
+
+3.2 Enable and start-up
+-----------------------
+
+The falling edge of PD is the enable edge. The PHY's bias generator shares
+PD, so IREF and IOFS start with it. The PMOS header raises the search
+logic's supply VDDL within 250 ns, and the always-on part releases the
+search after VDDL is up and two CLK edges have passed. The release then
+passes a two-flop synchroniser on the free-running CLK. The DAC starts at
+full code (63, 0.63 mA), and XIN must pass 0.7 V peak-to-peak within 12 us
+of the enable edge, before the first trial is judged. Every enable edge
+restarts the whole sequence from full code.
+
+3.3 Search
+----------
+
+The detector compares the peak of XIN against a replica of its rest level
+plus the drop of IOFS in the offset resistor, and the comparator tells the
+FSM whether XIN lies above the threshold of 0.58 V peak-to-peak at tt. The
+FSM resolves the code MSB first. A trial bit stays set when XIN is below
+the threshold and is cleared when XIN is above it. The crystal envelope
+settles more slowly after a large step, so the waits are tapered by bit in
+units of N = 2^(WAIT+2) CLK cycles, as given below. The full-code phase
+also lasts until the comparator first reports XIN above the threshold, so
+a slow crystal is never judged before it has started.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Wait
+     - At N = 16
+   * - full-code start
+     - 1.5 N
+     - 24 cycles, 12 us
+   * - bit 5, trial code 32
+     - 0.5 N
+     - 8 cycles
+   * - bit 4
+     - 2 N
+     - 32 cycles
+   * - bit 3
+     - 1.5 N
+     - 24 cycles
+   * - bits 2 and 1
+     - N each
+     - 16 cycles each
+   * - bit 0
+     - 0.5 N
+     - 8 cycles
+
+3.4 Freeze
+----------
+
+When XIN passes the threshold within the full-code wait, the code freezes
+8 N plus two synchroniser cycles after the enable edge, which is 130 cycles
+or 65 us at N = 16 and a 2 MHz CLK. READY is then asserted, CODE[5:0]
+shows the frozen code, and the search clock is gated off. The calibrated
+XIN swing must lie in 0.4 to 0.7 V peak-to-peak, and the frozen codes are
+expected between 10 and 22 at every corner. A crystal of Q 50,000 needs a
+longer time base (WAIT = 9, N = 2048), with the freeze after 8.2 ms.
+
+3.5 Bypass
+----------
+
+With BYPASS high the amplifier, the DAC and the detector are off and the
+search is held in reset. A tester clock forced on XIN reaches CLK_OUT
+through a DC path that bypasses the coupling capacitor, so CLK_OUT follows
+a stopped clock too. READY is high.
+
+3.6 Power-down
+--------------
+
+With PD high XIN is held at VSS, the DAC gates are pulled to VDD and the
+bias branches are open. The self-biased squarer stage holds its output at
+the rail of its input, so its feedback resistor carries no current. The
+header switches VDDL off, and the always-on part drives READY and CODE[5:0]
+low. The current is below 1 uA at the fast corner, 1.32 V and 85 C.
+
+4 Operating conditions
+======================
+
+The crystal is a bench model of 50 ohm ESR and 3 pF shunt capacitance for a
+10 pF load. The board capacitors are 15 pF at XIN and 22 pF at XOUT, and the
+package and board model puts 1 nH of bond wire, 3 nH of trace and 1 pF of
+pad in each pin. Every result is given at the corners listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Resistors, capacitors and bipolars
+     - Supply
+     - Temperature
+   * - tt
+     - tt
+     - typical
+     - 1.20 V
+     - 27 C
+   * - ss_hot
+     - ss
+     - wcs
+     - 1.08 V
+     - 85 C
+   * - ss_cold
+     - ss
+     - wcs
+     - 1.08 V
+     - -40 C
+   * - ff_cold
+     - ff
+     - bcs
+     - 1.32 V
+     - -40 C
+
+5 Electrical characteristics
+============================
+
+5.1 Results at every corner
+---------------------------
+
+Each figure below names its view of the core. The extracted columns come
+from the first clean-clone run of ``.ci/run`` on this circuit, with the core
+simulated from its extracted layout (capacitance only) and every other
+block from its schematic. The schematic columns come from single runs of
+``signoff sim signoff/aurvex.toml BENCH --corner C --schematic`` with the
+bench named by the figure (negres, startup and powerdown).
+A cell reads "not run" where that run was not made, or was stopped to free
+the machine and gave no figure. The power-down row is held at ff_cold and
+85 C alone. The results at tt and ss_hot are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt, schematic
+     - tt, extracted
+     - ss_hot, schematic
+     - ss_hot, extracted
+   * - Negative resistance at 25 MHz, full code (ohm)
+     - 250 min, 500 stretch
+     - 449
+     - 444
+     - 416
+     - 412
+   * - XIN peak-to-peak, motional arm removed (mV)
+     - 10 max
+     - not run
+     - 0.0001
+     - not run
+     - 0.001
+   * - Enable to XIN at 0.7 V peak-to-peak (us)
+     - 12 max
+     - 8.36
+     - 8.50
+     - 8.64
+     - 8.64
+   * - Enable to CLK_OUT at the crystal frequency (us)
+     - 15 max
+     - 1.48
+     - 1.50
+     - 1.77
+     - 1.75
+   * - Bypass duty cycle (%)
+     - 45 to 55
+     - not run
+     - 49.6
+     - not run
+     - 49.6
+   * - Bypass, CLK_OUT off its rail with the clock stopped (V)
+     - 0.12 max
+     - not run
+     - below 0.001
+     - not run
+     - below 0.001
+   * - Bypass static current (uA)
+     - 5 max
+     - not run
+     - 0.004
+     - not run
+     - 0.011
+
+The results at ss_cold and ff_cold are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold, schematic
+     - ss_cold, extracted
+     - ff_cold, schematic
+     - ff_cold, extracted
+   * - Negative resistance at 25 MHz, full code (ohm)
+     - 250 min, 500 stretch
+     - 490
+     - 486
+     - 484
+     - 479
+   * - XIN peak-to-peak, motional arm removed (mV)
+     - 10 max
+     - not run
+     - 0.009
+     - not run
+     - 0.0
+   * - Enable to XIN at 0.7 V peak-to-peak (us)
+     - 12 max
+     - not run
+     - 7.41
+     - not run
+     - 7.26
+   * - Enable to CLK_OUT at the crystal frequency (us)
+     - 15 max
+     - not run
+     - 2.08
+     - not run
+     - 1.04
+   * - Power-down current at 1.32 V and 85 C (uA)
+     - 1 max, ff_cold only
+     -
+     -
+     - 0.300
+     - 0.298
+   * - Bypass duty cycle (%)
+     - 45 to 55
+     - not run
+     - 49.3
+     - not run
+     - 49.7
+   * - Bypass, CLK_OUT off its rail with the clock stopped (V)
+     - 0.12 max
+     - not run
+     - below 0.001
+     - not run
+     - below 0.001
+   * - Bypass static current (uA)
+     - 5 max
+     - not run
+     - 0.0002
+     - not run
+     - 0.004
+
+The negative resistance meets the 250 ohm row at every corner and misses
+the 500 ohm stretch row, by 88 ohm at ss_hot on the extracted core.
+
+5.2 Results not known yet
+-------------------------
+
+The rows below have no figure on this circuit yet. The calibrate bench
+stopped at its 90-minute limit on the extracted core, its schematic run at
+tt was stopped before it gave a figure, and the model is not built yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - View
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - XIN peak-to-peak 120 us after enable, Q 400 (V)
+     - 0.4 to 0.7
+     - schematic
+     - not run
+     - not run
+     - not run
+     - not run
+   * -
+     -
+     - extracted
+     - not run
+     - not run
+     - not run
+     - not run
+   * - Crystal drive level, Q 400 (uW)
+     - 100 max
+     - schematic
+     - not run
+     - not run
+     - not run
+     - not run
+   * -
+     -
+     - extracted
+     - not run
+     - not run
+     - not run
+     - not run
+   * - Output duty cycle (%)
+     - 45 to 55
+     - schematic
+     - not run
+     - not run
+     - not run
+     - not run
+   * -
+     -
+     - extracted
+     - not run
+     - not run
+     - not run
+     - not run
+   * - Code frozen after enable, Q 400 (us)
+     - 70 max
+     - schematic
+     - not run
+     - not run
+     - not run
+     - not run
+   * -
+     -
+     - extracted
+     - not run
+     - not run
+     - not run
+     - not run
+   * - CLK_OUT frequency after calibration (MHz)
+     - 24.9 to 25.1
+     - schematic
+     - not run
+     - not run
+     - not run
+     - not run
+   * -
+     -
+     - extracted
+     - not run
+     - not run
+     - not run
+     - not run
+   * - Supply current after calibration (mA)
+     - 0.9 max, tt only
+     - schematic
+     - not run
+     -
+     -
+     -
+   * -
+     -
+     - extracted
+     - not run
+     -
+     -
+     -
+   * - Settled XIN amplitude, model against transistors (%)
+     - 10 max
+     - model
+     - not run
+     - not run
+     - not run
+     - not run
+   * - XIN to 90% of its settled amplitude at full code, Q 50,000 (ms)
+     - 2 max, stretch
+     - model
+     - not run
+     - not run
+     - not run
+     - not run
+
+A plain ngspice run at tt on the schematic core with an earlier state of
+the detector froze code 21 at 0.580 V peak-to-peak, 26.3 uW, 51.3% duty
+cycle, 24.982 MHz, 64.6 us and 0.302 mA. It is not a result of this
+circuit.
+
+5.3 Detector threshold
+----------------------
+
+The detector threshold below is the XIN swing at the first comparator trip,
+with the core driving XIN at codes 32, 48 and 63. It comes from single
+``signoff sim`` runs of the detector_threshold bench made while the
+detector was rebuilt. The core view of their ss_hot and ff_cold runs was
+not recorded, and the extracted CI run stopped this bench at 15 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Detector threshold, codes 32, 48 and 63 (V)
+     - 0.47 to 0.67
+     - 0.584 to 0.596
+     - 0.635 to 0.655
+     - 0.642 to 0.651
+     - 0.532 to 0.541
+
+5.4 Logic supply
+----------------
+
+The wake-up bench holds the logic supply and the search logic alone, so it
+has no drawn block and its figures come from the schematic. They are given
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - VDDL settling after PD falls (ns)
+     - 250 max
+     - 10.7
+     - 16.4
+     - 16.1
+     - 6.9
+   * - Wake-up errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+5.5 Mismatch
+------------
+
+The mismatch rows are judged at tt on ten fixed-seed samples in the
+extracted-core CI run, as the mean plus and minus three sigma. The detector
+and squarer are simulated from their schematics, and the threshold bench is
+driven by the extracted core. The results are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Mean plus and minus 3 sigma
+     - Status
+   * - Detector threshold at code 32 (V)
+     - 0.51 to 0.65
+     - 0.565 to 0.605
+     - met
+   * - Squarer duty cycle at 0.4 V peak-to-peak (%)
+     - 45 to 55
+     - 50.8 to 51.7
+     - met
+   * - Squarer duty cycle at 0.7 V peak-to-peak (%)
+     - 45 to 55
+     - 50.7 to 51.4
+     - met
+
+6 Crystal margin
+================
+
+6.1 Negative resistance against load capacitance
+------------------------------------------------
+
+The negative resistance at 25 MHz and full code was swept over the load
+capacitance with the board capacitors scaled in the ratio of 15 pF to
+22 pF, on the schematic core, by ``make datasheet-curves`` on 24 December
+2026. The full table and the method are in the Aurvex datasheet curves,
+section 1. Selected points in ohms are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load (pF)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 6
+     - 385
+     - 398
+     - 382
+     - 359
+   * - 8
+     - 462
+     - 447
+     - 482
+     - 468
+   * - 10
+     - 448
+     - 415
+     - 490
+     - 483
+   * - 12
+     - 396
+     - 357
+     - 447
+     - 445
+   * - 14
+     - 338
+     - 299
+     - 389
+     - 390
+   * - 16
+     - 286
+     - 250
+     - 333
+     - 334
+   * - 18
+     - 242
+     - 210
+     - 284
+     - 286
+
+.. image:: img/negres_load.png
+   :width: 600
+
+The negative resistance peaks at 8 to 9 pF and falls to 210 ohm at 18 pF at
+ss_hot. A crystal for a load above 16 pF has less than five times margin on
+a 50 ohm ESR at the slow and hot corner.
+
+6.2 Negative resistance against ESR
+-----------------------------------
+
+The margin is the negative resistance divided by the crystal's ESR. A
+margin of 5 is essential and 10 is desirable (Crystal oscillator design,
+slide 'Gate Oscillator Negative Resistance, Rules of Thumb'). The margin at
+the nominal 10 pF load on the extracted core, from ``signoff sim
+signoff/core.toml negres`` run by ``make datasheet-curves`` on 24 December
+2026, is given below for selected ESR values. The full table is in the
+Aurvex datasheet curves, section 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ESR (ohm)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 20
+     - 22.2
+     - 20.6
+     - 24.3
+     - 24.0
+   * - 50
+     - 8.9
+     - 8.2
+     - 9.7
+     - 9.6
+   * - 80
+     - 5.6
+     - 5.1
+     - 6.1
+     - 6.0
+   * - 90
+     - 4.9 (below 5)
+     - 4.6 (below 5)
+     - 5.4
+     - 5.3
+   * - 100
+     - 4.4 (below 5)
+     - 4.1 (below 5)
+     - 4.9 (below 5)
+     - 4.8 (below 5)
+
+A crystal of up to 82 ohm ESR keeps a margin of 5 at every corner, and one
+of up to 41 ohm keeps a margin of 10. At the specification's 50 ohm the
+margin is 8.2 or more.
+
+7 Comparator offset
+===================
+
+The comparator's input offset before trim was taken at tt from ten
+fixed-seed mismatch samples of its schematic, by ``signoff sim
+signoff/aurvex.toml comparator_offset --corner tt --samples 10`` on
+24 December 2026. The per-sample values are in the Aurvex datasheet curves,
+section 3, and the summary is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - Comparator input offset before trim, mean (mV)
+     -
+     - 0.40
+   * - Comparator input offset before trim, one sigma (mV)
+     - 5 max
+     - 2.34
+
+8 Clock jitter
+==============
+
+The RMS jitter that the squarer adds to CLK_OUT is an estimate from a
+``.noise`` run of its schematic at its trip point, because ngspice has no
+periodic noise analysis. The output noise of both NOR stages over 1 kHz to
+10 GHz is referred to XIN by the gain at 25 MHz and divided by the XIN slew
+at the crossing. The method is in the Aurvex datasheet curves, section 4.
+The estimate was run by ``signoff sim signoff/aurvex.toml squarer_noise``
+at every corner on 24 December 2026, and is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Input-referred noise, 1 kHz to 10 GHz (uV rms)
+     - 106
+     - 187
+     - 165
+     - 61
+   * - Added jitter at 0.4 V peak-to-peak (ps rms)
+     - 3.4
+     - 6.0
+     - 5.3
+     - 1.9
+   * - Added jitter at 0.7 V peak-to-peak (ps rms)
+     - 1.9
+     - 3.4
+     - 3.0
+     - 1.1
+
+The noise of the crystal, the core and the supply is not included.

@@ -1,0 +1,65 @@
+Model records
+=============
+
+These records come from the real-number model alone, with the parameters
+in ``tests/cases/model_params_tt.txt``, and were made by ``make model-records``.
+The file names the model-bench run that measured it. Each model run starts
+at the enable edge with the kick measured on the transistors and runs the
+product's search logic. A swing is the XIN peak-to-peak once the envelope
+has settled to 0.5%, and a run that does not freeze or settle is listed
+as failed with its reason.
+
+1 Threshold spread
+------------------
+
+The model's own threshold, where the hold node meets the reference, is 0.583 V
+peak-to-peak. Each mismatch sample's threshold from the detector_threshold_single
+bench, taken from the clean-clone sign-off run of the second CI check (schematic),
+is moved by the mean of the ten samples (0.585 V) onto the model's own
+threshold and set as a comparator offset. The search then runs with WAIT 2 at
+Q 400 and WAIT 9 at Q 50,000. The results are listed in the following table.
+
+====== ========= ========= ========== =============== ========== ===============
+Sample Bench (V) Model (V) Code Q 400 Swing Q 400 (V) Code Q 50k Swing Q 50k (V)
+====== ========= ========= ========== =============== ========== ===============
+1      0.577     0.575     19         0.568           19         0.568
+2      0.581     0.580     19         0.568           19         0.568
+3      0.586     0.585     19         0.568           19         0.568
+4      0.580     0.579     19         0.568           19         0.568
+5      0.576     0.575     19         0.568           19         0.568
+6      0.584     0.583     19         0.568           19         0.568
+7      0.601     0.600     20         0.589           20         0.589
+8      0.577     0.576     19         0.568           19         0.568
+9      0.587     0.585     19         0.568           19         0.568
+10     0.597     0.596     19         0.568           20         0.589
+====== ========= ========= ========== =============== ========== ===============
+
+2 Search time base
+------------------
+
+WAIT sets N = 2^(WAIT+2) CLK cycles and the freeze comes 8N plus two cycles
+after the enable edge. The search was run at the typical threshold for WAIT 1
+to 12 on both crystals, as listed in the following table.
+
+==== =========== ========== ============ =============== ========== ============ ===============
+WAIT Freeze (us) Code Q 400 Frozen Q 400 Swing Q 400 (V) Code Q 50k Frozen Q 50k Swing Q 50k (V)
+==== =========== ========== ============ =============== ========== ============ ===============
+1    33          19         33.8 us      0.568           15         1.069 ms     0.487
+2    65          19         64.8 us      0.568           15         1.095 ms     0.487
+3    129         19         128.8 us     0.568           15         1.147 ms     0.487
+4    257         19         256.8 us     0.568           16         1.251 ms     0.504
+5    513         19         512.8 us     0.568           16         1.459 ms     0.504
+6    1025        19         1024.8 us    0.568           17         1.875 ms     0.520
+7    2049        19         2048.8 us    0.568           19         2.707 ms     0.568
+8    4097        19         4096.8 us    0.568           19         4.371 ms     0.568
+9    8193        19         8192.8 us    0.568           19         8.193 ms     0.568
+10   16385       19         16384.8 us   0.568           19         16.385 ms    0.568
+11   32769       19         32768.8 us   0.568           19         32.769 ms    0.568
+12   65537       19         65536.8 us   0.568           19         65.537 ms    0.568
+==== =========== ========== ============ =============== ========== ============ ===============
+
+The frozen code stops changing from WAIT 1 on at Q 400 and
+from WAIT 7 on at Q 50,000, so a larger WAIT only delays
+the freeze.
+
+0 of 44 runs failed.

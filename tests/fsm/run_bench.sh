@@ -1,0 +1,51 @@
+#!/usr/bin/env bash
+# ---------------------------------------------------------------------------
+# run_bench.sh  Build and run the FSM bench around the model
+# ---------------------------------------------------------------------------
+# usage: tests/fsm/run_bench.sh [WORK_DIR]
+
+set -euo pipefail
+
+work=${1:-${SIGNOFF_DIR:-build/fsm/bench}}
+mkdir -p "$work"
+cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+params=tests/cases/model_params_tt.txt
+
+sources=(tests/fsm/fsm_bench.sv model/aurvex_detector.sv
+         rtl/aurvex_fsm.sv rtl/aurvex_aon.sv rtl/aurvex_logic.sv
+         "$cells/sg13g2_udp.v" "$cells/sg13g2_stdcell.v")
+for source in "${sources[@]}" "$params"; do
+  [[ -s $source ]] || { echo "fsm_bench: $source missing" >&2; exit 1; }
+done
+
+failures=0
+checks=0
+
+# Case sets and their detector steps in ns
+for set in short:20 long:1000; do
+  name=${set%%:*}
+  step=${set##*:}
+
+  # Icarus skips the timing paths of the kit models, whose ifnone on edge
+  # paths it reports once per cell.
+  iverilog -g2012 -gno-specify -s fsm_bench -Pfsm_bench.DETECTOR_STEP_NS=$step \
+    -o "$work/fsm_bench_$name.vvp" "${sources[@]}" > "$work/build_$name.log" 2>&1 \
+    || { grep -v 'sorry: ifnone' "$work/build_$name.log" >&2; exit 1; }
+
+  vvp -n "$work/fsm_bench_$name.vvp" +params=$params +cases=$name \
+    > "$work/$name.log" 2>&1 || { cat "$work/$name.log" >&2; exit 1; }
+  grep '^FAIL' "$work/$name.log" || true
+
+  failed=$(awk '$1 == "failures" && $2 == "=" { print $3 }' "$work/$name.log")
+  made=$(awk '$1 == "checks" && $2 == "=" { print $3 }' "$work/$name.log")
+  if [[ -z $failed || -z $made ]]; then
+    echo "fsm_bench: the $name cases printed no result" >&2
+    exit 1
+  fi
+  echo "$name cases: $made checks, $failed failed"
+  failures=$(( failures + failed ))
+  checks=$(( checks + made ))
+done
+
+echo "failures = $failures"
+echo "checks = $checks"

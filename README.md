@@ -118,16 +118,21 @@ The drawn core, made by `make layout-png`.
 
 The project needs the sign-off command `signoff`, ngspice 45 with XSPICE
 d_cosim and its Icarus bridge, Icarus Verilog, Yosys with `read_slang`, the
-IHP SG13G2 kit under `$PDK_ROOT`, Magic and netgen for sign-off, and
-Python 3 with pytest, matplotlib and klayout.
+IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD with the stock
+OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) for the
+search logic, Magic and netgen for sign-off, and Python 3 with pytest,
+matplotlib and klayout.
 Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`.
 
 ```
 make sim     # calibrate bench at the typical corner, plot in build/sim/calibrate_tt.png
 make layout  # drawn core in build/gds/core.gds
+make flow    # search logic through the stock OpenROAD flow, routed SPICE in build/flow
 make test    # logic and Python tests, signoff run on signoff/core.toml, then on signoff/aurvex.toml
-make crossings  # corner crossings, outside CI
+make crossings         # corner crossings, outside CI
+make model-records     # model sweeps of threshold spread and WAIT, doc/model_records.rst
+make datasheet-curves  # negative resistance against load, jitter estimate, comparator offset
 ```
 
 `make sim` takes about 25 minutes on one core. The run times of `make
@@ -141,9 +146,11 @@ The repository is laid out as follows.
 |---|---|
 | spice/ | hand-written subcircuits: core, detector, comparator, squarer, logic supply, the analog top and the logic top |
 | rtl/ | search FSM, always-on part and logic top (SystemVerilog) and their Yosys script |
+| model/ | real-number SystemVerilog model (crystal envelope, detector and comparator, closed loop with the product RTL) and its bench script |
+| flow/ | configuration, constraints and scripts of the stock OpenROAD flow for both logic parts |
 | layout/ | klayout.db scripts: the drawn core, the own rule checks and the layout plot |
 | crossings/ | configuration of the corner crossings, run outside CI |
 | bench/ | ngspice benches, bench models of the crystal, board and bias generator, the d_cosim wrapper and the waveform measurements |
-| tests/ | FSM testbench, measurement and rule-script tests, planted faults |
+| tests/ | FSM testbenches (sequencing, bench around the model, reset), measurement, model and rule-script tests, test inputs in tests/cases, planted faults |
 | signoff/ | sign-off configurations of the oscillator and the drawn core, the locked limits and the pending list |
-| doc/ | design-review table, design notes, corner crossings and bench run times |
+| doc/ | datasheet and its curves, model records, design-review table, design notes, corner crossings and bench run times |
