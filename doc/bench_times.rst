@@ -5,13 +5,12 @@ Aurvex bench run times
 1 Wall times
 ============
 
-The table gives the wall time of every bench run in the first clean-clone
-run of ``.ci/run`` on this circuit, on eight cores, with the core simulated
-from its extracted layout. Each time is taken from the run folder, as the
-time between the command file written at the start of the run and the last
-write of its log. For about the first 30 minutes a corner-crossing run
-shared the machine, so up to 16 ngspice runs shared the eight cores, and
-the times are longer than the benches need alone.
+The table gives the wall time in minutes of every bench run in the
+clean-clone run of ``.ci/run`` on commit 9a17530, on eight cores, with
+every analog block simulated from its schematic. Each time is taken from
+the run folder, as the time between the command file written at the start
+of the run and the last write of its log. No other simulation shared the
+machine.
 
 .. list-table::
    :header-rows: 1
@@ -21,77 +20,91 @@ the times are longer than the benches need alone.
      - ss_hot
      - ss_cold
      - ff_cold
-     - Sum
+     - Sum (min)
    * - calibrate
-     - stopped at 90 min
-     - stopped at 90 min
-     - stopped at 90 min
-     - stopped at 90 min
-     - over 360 min
+     - 26.9
+     - 25.1
+     - 26.6
+     - 31.1
+     - 109.7
+   * - model
+     - 7.0
+     - 6.5
+     - 6.5
+     - 7.2
+     - 27.2
+   * - model_q50k
+     - 1.7
+     - 1.6
+     - 1.7
+     - 1.7
+     - 6.7
    * - startup
-     - 21.6 min
-     - 20.8 min
-     - 22.0 min
-     - 25.9 min
-     - 90.3 min
-   * - spurious
-     - 15.8 min
-     - 15.0 min
-     - 15.8 min
-     - 13.1 min
-     - 59.7 min
-   * - bypass
-     - 11.3 min
-     - 11.2 min
-     - 12.0 min
-     - 7.8 min
-     - 42.3 min
+     - 6.5
+     - 6.0
+     - 6.9
+     - 7.1
+     - 26.4
+   * - wakeup
+     - 5.8
+     - 5.3
+     - 5.6
+     - 5.8
+     - 22.5
    * - detector_threshold
-     - stopped at 15 min
-     - stopped at 15 min
-     - stopped at 15 min
-     - stopped at 15 min
-     - over 60 min
+     - 4.5
+     - 3.8
+     - 5.3
+     - 6.3
+     - 20.0
+   * - spurious
+     - 3.7
+     - 3.6
+     - 3.5
+     - 3.2
+     - 13.9
+   * - bypass
+     - 2.4
+     - 2.2
+     - 2.4
+     - 3.0
+     - 9.9
    * - powerdown
      -
      -
      -
-     - 14.5 min (85 C)
-     - 14.5 min
-   * - wakeup
-     - 4.4 min
-     - 1.3 min
-     - 1.3 min
-     - 4.1 min
-     - 11.2 min
+     - 7.7 (85 C)
+     - 7.7
    * - negres
      - under 10 s
      - under 10 s
      - under 10 s
      - under 10 s
-     - 0.2 min
+     - 0.1
 
 The mismatch benches ran at tt only, ten samples each: the single-code
-threshold deck 1.6 to 2.3 minutes a sample (19.5 minutes), the squarer duty
-deck 0.5 to 0.7 minutes (6.4 minutes) and the comparator offset deck about
-6 seconds (0.9 minutes). The wake-up runs at ss_hot and ss_cold stopped
-early with a time step too small, before the deck was changed to backward
-Euler, so their times are short. The drawn core's own run,
-``signoff run signoff/core.toml``, took under a minute.
+threshold deck 0.7 to 0.9 minutes a sample (7.4 minutes), the squarer duty
+deck about 0.5 minutes (5.1 minutes) and the comparator offset deck about
+6 seconds (0.6 minutes). The logic benches simulate no corner: fsm_bench
+took 0.2 minutes, fsm_reset under 10 seconds and fsm_flow 2.5 minutes on
+two cores. The specification items of ``signoff/aurvex.toml`` took 33
+minutes (1991 s) in all and the three planted faults of that configuration
+11 minutes (644 s). The drawn core's own run, ``signoff run
+signoff/core.toml``, took under a minute, and the whole of ``.ci/run`` took
+47 minutes against a 30-minute aim.
 
 2 Budget
 ========
 
-The bench runs took over 650 minutes in all on the extracted core against a
-budget of 200 CPU-minutes, and the run was stopped by its own time limits, so the
-whole-circuit benches of ``signoff/aurvex.toml`` simulate the core's
-schematic again. On the schematic, the earlier clean-clone CI run took 23
-to 27 minutes a corner for calibrate, and the benches changed since then
-took at tt, each alone or with a few other runs on the machine: bypass 1.9
-minutes (from 12), wakeup about 3 minutes, the single-code threshold deck
-about 1.3 minutes a sample and the three-code threshold deck 3.5 to 4
-minutes. The calibrate bench is still over its share of 60 CPU-minutes
-(about 95 on the schematic), because one whole-circuit run of 121 us needs
-about 300,000 time points. The times of the clean-clone run on the
-schematic core are not recorded here, because that run had not finished
-when this document was written.
+The bench runs took about 262 CPU-minutes against a budget of 200. The
+model benches took 33.9 CPU-minutes against their 40, and the logic benches
+about 8 against their share of 20. The calibrate bench is still the one
+over its share, 110 CPU-minutes against 60, because one whole-circuit run
+of 121 us needs about 300,000 time points. The planted faults rerun the
+detector-threshold and model_q50k benches at every corner on top of this.
+
+On the extracted core the whole-circuit runs take about twice as long (the
+startup bench at tt took 842 s against 457 s, the two runs side by side), and the first clean-clone run on the extracted core
+stopped calibrate at its 90-minute limit at every corner, so the
+whole-circuit benches simulate the core's schematic, as
+``signoff/pending`` lists.

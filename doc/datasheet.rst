@@ -187,8 +187,8 @@ When XIN passes the threshold within the full-code wait, the code freezes
 8 N plus two synchroniser cycles after the enable edge, which is 130 cycles
 or 65 us at N = 16 and a 2 MHz CLK. READY is then asserted, CODE[5:0]
 shows the frozen code, and the search clock is gated off. The calibrated
-XIN swing must lie in 0.4 to 0.7 V peak-to-peak, and the frozen codes are
-expected between 10 and 22 at every corner. A crystal of Q 50,000 needs a
+XIN swing must lie in 0.4 to 0.7 V peak-to-peak, and the frozen codes lie
+between 16 and 24 at the four corners (section 5.1). A crystal of Q 50,000 needs a
 longer time base (WAIT = 9, N = 2048), with the freeze after 8.2 ms.
 
 3.5 Bypass
@@ -251,137 +251,17 @@ pad in each pin. Every result is given at the corners listed below.
 5.1 Results at every corner
 ---------------------------
 
-Each figure below names its view of the core. The extracted columns come
-from the first clean-clone run of ``.ci/run`` on this circuit, with the core
-simulated from its extracted layout (capacitance only) and every other
-block from its schematic. The schematic columns come from single runs of
-``signoff sim signoff/aurvex.toml BENCH --corner C --schematic`` with the
-bench named by the figure (negres, startup and powerdown).
-A cell reads "not run" where that run was not made, or was stopped to free
-the machine and gave no figure. The power-down row is held at ff_cold and
-85 C alone. The results at tt and ss_hot are given below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - tt, schematic
-     - tt, extracted
-     - ss_hot, schematic
-     - ss_hot, extracted
-   * - Negative resistance at 25 MHz, full code (ohm)
-     - 250 min, 500 stretch
-     - 449
-     - 444
-     - 416
-     - 412
-   * - XIN peak-to-peak, motional arm removed (mV)
-     - 10 max
-     - not run
-     - 0.0001
-     - not run
-     - 0.001
-   * - Enable to XIN at 0.7 V peak-to-peak (us)
-     - 12 max
-     - 8.36
-     - 8.50
-     - 8.64
-     - 8.64
-   * - Enable to CLK_OUT at the crystal frequency (us)
-     - 15 max
-     - 1.48
-     - 1.50
-     - 1.77
-     - 1.75
-   * - Bypass duty cycle (%)
-     - 45 to 55
-     - not run
-     - 49.6
-     - not run
-     - 49.6
-   * - Bypass, CLK_OUT off its rail with the clock stopped (V)
-     - 0.12 max
-     - not run
-     - below 0.001
-     - not run
-     - below 0.001
-   * - Bypass static current (uA)
-     - 5 max
-     - not run
-     - 0.004
-     - not run
-     - 0.011
-
-The results at ss_cold and ff_cold are given below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - ss_cold, schematic
-     - ss_cold, extracted
-     - ff_cold, schematic
-     - ff_cold, extracted
-   * - Negative resistance at 25 MHz, full code (ohm)
-     - 250 min, 500 stretch
-     - 490
-     - 486
-     - 484
-     - 479
-   * - XIN peak-to-peak, motional arm removed (mV)
-     - 10 max
-     - not run
-     - 0.009
-     - not run
-     - 0.0
-   * - Enable to XIN at 0.7 V peak-to-peak (us)
-     - 12 max
-     - not run
-     - 7.41
-     - not run
-     - 7.26
-   * - Enable to CLK_OUT at the crystal frequency (us)
-     - 15 max
-     - not run
-     - 2.08
-     - not run
-     - 1.04
-   * - Power-down current at 1.32 V and 85 C (uA)
-     - 1 max, ff_cold only
-     -
-     -
-     - 0.300
-     - 0.298
-   * - Bypass duty cycle (%)
-     - 45 to 55
-     - not run
-     - 49.3
-     - not run
-     - 49.7
-   * - Bypass, CLK_OUT off its rail with the clock stopped (V)
-     - 0.12 max
-     - not run
-     - below 0.001
-     - not run
-     - below 0.001
-   * - Bypass static current (uA)
-     - 5 max
-     - not run
-     - 0.0002
-     - not run
-     - 0.004
-
-The negative resistance meets the 250 ohm row at every corner and misses
-the 500 ohm stretch row, by 88 ohm at ss_hot on the extracted core.
-
-5.2 Results not known yet
--------------------------
-
-The rows below have no figure on this circuit yet. The calibrate bench
-stopped at its 90-minute limit on the extracted core, its schematic run at
-tt was stopped before it gave a figure, and the model is not built yet.
+The schematic figures come from the clean-clone run of ``.ci/run`` on
+commit 9a17530, in which every analog block is simulated from its
+schematic and every specification item was met. The extracted negative
+resistance comes from ``signoff run signoff/core.toml`` in the same run.
+The other extracted figures come from the first clean-clone run on the
+extracted core (capacitance only), made with the same circuit before the
+calibrate bench's replica probe was mended. That run stopped calibrate and
+the three-code threshold bench at their time limits, so those rows have no
+extracted figure. The power-down current of the schematic run is taken with
+the search logic as routed by the flow, fill included, and the extracted
+figure with the synthesised logic. The results are given below.
 
 .. list-table::
    :header-rows: 1
@@ -393,118 +273,182 @@ tt was stopped before it gave a figure, and the model is not built yet.
      - ss_hot
      - ss_cold
      - ff_cold
+   * - Negative resistance at 25 MHz, full code (ohm)
+     - 250 min, 500 stretch
+     - extracted
+     - 444
+     - 412
+     - 486
+     - 479
+   * - 
+     -
+     - schematic
+     - 449
+     - 416
+     - 490
+     - 484
    * - XIN peak-to-peak 120 us after enable, Q 400 (V)
      - 0.4 to 0.7
      - schematic
-     - not run
-     - not run
-     - not run
-     - not run
-   * -
+     - 0.567
+     - 0.612
+     - 0.608
+     - 0.516
+   * - Frozen code
      -
-     - extracted
-     - not run
-     - not run
-     - not run
-     - not run
+     - schematic
+     - 20
+     - 24
+     - 20
+     - 16
    * - Crystal drive level, Q 400 (uW)
      - 100 max
      - schematic
-     - not run
-     - not run
-     - not run
-     - not run
-   * -
-     -
-     - extracted
-     - not run
-     - not run
-     - not run
-     - not run
+     - 24.8
+     - 28.9
+     - 28.7
+     - 20.6
    * - Output duty cycle (%)
      - 45 to 55
      - schematic
-     - not run
-     - not run
-     - not run
-     - not run
-   * -
-     -
-     - extracted
-     - not run
-     - not run
-     - not run
-     - not run
+     - 51.3
+     - 51.2
+     - 51.4
+     - 51.4
    * - Code frozen after enable, Q 400 (us)
      - 70 max
      - schematic
-     - not run
-     - not run
-     - not run
-     - not run
-   * -
-     -
-     - extracted
-     - not run
-     - not run
-     - not run
-     - not run
+     - 64.6
+     - 64.6
+     - 64.6
+     - 64.6
    * - CLK_OUT frequency after calibration (MHz)
      - 24.9 to 25.1
      - schematic
-     - not run
-     - not run
-     - not run
-     - not run
-   * -
-     -
-     - extracted
-     - not run
-     - not run
-     - not run
-     - not run
+     - 24.983
+     - 24.982
+     - 24.984
+     - 24.984
    * - Supply current after calibration (mA)
      - 0.9 max, tt only
      - schematic
-     - not run
+     - 0.275
      -
      -
      -
-   * -
+   * - XIN peak-to-peak, motional arm removed (mV)
+     - 10 max
+     - schematic
+     - 0.0002
+     - 0.0008
+     - 0.0081
+     - 0.0
+   * - 
      -
      - extracted
-     - not run
+     - 0.0001
+     - 0.001
+     - 0.009
+     - 0.0
+   * - Enable to XIN at 0.7 V peak-to-peak (us)
+     - 12 max
+     - schematic
+     - 8.36
+     - 8.64
+     - 7.36
+     - 6.99
+   * - 
+     -
+     - extracted
+     - 8.50
+     - 8.64
+     - 7.41
+     - 7.26
+   * - Enable to CLK_OUT at the crystal frequency (us)
+     - 15 max
+     - schematic
+     - 1.48
+     - 1.77
+     - 2.05
+     - 0.94
+   * - 
+     -
+     - extracted
+     - 1.50
+     - 1.75
+     - 2.08
+     - 1.04
+   * - Power-down current at 1.32 V and 85 C (uA)
+     - 1 max, ff_cold only
+     - schematic, routed logic
      -
      -
      -
-   * - Settled XIN amplitude, model against transistors (%)
-     - 10 max
-     - model
-     - not run
-     - not run
-     - not run
-     - not run
-   * - XIN to 90% of its settled amplitude at full code, Q 50,000 (ms)
-     - 2 max, stretch
-     - model
-     - not run
-     - not run
-     - not run
-     - not run
+     - 0.333
+   * - 
+     -
+     - extracted, synthesised logic
+     -
+     -
+     -
+     - 0.298
+   * - Bypass duty cycle (%)
+     - 45 to 55
+     - schematic
+     - 49.6
+     - 49.6
+     - 49.3
+     - 49.7
+   * - 
+     -
+     - extracted
+     - 49.6
+     - 49.6
+     - 49.3
+     - 49.7
+   * - Bypass, CLK_OUT off its rail with the clock stopped (V)
+     - 0.12 max
+     - schematic
+     - below 0.001
+     - below 0.001
+     - below 0.001
+     - below 0.001
+   * - Bypass static current (uA)
+     - 5 max
+     - schematic
+     - 0.004
+     - 0.011
+     - 0.0002
+     - 0.005
+   * - 
+     -
+     - extracted
+     - 0.004
+     - 0.011
+     - 0.0002
+     - 0.004
+   * - Detector threshold, codes 32, 48 and 63 (V)
+     - 0.47 to 0.67
+     - schematic
+     - 0.584 to 0.596
+     - 0.635 to 0.653
+     - 0.642 to 0.651
+     - 0.532 to 0.537
 
-A plain ngspice run at tt on the schematic core with an earlier state of
-the detector froze code 21 at 0.580 V peak-to-peak, 26.3 uW, 51.3% duty
-cycle, 24.982 MHz, 64.6 us and 0.302 mA. It is not a result of this
-circuit.
+The negative resistance meets the 250 ohm row at every corner and misses
+the 500 ohm stretch row, by 88 ohm at ss_hot on the extracted core. The
+calibrated codes lie between 16 and 24.
 
-5.3 Detector threshold
-----------------------
+5.2 Model
+---------
 
-The detector threshold below is the XIN swing at the first comparator trip,
-with the core driving XIN at codes 32, 48 and 63. It comes from single
-``signoff sim`` runs of the detector_threshold bench made while the
-detector was rebuilt. The core view of their ss_hot and ff_cold runs was
-not recorded, and the extracted CI run stopped this bench at 15 minutes.
+The real-number model takes its drive table, detector curve and enable
+kick from block runs on the transistors at the same corner and runs the
+product's search logic in closed loop. Its figures below come from the
+model and model_q50k benches of the same CI run. The agreement compares the
+settled XIN of the model with a 41 us transistor run of the analog top
+(schematic) at the code that the model froze, from the same full-code
+start.
 
 .. list-table::
    :header-rows: 1
@@ -515,18 +459,80 @@ not recorded, and the extracted CI run stopped this bench at 15 minutes.
      - ss_hot
      - ss_cold
      - ff_cold
-   * - Detector threshold, codes 32, 48 and 63 (V)
-     - 0.47 to 0.67
-     - 0.584 to 0.596
-     - 0.635 to 0.655
-     - 0.642 to 0.651
-     - 0.532 to 0.541
+   * - Settled XIN, model against transistors, Q 400 (%)
+     - 10 max
+     - 3.8
+     - 4.6
+     - 0.6
+     - 2.7
+   * - Code frozen by the model, Q 400, WAIT 2
+     -
+     - 19
+     - 24
+     - 21
+     - 15
+   * - XIN to 90% of its settled swing at full code, Q 50,000 (ms)
+     - 2 max, stretch
+     - 1.81
+     - 1.84
+     - 1.53
+     - 1.79
+   * - Calibrated XIN, Q 50,000, WAIT 9 (V)
+     - 0.4 to 0.7
+     - 0.568
+     - 0.638
+     - 0.626
+     - 0.506
+
+The calibrated swing over the spread of mismatch thresholds and over WAIT
+from 1 to 12 is recorded from the model in Model records, sections 1 and 2. At
+Q 50,000 the code stops changing from WAIT 7 on, and shorter time bases
+freeze codes 15 to 17 at 0.49 to 0.52 V peak-to-peak.
+
+5.3 Search logic
+----------------
+
+The search logic is judged at one corner by its own benches in the same CI
+run. The FSM bench runs the product RTL around the detector model with
+amplitude steps through the threshold in both orders, WAIT 1, 2 and 15, and
+PD, RESET_N and BYPASS in mid-search. The flow routes the switched and the
+always-on parts as two blocks with the kit's stock OpenROAD flow, fill cells
+only, and times them at the slow and fast Liberty corners. The results are
+given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - FSM bench, failed checks
+     - 0
+     - 0 of 200
+   * - Unknown outputs after reset, synthesised netlist
+     - 0
+     - 0
+   * - Routing violations
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast corners, 5% derate (ns)
+     - 0 min
+     - 299.65
+   * - Worst hold slack, slow and fast corners, 5% derate (ns)
+     - 0 min
+     - 0.114
+   * - Derate applied (%)
+     - 5 min
+     - 5.0
 
 5.4 Logic supply
 ----------------
 
-The wake-up bench holds the logic supply and the search logic alone, so it
-has no drawn block and its figures come from the schematic. They are given
+The wake-up bench holds the logic supply and the synthesised search logic
+alone, with no drawn block, so its figures come from the schematic of the
+same CI run. On the routed netlists the bench stops with a time step too
+small at the ss corners, which ``signoff/pending`` lists, and the droop
+there reads 21 to 33 mV from single design runs. The results are given
 below.
 
 .. list-table::
@@ -544,6 +550,12 @@ below.
      - 16.4
      - 16.1
      - 6.9
+   * - VDDL droop under the running search (mV)
+     -
+     - 3.8
+     - 3.1
+     - 3.0
+     - 5.0
    * - Wake-up errors
      - 0
      - 0
@@ -554,10 +566,9 @@ below.
 5.5 Mismatch
 ------------
 
-The mismatch rows are judged at tt on ten fixed-seed samples in the
-extracted-core CI run, as the mean plus and minus three sigma. The detector
-and squarer are simulated from their schematics, and the threshold bench is
-driven by the extracted core. The results are given below.
+The mismatch rows are judged at tt on ten fixed-seed samples of the same CI
+run, as the mean plus and minus three sigma. The threshold bench is driven
+by the core's schematic. The results are given below.
 
 .. list-table::
    :header-rows: 1
@@ -565,19 +576,15 @@ driven by the extracted core. The results are given below.
    * - Figure
      - Limit
      - Mean plus and minus 3 sigma
-     - Status
    * - Detector threshold at code 32 (V)
      - 0.51 to 0.65
-     - 0.565 to 0.605
-     - met
+     - 0.559 to 0.611
    * - Squarer duty cycle at 0.4 V peak-to-peak (%)
      - 45 to 55
      - 50.8 to 51.7
-     - met
    * - Squarer duty cycle at 0.7 V peak-to-peak (%)
      - 45 to 55
      - 50.7 to 51.4
-     - met
 
 6 Crystal margin
 ================

@@ -52,51 +52,75 @@ The IP has the following ports. Digital pins swing between VSS and VDD.
 
 ## 2 Results
 
-Two sets of runs are given. The extracted column comes from the first
-clean-clone run of `.ci/run` on this circuit, with the core simulated from
-its extracted layout (capacitance only) and every other block from its
-schematic. That run stopped calibrate at its 90-minute limit and the
-three-code detector-threshold bench at 15 minutes, so those figures are
-missing there. The schematic column comes from single runs of `signoff sim
-signoff/aurvex.toml BENCH --corner C --schematic`, each named in the
-table. The detector-threshold figures come from single `signoff sim` runs
-made while the detector was rebuilt, and the core view of their ss_hot and
-ff_cold runs (schematic or extracted) was not recorded. The four corners are tt,
-ss_hot, ss_cold and ff_cold, in that order.
+The schematic rows come from the clean-clone run of `.ci/run` on commit
+9a17530 (SIGNOFF PASS for both configurations, 31 of 31 specification items met), in which
+every analog block of `signoff/aurvex.toml` is simulated from its schematic.
+The extracted rows come from `signoff run signoff/core.toml` in the same run
+(negative resistance) and from the first clean-clone run on the extracted
+core, made before the calibrate probe was mended (startup, spurious,
+bypass). The four corners are tt, ss_hot, ss_cold and ff_cold, in that
+order. The datasheet (`doc/datasheet.rst`) gives the same results with the
+curves.
 
 | Row | Limit | View | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
 | Negative resistance, full code (ohm) | 250 min | extracted | 444 | 412 | 486 | 479 | met |
-| | | schematic, negres | 449 | 416 | 490 | 484 | |
+| | | schematic | 449 | 416 | 490 | 484 | |
 | Negative resistance, stretch (ohm) | 500 min | extracted | 444 | 412 | 486 | 479 | missed, stretch |
-| XIN peak-to-peak, motional arm removed (mV) | 10 max | extracted | 0.0001 | 0.001 | 0.009 | 0.0 | met |
-| Enable to XIN at 0.7 V peak-to-peak (us) | 12 max | extracted | 8.50 | 8.64 | 7.41 | 7.26 | met |
-| | | schematic, startup | 8.36 | 8.64 | | | |
-| Enable to CLK_OUT at crystal frequency (us) | 15 max | extracted | 1.50 | 1.75 | 2.08 | 1.04 | met |
-| | | schematic, startup | 1.48 | 1.77 | | | |
-| Power-down current, 1.32 V, 85 C (uA) | 1 max | extracted | | | | 0.298 | met |
-| | | schematic, powerdown | | | | 0.300 | |
-| Bypass duty cycle (%) | 45 to 55 | extracted | 49.6 | 49.6 | 49.3 | 49.7 | met |
-| Bypass, CLK_OUT off its rail with the clock stopped (V) | 0.12 max | extracted | below 0.001 | below 0.001 | below 0.001 | below 0.001 | met |
-| Bypass static current (uA) | 5 max | extracted | 0.004 | 0.011 | 0.0002 | 0.004 | met |
-| Detector threshold, codes 32, 48, 63 (V) | 0.47 to 0.67 | design runs, detector_threshold | 0.584 to 0.596 | 0.635 to 0.655 | 0.642 to 0.651 | 0.532 to 0.541 | met |
-| VDDL settling after PD falls (ns) | 250 max | schematic, wakeup | 10.7 | 16.4 | 16.1 | 6.9 | met |
-| Wake-up errors | 0 | schematic, wakeup | 0 | 0 | 0 | 0 | met |
+| XIN peak-to-peak 120 us after enable, Q 400 (V) | 0.4 to 0.7 | schematic | 0.567 | 0.612 | 0.608 | 0.516 | met |
+| Frozen code | | schematic | 20 | 24 | 20 | 16 | |
+| Drive level, Q 400 (uW) | 100 max | schematic | 24.8 | 28.9 | 28.7 | 20.6 | met |
+| Output duty cycle (%) | 45 to 55 | schematic | 51.3 | 51.2 | 51.4 | 51.4 | met |
+| Code frozen after enable (us) | 70 max | schematic | 64.6 | 64.6 | 64.6 | 64.6 | met |
+| Supply current after calibration (mA) | 0.9 max, tt | schematic | 0.275 | | | | met |
+| CLK_OUT frequency (MHz) | 24.9 to 25.1 | schematic | 24.983 | 24.982 | 24.984 | 24.984 | met |
+| XIN peak-to-peak, motional arm removed (mV) | 10 max | schematic | 0.0002 | 0.0008 | 0.0081 | 0.0 | met |
+| | | extracted | 0.0001 | 0.001 | 0.009 | 0.0 | |
+| Enable to XIN at 0.7 V peak-to-peak (us) | 12 max | schematic | 8.36 | 8.64 | 7.36 | 6.99 | met |
+| | | extracted | 8.50 | 8.64 | 7.41 | 7.26 | |
+| Enable to CLK_OUT at crystal frequency (us) | 15 max | schematic | 1.48 | 1.77 | 2.05 | 0.94 | met |
+| | | extracted | 1.50 | 1.75 | 2.08 | 1.04 | |
+| Power-down current, 1.32 V, 85 C, routed logic (uA) | 1 max | schematic | | | | 0.333 | met |
+| Bypass duty cycle (%) | 45 to 55 | schematic | 49.6 | 49.6 | 49.3 | 49.7 | met |
+| Bypass, CLK_OUT off its rail with the clock stopped (V) | 0.12 max | schematic | below 0.001 | below 0.001 | below 0.001 | below 0.001 | met |
+| Bypass static current (uA) | 5 max | schematic | 0.004 | 0.011 | 0.0002 | 0.005 | met |
+| Detector threshold, codes 32, 48, 63 (V) | 0.47 to 0.67 | schematic | 0.584 to 0.596 | 0.635 to 0.653 | 0.642 to 0.651 | 0.532 to 0.537 | met |
+| VDDL settling after PD falls (ns) | 250 max | schematic | 10.7 | 16.4 | 16.1 | 6.9 | met |
+| Wake-up errors | 0 | schematic | 0 | 0 | 0 | 0 | met |
 
-The schematic runs of startup at ss_cold and ff_cold and of calibrate at tt
-were stopped to free the machine for CI and gave no figure. The calibrate
-rows (XIN swing, drive level, duty cycle, freeze time, supply current and
-clock) have no figure on this circuit yet. A plain ngspice run at tt on the
-schematic core with an earlier state of the detector froze code 21 at
-0.580 V peak-to-peak, 26.3 uW, 51.3% duty cycle, 24.982 MHz, 64.6 us and
-0.302 mA.
+The real-number model (`model/`) takes its drive table, detector curve and
+enable kick from block runs on the transistors at the same corner, and runs
+the product's search logic in closed loop. Its rows come from the same CI
+run. The model error compares the settled XIN of the model with a 41 us
+transistor run of the analog top at the code that the model froze.
 
-The mismatch rows are judged at tt on ten fixed-seed samples, from the
-extracted-core CI run. Each range is the mean plus and minus three sigma.
+| Row | Limit | View | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|---|
+| Settled XIN, model against transistors, Q 400 (%) | 10 max | model and schematic | 3.8 | 4.6 | 0.6 | 2.7 | met |
+| Code frozen by the model, Q 400, WAIT 2 | | model | 19 | 24 | 21 | 15 | |
+| XIN to 90% of settled swing at full code, Q 50,000 (ms) | 2 max, stretch | model | 1.81 | 1.84 | 1.53 | 1.79 | met, stretch |
+| Calibrated XIN, Q 50,000, WAIT 9 (V) | 0.4 to 0.7 | model | 0.568 | 0.638 | 0.626 | 0.506 | met |
+
+The search logic is judged at one corner by its own benches. The FSM bench
+runs the product RTL around the detector model, and the flow routes the
+switched and the always-on parts as two blocks with the kit's stock
+OpenROAD flow at its slow and fast Liberty corners.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Detector threshold at code 32 (V) | 0.51 to 0.65 | 0.565 to 0.605 | met |
+| FSM bench failures | 0 | 0 of 200 checks | met |
+| Unknown outputs after reset, synthesised netlist | 0 | 0 | met |
+| Routing violations | 0 | 0 | met |
+| Worst setup slack, 5% derate (ns) | 0 min | 299.65 | met |
+| Worst hold slack, 5% derate (ns) | 0 min | 0.114 | met |
+| Derate applied (%) | 5 min | 5.0 | met |
+
+The mismatch rows are judged at tt on ten fixed-seed samples in the same CI
+run. Each range is the mean plus and minus three sigma.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| Detector threshold at code 32 (V) | 0.51 to 0.65 | 0.559 to 0.611 | met |
 | Squarer duty cycle at 0.4 V peak-to-peak (%) | 45 to 55 | 50.8 to 51.7 | met |
 | Squarer duty cycle at 0.7 V peak-to-peak (%) | 45 to 55 | 50.7 to 51.4 | met |
 | Comparator input offset before trim, one sigma (mV) | 5 max | 2.34 | met |
