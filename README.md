@@ -131,8 +131,12 @@ The drawn core is signed off on its own by `signoff run signoff/core.toml`
 LVS match, and meets negative resistance at every corner after extraction.
 Its own rule script finds no LU.b or wide-metal spacing violation, and the
 DAC step from code 31 to code 32 is 7.9 to 9.4 uA over ten mismatch samples.
-The corner crossings are recorded in `doc/crossings.rst`. Rows that are not
-met or not built yet stand in `signoff/pending`, which CI prints.
+The corner crossings are recorded in `doc/crossings.rst`. Two parts stand
+open in `signoff/pending`, which CI prints. The whole-circuit benches still
+simulate the core's schematic, because on its extraction they take about
+twice as long and calibrate passed its time limit in CI. The wake-up bench
+still simulates the synthesised logic, because on the routed netlists its
+runs stop with a time step too small at the ss corners.
 
 ![Drawn core](doc/img/core_layout.png)
 
