@@ -27,6 +27,7 @@ FSM_RTL   := $(FSM_PARTS) rtl/aurvex_logic.sv
 FSM_SYN   := $(FSM_BUILD)/aurvex_fsm_syn.v $(FSM_BUILD)/aurvex_aon_syn.v
 FSM_SPICE := $(FSM_BUILD)/aurvex_fsm.sp $(FSM_BUILD)/aurvex_aon.sp
 FSM_TB    := tests/fsm/fsm_tb.sv
+FSM_TASKS := tests/fsm/check_tasks.svh
 
 export FSM_BUILD
 
@@ -53,11 +54,11 @@ $(FSM_BUILD)/aurvex_fsm_cosim.vvp: bench/fsm_cosim.sv $(FSM_RTL) | $(FSM_BUILD)
 $(FSM_SYN) $(FSM_SPICE) &: $(FSM_PARTS) rtl/synth.tcl | $(FSM_BUILD)
 	yosys -q -l $(FSM_BUILD)/synth.log -c rtl/synth.tcl
 
-$(FSM_BUILD)/fsm_tb_rtl.vvp: $(FSM_TB) $(FSM_RTL) | $(FSM_BUILD)
-	$(IVERILOG) -s fsm_tb -o $@ $^ $(CELL_MODELS) 2>&1 | $(KIT_QUIET)
+$(FSM_BUILD)/fsm_tb_rtl.vvp: $(FSM_TB) $(FSM_TASKS) $(FSM_RTL) | $(FSM_BUILD)
+	$(IVERILOG) -I tests/fsm -s fsm_tb -o $@ $(filter %.sv %.v,$^) $(CELL_MODELS) 2>&1 | $(KIT_QUIET)
 
-$(FSM_BUILD)/fsm_tb_netlist.vvp: $(FSM_TB) rtl/aurvex_logic.sv $(FSM_SYN)
-	$(IVERILOG) -s fsm_tb -o $@ $^ $(CELL_MODELS) 2>&1 | $(KIT_QUIET)
+$(FSM_BUILD)/fsm_tb_netlist.vvp: $(FSM_TB) $(FSM_TASKS) rtl/aurvex_logic.sv $(FSM_SYN)
+	$(IVERILOG) -I tests/fsm -s fsm_tb -o $@ $(filter %.sv %.v,$^) $(CELL_MODELS) 2>&1 | $(KIT_QUIET)
 
 test-rtl: $(FSM_BUILD)/fsm_tb_rtl.vvp
 	vvp -n $< | tee $(FSM_BUILD)/fsm_tb_rtl.log

@@ -357,8 +357,8 @@ in power-down, so the always-on block gets no port buffers.
 
 At WAIT 1 and 2 the FSM bench's target code 32 froze at 31, because the
 short bit-5 wait can not resolve a trial just under the threshold after the
-fall from full code. The calibrated codes lie between 10 and 22, so the
-bench sweeps its targets up to 31.
+fall from full code. The calibrated codes lie between 16 and 24 at the four
+corners, so the bench sweeps its targets up to 31.
 
 4.8 Wake-up bench on the routed netlists
 ----------------------------------------

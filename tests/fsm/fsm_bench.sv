@@ -163,23 +163,7 @@ module fsm_bench #(
   int release_cycle;
   always @(posedge clk) cycle++;
 
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL %t: %s", $time, what);
-    end
-  endtask
-
-  task automatic low_phase();
-    @(negedge clk);
-    #(PERIOD / 4);
-  endtask
-
-  task automatic cycles(input int count);
-    repeat (count) @(posedge clk);
-    #(PERIOD / 4);
-  endtask
+  `include "check_tasks.svh"
 
   task automatic mark_release();
     release_cycle = cycle;
@@ -228,7 +212,8 @@ module fsm_bench #(
 
   // Targets stop at 31. The bit-5 trial waits only 0.5 N after the fall from
   // full code, which holds because the core's sizing keeps calibrated codes
-  // between 10 and 22, so the code-32 trial always reads above the threshold.
+  // well under 32 (16 to 24 at the four corners), so the code-32 trial always
+  // reads above the threshold.
   int  sweep[] = '{0, 1, 5, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22,
                    23, 24, 25, 26, 27, 28, 31};
   int  crossings_before;

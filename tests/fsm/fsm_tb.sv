@@ -71,23 +71,7 @@ module fsm_tb;
   always @(code) changes.push_back(cycle - release_cycle);
 
   // Helpers
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL %t: %s", $time, what);
-    end
-  endtask
-
-  task automatic low_phase();
-    @(negedge clk);
-    #(PERIOD / 4);
-  endtask
-
-  task automatic cycles(input int count);
-    repeat (count) @(posedge clk);
-    #(PERIOD / 4);
-  endtask
+  `include "check_tasks.svh"
 
   function automatic int unit(input int value);
     return 4 << value;

@@ -14,7 +14,7 @@ params=tests/cases/model_params_tt.txt
 sources=(tests/fsm/fsm_bench.sv model/aurvex_detector.sv
          rtl/aurvex_fsm.sv rtl/aurvex_aon.sv rtl/aurvex_logic.sv
          "$cells/sg13g2_udp.v" "$cells/sg13g2_stdcell.v")
-for source in "${sources[@]}" "$params"; do
+for source in "${sources[@]}" tests/fsm/check_tasks.svh "$params"; do
   [[ -s $source ]] || { echo "fsm_bench: $source missing" >&2; exit 1; }
 done
 
@@ -28,7 +28,7 @@ for set in short:20 long:1000; do
 
   # Icarus skips the timing paths of the kit models, whose ifnone on edge
   # paths it reports once per cell.
-  iverilog -g2012 -gno-specify -s fsm_bench -Pfsm_bench.DETECTOR_STEP_NS=$step \
+  iverilog -g2012 -gno-specify -I tests/fsm -s fsm_bench -Pfsm_bench.DETECTOR_STEP_NS=$step \
     -o "$work/fsm_bench_$name.vvp" "${sources[@]}" > "$work/build_$name.log" 2>&1 \
     || { grep -v 'sorry: ifnone' "$work/build_$name.log" >&2; exit 1; }
 
