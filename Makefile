@@ -13,7 +13,7 @@ BUILD       := build
 export CELLS
 
 .PHONY: all rtl test-rtl test-netlist test-python sim signoff test
-.PHONY: layout layout-png signoff-core crossings datasheet-curves
+.PHONY: layout layout-png pex signoff-core crossings datasheet-curves
 
 all: rtl
 
@@ -97,6 +97,15 @@ layout:
 layout-png: layout
 	python3 layout/plot.py $(CORE_GDS) doc/img/core_layout.png
 
+# Magic's extraction of the drawn core, and the same with its parallel fingers
+# merged, which the whole-circuit benches simulate
+PEX_CORE := $(BUILD)/pex/core.spice
+
+pex: layout
+	signoff extract signoff/core.toml core
+	mkdir -p $(dir $(PEX_CORE))
+	python3 layout/merge_parallel.py $(BUILD)/extracted/core.spice $(PEX_CORE)
+
 signoff-core: layout
 	signoff run signoff/core.toml
 
@@ -113,13 +122,13 @@ test-python:
 
 CALIBRATE_TT := $(BUILD)/signoff/aurvex.sim.calibrate/spec/calibrate/tt
 
-sim: rtl layout
+sim: rtl pex
 	signoff sim signoff/aurvex.toml calibrate --corner tt
 	mkdir -p $(BUILD)/sim
 	python3 bench/plot_calibrate.py $(CALIBRATE_TT)/calibrate.dat $(BUILD)/sim/calibrate_tt.png
 	@echo "plot: $(BUILD)/sim/calibrate_tt.png"
 
-signoff: rtl layout flow
+signoff: rtl pex flow
 	signoff run signoff/aurvex.toml
 
 # Corner crossings, run once outside CI, figures kept in doc/crossings.rst
@@ -135,7 +144,7 @@ DATASHEET_CORNERS := tt,ss_hot,ss_cold,ff_cold
 DATASHEET_LOADS   := 6,7,8,9,10,11,12,13,14,15,16,17,18
 
 # Outside CI. Two ngspice runs at a time, about a minute in all.
-datasheet-curves: layout
+datasheet-curves: pex
 	signoff sim signoff/aurvex.toml negres_load -j 2 --corner $(DATASHEET_CORNERS) \
 	  --at load_pf=$(DATASHEET_LOADS) --out $(DATASHEET)/negres_load
 	signoff sim signoff/core.toml negres -j 2 --corner $(DATASHEET_CORNERS) \

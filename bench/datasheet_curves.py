@@ -92,7 +92,7 @@ def margin_cell(margin):
 def print_load_tables(sweep, loads, extracted):
     header = ["Load (pF)"] + CORNERS
     rows = [[f"{load:g}"] + [f"{sweep[c][load]:.0f}" for c in CORNERS] for load in loads]
-    print("Negative resistance at 25 MHz, full code, schematic core (ohm)\n")
+    print("Negative resistance at 25 MHz, full code, extracted core (ohm)\n")
     print(list_table(header, rows))
 
     nominal = {c: sweep[c][NOMINAL_PF] for c in CORNERS}
@@ -103,14 +103,14 @@ def print_load_tables(sweep, loads, extracted):
     print("\nLargest ESR for a given margin, nominal load (ohm)\n")
     rows = []
     for margin in (ESSENTIAL, DESIRABLE):
-        rows.append([f"{margin}, schematic"] + [f"{nominal[c] / margin:.0f}" for c in CORNERS])
-        rows.append([f"{margin}, extracted"] + [f"{extracted[c] / margin:.0f}" for c in CORNERS])
-    print(list_table(["Margin, core"] + CORNERS, rows))
+        rows.append([f"{margin}, load sweep"] + [f"{nominal[c] / margin:.0f}" for c in CORNERS])
+        rows.append([f"{margin}, negres bench"] + [f"{extracted[c] / margin:.0f}" for c in CORNERS])
+    print(list_table(["Margin, run"] + CORNERS, rows))
 
     print("\nNegative resistance at the nominal load (ohm)\n")
-    rows = [["schematic"] + [f"{nominal[c]:.0f}" for c in CORNERS],
-            ["extracted"] + [f"{extracted[c]:.0f}" for c in CORNERS]]
-    print(list_table(["Core"] + CORNERS, rows))
+    rows = [["load sweep"] + [f"{nominal[c]:.0f}" for c in CORNERS],
+            ["negres bench"] + [f"{extracted[c]:.0f}" for c in CORNERS]]
+    print(list_table(["Run"] + CORNERS, rows))
 
 
 def print_noise_table(folder):
@@ -155,7 +155,7 @@ def plot(sweep, loads, png):
     ax.axvline(NOMINAL_PF, color="grey", lw=0.8, ls=":")
     ax.set_xlabel("Load capacitance (pF)")
     ax.set_ylabel("|Rn| at 25 MHz (ohm)")
-    ax.set_title("Negative resistance, full code, schematic core", fontsize=10)
+    ax.set_title("Negative resistance, full code, extracted core", fontsize=10)
     ax.set_ylim(bottom=0)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)

@@ -594,7 +594,7 @@ by the core's schematic. The results are given below.
 
 The negative resistance at 25 MHz and full code was swept over the load
 capacitance with the board capacitors scaled in the ratio of 15 pF to
-22 pF, on the schematic core, by ``make datasheet-curves`` on 24 December
+22 pF, on the extracted core, by ``make datasheet-curves`` on 24 December
 2026. The full table and the method are in the Aurvex datasheet curves,
 section 1. Selected points in ohms are given below.
 
@@ -608,44 +608,44 @@ section 1. Selected points in ohms are given below.
      - ff_cold
    * - 6
      - 385
-     - 398
-     - 382
-     - 359
+     - 397
+     - 383
+     - 360
    * - 8
-     - 462
-     - 447
-     - 482
-     - 468
+     - 458
+     - 443
+     - 479
+     - 464
    * - 10
-     - 448
-     - 415
-     - 490
-     - 483
+     - 443
+     - 410
+     - 486
+     - 479
    * - 12
-     - 396
-     - 357
-     - 447
-     - 445
+     - 392
+     - 353
+     - 443
+     - 441
    * - 14
-     - 338
-     - 299
-     - 389
-     - 390
-   * - 16
-     - 286
-     - 250
-     - 333
      - 334
+     - 296
+     - 385
+     - 386
+   * - 16
+     - 283
+     - 248
+     - 330
+     - 331
    * - 18
-     - 242
-     - 210
-     - 284
-     - 286
+     - 239
+     - 208
+     - 281
+     - 283
 
 .. image:: img/negres_load.png
    :width: 600
 
-The negative resistance peaks at 8 to 9 pF and falls to 210 ohm at 18 pF at
+The negative resistance peaks at 8 to 9 pF and falls to 208 ohm at 18 pF at
 ss_hot. A crystal for a load above 16 pF has less than five times margin on
 a 50 ohm ESR at the slow and hot corner.
 

@@ -18,8 +18,9 @@ and at 18 pF they are 28.5 pF and 41.8 pF. The figures are taken at 25 MHz
 for every load, because a crystal cut for a given load runs at its nominal
 frequency in that load.
 
-The figures come from the schematic core. They were made on 24 December
-2026 by ``make datasheet-curves``, which runs ``signoff sim
+The figures come from the extracted core (capacitance only, the netlist
+with its parallel fingers merged that every whole-circuit bench simulates).
+They were made on 24 December 2026 by ``make datasheet-curves``, which runs ``signoff sim
 signoff/aurvex.toml negres_load -j 2 --corner tt,ss_hot,ss_cold,ff_cold
 --at load_pf=6,7,8,9,10,11,12,13,14,15,16,17,18``. The resulting
 negative resistance in ohms is given in the table below.
@@ -34,69 +35,69 @@ negative resistance in ohms is given in the table below.
      - ff_cold
    * - 6
      - 385
-     - 398
-     - 382
-     - 359
-   * - 7
-     - 437
-     - 437
-     - 445
-     - 426
-   * - 8
-     - 462
-     - 447
-     - 482
-     - 468
-   * - 9
-     - 463
-     - 437
-     - 495
-     - 485
-   * - 10
-     - 448
-     - 415
-     - 490
-     - 483
-   * - 11
-     - 425
-     - 387
-     - 472
-     - 468
-   * - 12
-     - 396
-     - 357
-     - 447
-     - 445
-   * - 13
-     - 367
-     - 327
-     - 418
-     - 418
-   * - 14
-     - 338
-     - 299
-     - 389
-     - 390
-   * - 15
-     - 311
-     - 273
+     - 397
+     - 383
      - 360
-     - 361
-   * - 16
-     - 286
-     - 250
-     - 333
+   * - 7
+     - 435
+     - 434
+     - 444
+     - 425
+   * - 8
+     - 458
+     - 443
+     - 479
+     - 464
+   * - 9
+     - 458
+     - 433
+     - 492
+     - 481
+   * - 10
+     - 443
+     - 410
+     - 486
+     - 479
+   * - 11
+     - 420
+     - 382
+     - 468
+     - 463
+   * - 12
+     - 392
+     - 353
+     - 443
+     - 441
+   * - 13
+     - 363
+     - 324
+     - 415
+     - 414
+   * - 14
      - 334
+     - 296
+     - 385
+     - 386
+   * - 15
+     - 308
+     - 271
+     - 357
+     - 358
+   * - 16
+     - 283
+     - 248
+     - 330
+     - 331
    * - 17
-     - 262
-     - 229
-     - 307
-     - 309
+     - 260
+     - 227
+     - 305
+     - 306
    * - 18
-     - 242
-     - 210
-     - 284
-     - 286
+     - 239
+     - 208
+     - 281
+     - 283
 
 .. image:: img/negres_load.png
    :width: 600
@@ -112,9 +113,9 @@ roughly with the square of the load above the peak. Below the peak the
 full-code transconductance of 11 to 15 mS exceeds the optimum
 w (C1 C2 + C0 (C1 + C2)) / C0, which falls to about 11 mS at 6 pF, so the
 first term takes over. Note that the 250 ohm line is crossed near 16 pF at
-ss_hot and near 17.6 pF at tt, so a crystal with a load above 16 pF has
+ss_hot and near 17.5 pF at tt, so a crystal with a load above 16 pF has
 less than five times margin on a 50 ohm ESR at the slow and hot corner. The
-10 pF points lie within 1 ohm of the negres bench, whose board capacitors
+10 pF points lie within 2 ohm of the negres bench, whose board capacitors
 are exactly 15 pF and 22 pF.
 
 2 Negative resistance against ESR
@@ -190,55 +191,58 @@ tt,ss_hot,ss_cold,ff_cold``, run by the same ``make datasheet-curves`` on
      - 4.8 (below 5)
 
 The largest ESR at which a given margin still holds is the negative
-resistance divided by the margin. It is given below in ohms for both views
-of the core, at the nominal load.
+resistance divided by the margin. It is given below in ohms at the nominal
+load, from the load sweep of section 1 and from the negres bench of the
+drawn core, both on the extracted core.
 
 .. list-table::
    :header-rows: 1
 
-   * - Margin, core
+   * - Margin, run
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
-   * - 5, schematic
-     - 90
-     - 83
-     - 98
-     - 97
-   * - 5, extracted
+   * - 5, load sweep
      - 89
      - 82
      - 97
      - 96
-   * - 10, schematic
-     - 45
-     - 42
+   * - 5, negres bench
+     - 89
+     - 82
+     - 97
+     - 96
+   * - 10, load sweep
+     - 44
+     - 41
      - 49
      - 48
-   * - 10, extracted
+   * - 10, negres bench
      - 44
      - 41
      - 49
      - 48
 
 The negative resistance at the nominal load behind both tables is given
-below in ohms. The schematic figures are the 10 pF points of section 1.
+below in ohms. The load-sweep figures are the 10 pF points of section 1,
+taken from the merged netlist; the negres-bench figures are taken from
+Magic's netlist of every finger, as ``signoff/core.toml`` signs it off.
 
 .. list-table::
    :header-rows: 1
 
-   * - Core
+   * - Run
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
-   * - schematic
-     - 448
-     - 415
-     - 490
-     - 483
-   * - extracted
+   * - load sweep
+     - 443
+     - 410
+     - 486
+     - 479
+   * - negres bench
      - 444
      - 412
      - 486

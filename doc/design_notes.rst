@@ -276,10 +276,27 @@ calibrate bench took 44 minutes at tt on it against 23 on the schematic
 clean-clone CI run on the extracted core, with up to 16 ngspice runs on
 eight cores for part of the time, calibrate passed its 90-minute limit at
 every corner and the three-code threshold deck its 15-minute limit. The
-whole-circuit benches therefore simulate the core's schematic again, and
-the drawn core is signed off on its own in ``signoff/core.toml``. The item
-is listed in ``signoff/pending``. Fewer simulated devices (dummies that
-extract as no device) or a shorter calibrate run are needed first.
+whole-circuit benches were therefore put back on the core's schematic for
+a time, with the item listed in ``signoff/pending``.
+
+Cause: not the wiring capacitance but the device count. Every PSP device is
+evaluated at every time point, and Magic writes each amplifier and DAC
+finger as its own device, dummies included, where the schematic has one
+instance with ``ng`` fingers or a few repeated units.
+
+Fix: ``make pex`` runs ``signoff extract`` and ``layout/merge_parallel.py``,
+which writes the same extracted circuit with parallel fingers (same model,
+W, L, gate, bulk and pair of source/drain nets) as one instance with
+``m`` = their count and the mean junction areas, and leaves out the 36
+dummies whose four terminals all sit on VDD. The 681 wiring capacitors stay
+as Magic wrote them. ``signoff/aurvex.toml`` names this netlist in the
+core's ``extracted`` key, so signoff matches it against the schematic
+before the benches use it. The kit's mismatch models scale their sigma by
+``1/sqrt(m W L)``, so a merged device draws the mismatch of its whole width.
+The merged netlist has 71 devices; the negres bench at tt gives 444.39 ohm
+on it and on Magic's netlist alike (against 449.27 on the schematic), and
+the startup bench at tt took 628 s on it against 579 s on the schematic,
+the two runs side by side while a CI run used the other cores.
 
 3.4 Planted circuit fault on the extracted core
 -----------------------------------------------
