@@ -132,7 +132,7 @@ signoff: rtl pex flow
 	signoff run signoff/aurvex.toml
 
 # Corner crossings, run once outside CI, figures kept in doc/crossings.rst
-crossings: rtl layout
+crossings: rtl layout flow
 	signoff run crossings/aurvex_crossings.toml
 
 # ---------------------------------------------------------------------------

@@ -1,7 +1,7 @@
-* Aurvex wake-up bench, search logic on its switched supply
+* Aurvex wake-up bench, routed search logic (fill included) on its switched supply
 .include spice/logic_supply.sp
-.include build/fsm/aurvex_fsm.sp
-.include build/fsm/aurvex_aon.sp
+.include build/flow/aurvex_fsm.sp
+.include build/flow/aurvex_aon.sp
 .include spice/aurvex_logic.sp
 
 * Second-order Gear and trapezoidal integration stop with a time step too
@@ -17,22 +17,19 @@
 * one CLK period and again ends while CLK is high, so the release returns at
 * 3.0 us.
 Vdd   vdd    0     {vdd}
-Vpd   pd_s   0     pwl(0 {vdd} 0.6u {vdd} 0.602u 0 1.85u 0 1.852u {vdd} 2.05u {vdd} 2.052u 0)
-Rpd   pd_s   pd    200
-Cpd   pd     0     20f
-Vbyp  byp_s  0     0
-Rbyp  byp_s  byp   200
-Vrst  rst_s  0     {vdd}
-Rrst  rst_s  rstn  200
-Vclk  clk_s  0     pulse(0 {vdd} 0 1n 1n 249n 500n)
-Rclk  clk_s  clk   200
-Cclkp clk    0     5f
-Vcmp  cmp_s  0     {vdd}
-Rcmp  cmp_s  cmp   200
-Rw3   wait3  0     200
-Rw2   wait2  0     200
-Rw1   wait1  0     200
-Rw0   wait0  0     200
+* The pins are driven straight by their sources. With 200 ohm drivers on the
+* routed netlists the runs stopped with a time step too small at the release
+* edge, at node PD and, with PD driven straight, at node BYP (see the design
+* notes). CLK keeps its 1 ns edges.
+Vpd   pd     0     pwl(0 {vdd} 0.6u {vdd} 0.602u 0 1.85u 0 1.852u {vdd} 2.05u {vdd} 2.052u 0)
+Vbyp  byp    0     0
+Vrst  rstn   0     {vdd}
+Vclk  clk    0     pulse(0 {vdd} 0 1n 1n 249n 500n)
+Vcmp  cmp    0     {vdd}
+Vw3   wait3  0     0
+Vw2   wait2  0     0
+Vw1   wait1  0     0
+Vw0   wait0  0     0
 
 * ---------------------------------------------------------------------------
 * Search logic and its loads
@@ -53,7 +50,10 @@ save v(vdd) v(xlog.vddl) v(xlog.enable) v(ready) v(code5) v(code4) v(code3) v(co
 + v(code1) v(code0)
 
 * The supply starts discharged and the logic settles while PD is high.
-tran 1n 3.3u 0 1n uic
+* The largest step is 0.2 ns: on the routed netlists the runs stopped with a
+* time step too small at a CLK or PD edge at ss_cold with 1 ns, and at tt
+* and ss_cold with 0.5 ns (see the design notes).
+tran 1n 3.3u 0 0.2n uic
 
 * code and READY as numbers
 meas tran vsup find v(vdd) at=0.5u
@@ -89,7 +89,9 @@ let vddl_droop_mv = (vsup - min(vddl_low, vddl_low_back)) * 1e3
 echo "vddl_droop_mv = $&vddl_droop_mv"
 
 * release two CLK edges after each enable edge
-meas tran release_up when v(xlog.enable)=$&half rise=1
+* Taken from the enable edge on, because ENABLE of the routed netlist rises
+* for about 0.1 ns while VDD steps up at time zero.
+meas tran release_up when v(xlog.enable)=$&half rise=1 from=0.601u
 meas tran release_down when v(xlog.enable)=$&half fall=1 from=1.8u
 meas tran release_back when v(xlog.enable)=$&half rise=1 from=1.9u
 

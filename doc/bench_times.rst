@@ -6,11 +6,16 @@ Aurvex bench run times
 ============
 
 The table gives the wall time in minutes of every bench run in the
-clean-clone run of ``.ci/run`` on commit 9a17530, on eight cores, with
-every analog block simulated from its schematic. Each time is taken from
-the run folder, as the time between the command file written at the start
-of the run and the last write of its log. No other simulation shared the
-machine.
+clean-clone run of ``.ci/run`` on commit b0879e5, on eight cores, with the
+drawn core simulated from its extraction (parallel fingers merged) and the
+other analog blocks from their schematics. Each time is taken from the run
+folder, as the time between the command file written at the start of the
+run and the last write of its logs. For most of that run, one to three
+further ngspice runs (trials of the wake-up bench) shared the machine, so
+the times are somewhat longer than the run alone would give. The wake-up
+bench of that run simulated the synthesised logic; on the routed netlists,
+with its 0.2 ns largest step, it took about 17.5 minutes a corner in design
+runs of three corners side by side.
 
 .. list-table::
    :header-rows: 1
@@ -22,59 +27,59 @@ machine.
      - ff_cold
      - Sum (min)
    * - calibrate
-     - 26.9
-     - 25.1
-     - 26.6
-     - 31.1
-     - 109.7
+     - 33.2
+     - 29.4
+     - 33.3
+     - 37.6
+     - 133.5
    * - model
-     - 7.0
-     - 6.5
-     - 6.5
-     - 7.2
-     - 27.2
+     - 8.4
+     - 8.1
+     - 9.0
+     - 9.6
+     - 35.1
    * - model_q50k
-     - 1.7
-     - 1.6
-     - 1.7
-     - 1.7
-     - 6.7
+     - 2.0
+     - 1.9
+     - 2.0
+     - 2.1
+     - 8.0
    * - startup
-     - 6.5
-     - 6.0
-     - 6.9
-     - 7.1
-     - 26.4
+     - 7.8
+     - 7.2
+     - 8.0
+     - 9.6
+     - 32.6
    * - wakeup
+     - 6.4
+     - 6.0
      - 5.8
-     - 5.3
-     - 5.6
      - 5.8
-     - 22.5
+     - 24.0
    * - detector_threshold
-     - 4.5
-     - 3.8
-     - 5.3
-     - 6.3
-     - 20.0
+     - 6.5
+     - 4.9
+     - 6.1
+     - 8.0
+     - 25.5
    * - spurious
-     - 3.7
-     - 3.6
      - 3.5
-     - 3.2
-     - 13.9
+     - 3.5
+     - 3.5
+     - 3.1
+     - 13.6
    * - bypass
-     - 2.4
-     - 2.2
-     - 2.4
-     - 3.0
-     - 9.9
+     - 2.9
+     - 2.8
+     - 3.5
+     - 3.3
+     - 12.5
    * - powerdown
      -
      -
      -
-     - 7.7 (85 C)
-     - 7.7
+     - 5.2 (85 C)
+     - 5.2
    * - negres
      - under 10 s
      - under 10 s
@@ -83,28 +88,34 @@ machine.
      - 0.1
 
 The mismatch benches ran at tt only, ten samples each: the single-code
-threshold deck 0.7 to 0.9 minutes a sample (7.4 minutes), the squarer duty
+threshold deck 0.8 to 0.9 minutes a sample (8.5 minutes), the squarer duty
 deck about 0.5 minutes (5.1 minutes) and the comparator offset deck about
-6 seconds (0.6 minutes). The logic benches simulate no corner: fsm_bench
-took 0.2 minutes, fsm_reset under 10 seconds and fsm_flow 2.5 minutes on
-two cores. The specification items of ``signoff/aurvex.toml`` took 33
-minutes (1991 s) in all and the three planted faults of that configuration
-11 minutes (644 s). The drawn core's own run, ``signoff run
-signoff/core.toml``, took under a minute, and the whole of ``.ci/run`` took
-47 minutes against a 30-minute aim.
+4 seconds (0.7 minutes). The logic benches simulate no corner: fsm_bench
+took 0.3 minutes, fsm_reset under 10 seconds and fsm_flow 3.7 minutes. The
+specification items of ``signoff/aurvex.toml`` took 39 minutes (2369 s) in
+all and the three planted faults of that configuration 12 minutes (712 s).
+The drawn core's own run, ``signoff run signoff/core.toml``, took under a
+minute, and the whole of ``.ci/run`` took 54 minutes against a 30-minute
+aim.
 
 2 Budget
 ========
 
-The bench runs took about 262 CPU-minutes against a budget of 200. The
-model benches took 33.9 CPU-minutes against their 40, and the logic benches
-about 8 against their share of 20. The calibrate bench is still the one
-over its share, 110 CPU-minutes against 60, because one whole-circuit run
-of 121 us needs about 300,000 time points. The planted faults rerun the
-detector-threshold and model_q50k benches at every corner on top of this.
+The bench runs took about 308 CPU-minutes against a budget of 200, with
+the sharing noted above. The model benches took 43.1 CPU-minutes against
+their 40, and the logic benches about 4 against their share of 20. The
+calibrate bench is the one far over its share, 134 CPU-minutes against 60,
+because one whole-circuit run of 121 us needs about 300,000 time points.
+The planted faults rerun the detector-threshold and model_q50k benches at
+every corner on top of this.
 
-On the extracted core the whole-circuit runs take about twice as long (the
-startup bench at tt took 842 s against 457 s, the two runs side by side), and the first clean-clone run on the extracted core
-stopped calibrate at its 90-minute limit at every corner, so the
-whole-circuit benches simulate the core's schematic, as
-``signoff/pending`` lists.
+In the clean-clone run on commit 9a17530, with every analog block from its
+schematic and no other simulation on the machine, the bench runs took about
+262 CPU-minutes (calibrate 110, model benches 33.9) and the whole of
+``.ci/run`` 47 minutes. On Magic's netlist of every finger the whole-circuit
+runs took about twice as long as on the schematic (the startup bench at tt
+842 s against 457 s, the two runs side by side), and the first clean-clone
+run on it stopped calibrate at a 90-minute limit at every corner. On the
+merged netlist the startup bench at tt took 628 s against 579 s on the
+schematic, again side by side (Aurvex design failures and fixes, section
+3.3).

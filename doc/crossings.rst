@@ -130,7 +130,10 @@ backward Euler and takes the settling time as the last time VDDL is more
 than 20 mV under VDD (design note 1.12). It was run again at those two
 corners with ``signoff sim crossings/aurvex_crossings.toml wakeup --corner
 ss_cold_typ,ss_bcs`` and met both rows, and those are the figures given.
-The ff_hot_low and ff_wcs figures come from the first deck.
+The ff_hot_low and ff_wcs figures come from the first deck. All the
+wake-up figures here were taken on the synthesised netlists of the search
+logic; the bench now simulates the routed netlists and was not run again at
+the crossings.
 
 The startup run at ff_wcs passed its 30-minute limit in that run, with
 about 16 ngspice runs sharing eight cores, and gave no figure. It was run

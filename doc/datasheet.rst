@@ -251,17 +251,17 @@ pad in each pin. Every result is given at the corners listed below.
 5.1 Results at every corner
 ---------------------------
 
-The schematic figures come from the clean-clone run of ``.ci/run`` on
-commit 9a17530, in which every analog block is simulated from its
-schematic and every specification item was met. The extracted negative
-resistance comes from ``signoff run signoff/core.toml`` in the same run.
-The other extracted figures come from the first clean-clone run on the
-extracted core (capacitance only), made with the same circuit before the
-calibrate bench's replica probe was mended. That run stopped calibrate and
-the three-code threshold bench at their time limits, so those rows have no
-extracted figure. The power-down current of the schematic run is taken with
-the search logic as routed by the flow, fill included, and the extracted
-figure with the synthesised logic. The results are given below.
+The extracted figures come from the clean-clone run of ``.ci/run`` on
+commit b0879e5 (SIGNOFF PASS for both configurations), in which every bench
+simulates the drawn core from its extraction (capacitance only, with its
+parallel fingers merged by ``make pex``) and the other analog blocks from
+their schematics; the extracted negative resistance comes from ``signoff
+run signoff/core.toml`` in the same run, on Magic's netlist of every finger.
+The schematic figures come from the clean-clone run on commit 9a17530, in
+which every analog block was simulated from its schematic. Both runs met
+every specification item. The power-down current is taken with the search
+logic as routed by the flow, fill included, in both runs. The results are
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -289,12 +289,26 @@ figure with the synthesised logic. The results are given below.
      - 484
    * - XIN peak-to-peak 120 us after enable, Q 400 (V)
      - 0.4 to 0.7
+     - extracted
+     - 0.564
+     - 0.609
+     - 0.623
+     - 0.514
+   * - 
+     -
      - schematic
      - 0.567
      - 0.612
      - 0.608
      - 0.516
    * - Frozen code
+     - 
+     - extracted
+     - 20
+     - 24
+     - 21
+     - 16
+   * - 
      -
      - schematic
      - 20
@@ -303,6 +317,13 @@ figure with the synthesised logic. The results are given below.
      - 16
    * - Crystal drive level, Q 400 (uW)
      - 100 max
+     - extracted
+     - 24.8
+     - 28.8
+     - 30.3
+     - 20.6
+   * - 
+     -
      - schematic
      - 24.8
      - 28.9
@@ -310,6 +331,13 @@ figure with the synthesised logic. The results are given below.
      - 20.6
    * - Output duty cycle (%)
      - 45 to 55
+     - extracted
+     - 51.3
+     - 51.2
+     - 51.4
+     - 51.4
+   * - 
+     -
      - schematic
      - 51.3
      - 51.2
@@ -317,6 +345,13 @@ figure with the synthesised logic. The results are given below.
      - 51.4
    * - Code frozen after enable, Q 400 (us)
      - 70 max
+     - extracted
+     - 64.6
+     - 64.6
+     - 64.6
+     - 64.6
+   * - 
+     -
      - schematic
      - 64.6
      - 64.6
@@ -324,6 +359,13 @@ figure with the synthesised logic. The results are given below.
      - 64.6
    * - CLK_OUT frequency after calibration (MHz)
      - 24.9 to 25.1
+     - extracted
+     - 24.980
+     - 24.980
+     - 24.982
+     - 24.982
+   * - 
+     -
      - schematic
      - 24.983
      - 24.982
@@ -331,6 +373,13 @@ figure with the synthesised logic. The results are given below.
      - 24.984
    * - Supply current after calibration (mA)
      - 0.9 max, tt only
+     - extracted
+     - 0.275
+     -
+     -
+     -
+   * - 
+     -
      - schematic
      - 0.275
      -
@@ -338,76 +387,83 @@ figure with the synthesised logic. The results are given below.
      -
    * - XIN peak-to-peak, motional arm removed (mV)
      - 10 max
+     - extracted
+     - 0.0001
+     - 0.001
+     - 0.0092
+     - 0.0
+   * - 
+     -
      - schematic
      - 0.0002
      - 0.0008
      - 0.0081
      - 0.0
-   * - 
-     -
-     - extracted
-     - 0.0001
-     - 0.001
-     - 0.009
-     - 0.0
    * - Enable to XIN at 0.7 V peak-to-peak (us)
      - 12 max
-     - schematic
-     - 8.36
-     - 8.64
-     - 7.36
-     - 6.99
-   * - 
-     -
      - extracted
      - 8.50
      - 8.64
      - 7.41
      - 7.26
-   * - Enable to CLK_OUT at the crystal frequency (us)
-     - 15 max
-     - schematic
-     - 1.48
-     - 1.77
-     - 2.05
-     - 0.94
    * - 
      -
+     - schematic
+     - 8.36
+     - 8.64
+     - 7.36
+     - 6.99
+   * - Enable to CLK_OUT at the crystal frequency (us)
+     - 15 max
      - extracted
      - 1.50
      - 1.75
      - 2.08
      - 1.04
-   * - Power-down current at 1.32 V and 85 C (uA)
+   * - 
+     -
+     - schematic
+     - 1.48
+     - 1.77
+     - 2.05
+     - 0.94
+   * - Power-down current at 1.32 V and 85 C, routed logic (uA)
      - 1 max, ff_cold only
-     - schematic, routed logic
+     - extracted
+     -
+     -
+     -
+     - 0.331
+   * - 
+     -
+     - schematic
      -
      -
      -
      - 0.333
-   * - 
-     -
-     - extracted, synthesised logic
-     -
-     -
-     -
-     - 0.298
    * - Bypass duty cycle (%)
      - 45 to 55
-     - schematic
+     - extracted
      - 49.6
      - 49.6
      - 49.3
      - 49.7
    * - 
      -
-     - extracted
+     - schematic
      - 49.6
      - 49.6
      - 49.3
      - 49.7
    * - Bypass, CLK_OUT off its rail with the clock stopped (V)
      - 0.12 max
+     - extracted
+     - below 0.001
+     - below 0.001
+     - below 0.001
+     - below 0.001
+   * - 
+     -
      - schematic
      - below 0.001
      - below 0.001
@@ -415,20 +471,27 @@ figure with the synthesised logic. The results are given below.
      - below 0.001
    * - Bypass static current (uA)
      - 5 max
-     - schematic
-     - 0.004
-     - 0.011
-     - 0.0002
-     - 0.005
-   * - 
-     -
      - extracted
      - 0.004
      - 0.011
      - 0.0002
      - 0.004
+   * - 
+     -
+     - schematic
+     - 0.004
+     - 0.011
+     - 0.0002
+     - 0.005
    * - Detector threshold, codes 32, 48 and 63 (V)
      - 0.47 to 0.67
+     - extracted
+     - 0.584 to 0.600
+     - 0.635 to 0.655
+     - 0.641 to 0.651
+     - 0.532 to 0.541
+   * - 
+     -
      - schematic
      - 0.584 to 0.596
      - 0.635 to 0.653
@@ -437,7 +500,9 @@ figure with the synthesised logic. The results are given below.
 
 The negative resistance meets the 250 ohm row at every corner and misses
 the 500 ohm stretch row, by 88 ohm at ss_hot on the extracted core. The
-calibrated codes lie between 16 and 24.
+calibrated codes lie between 16 and 24 in both views. The extracted core
+moves the calibrated XIN swing by 15 mV at most (ss_cold, where the search
+froze one code higher) and the start-up time by 0.27 us at most (ff_cold).
 
 5.2 Model
 ---------
@@ -445,10 +510,10 @@ calibrated codes lie between 16 and 24.
 The real-number model takes its drive table, detector curve and enable
 kick from block runs on the transistors at the same corner and runs the
 product's search logic in closed loop. Its figures below come from the
-model and model_q50k benches of the same CI run. The agreement compares the
-settled XIN of the model with a 41 us transistor run of the analog top
-(schematic) at the code that the model froze, from the same full-code
-start.
+model and model_q50k benches of the CI run on commit b0879e5. The
+agreement compares the settled XIN of the model with a 41 us transistor run
+of the analog top (extracted core, other blocks from their schematics) at
+the code that the model froze, from the same full-code start.
 
 .. list-table::
    :header-rows: 1
@@ -473,16 +538,16 @@ start.
      - 15
    * - XIN to 90% of its settled swing at full code, Q 50,000 (ms)
      - 2 max, stretch
-     - 1.81
-     - 1.84
+     - 1.83
+     - 1.86
      - 1.53
-     - 1.79
+     - 1.80
    * - Calibrated XIN, Q 50,000, WAIT 9 (V)
      - 0.4 to 0.7
-     - 0.568
-     - 0.638
-     - 0.626
-     - 0.506
+     - 0.565
+     - 0.635
+     - 0.624
+     - 0.504
 
 The calibrated swing over the spread of mismatch thresholds and over WAIT
 from 1 to 12 is recorded from the model in Model records, sections 1 and 2. At
@@ -492,8 +557,8 @@ freeze codes 15 to 17 at 0.49 to 0.52 V peak-to-peak.
 5.3 Search logic
 ----------------
 
-The search logic is judged at one corner by its own benches in the same CI
-run. The FSM bench runs the product RTL around the detector model with
+The search logic is judged at one corner by its own benches in the CI run
+on commit b0879e5. The FSM bench runs the product RTL around the detector model with
 amplitude steps through the threshold in both orders, WAIT 1, 2 and 15, and
 PD, RESET_N and BYPASS in mid-search. The flow routes the switched and the
 always-on parts as two blocks with the kit's stock OpenROAD flow, fill cells
@@ -528,12 +593,13 @@ given below.
 5.4 Logic supply
 ----------------
 
-The wake-up bench holds the logic supply and the synthesised search logic
-alone, with no drawn block, so its figures come from the schematic of the
-same CI run. On the routed netlists the bench stops with a time step too
-small at the ss corners, which ``signoff/pending`` lists, and the droop
-there reads 21 to 33 mV from single design runs. The results are given
-below.
+The wake-up bench holds the logic supply and the search logic as routed by
+the flow, fill included, alone, with no drawn block. Its figures come from
+design runs on commit b0879e5 with the bench as it now stands:
+``signoff sim signoff/aurvex.toml wakeup --corner tt,ss_hot,ff_cold`` and a
+plain ngspice run of the same deck at ss_cold. The CI run on b0879e5 still
+simulated the synthesised netlists, which gave 10.7, 16.4, 16.1 and 6.9 ns
+and a droop of 3 to 5 mV. The results are given below.
 
 .. list-table::
    :header-rows: 1
@@ -546,16 +612,16 @@ below.
      - ff_cold
    * - VDDL settling after PD falls (ns)
      - 250 max
-     - 10.7
-     - 16.4
-     - 16.1
-     - 6.9
+     - 11.8
+     - 17.9
+     - 16.8
+     - 7.6
    * - VDDL droop under the running search (mV)
      -
-     - 3.8
-     - 3.1
-     - 3.0
-     - 5.0
+     - 27.0
+     - 21.9
+     - 21.2
+     - 32.6
    * - Wake-up errors
      - 0
      - 0
@@ -566,9 +632,9 @@ below.
 5.5 Mismatch
 ------------
 
-The mismatch rows are judged at tt on ten fixed-seed samples of the same CI
-run, as the mean plus and minus three sigma. The threshold bench is driven
-by the core's schematic. The results are given below.
+The mismatch rows are judged at tt on ten fixed-seed samples of the CI run
+on commit b0879e5, as the mean plus and minus three sigma. The threshold
+bench is driven by the extracted core. The results are given below.
 
 .. list-table::
    :header-rows: 1
@@ -578,7 +644,7 @@ by the core's schematic. The results are given below.
      - Mean plus and minus 3 sigma
    * - Detector threshold at code 32 (V)
      - 0.51 to 0.65
-     - 0.559 to 0.611
+     - 0.559 to 0.610
    * - Squarer duty cycle at 0.4 V peak-to-peak (%)
      - 45 to 55
      - 50.8 to 51.7

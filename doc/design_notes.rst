@@ -388,9 +388,34 @@ small at node PD at the release edge, at ss_hot and ss_cold (1.5 and
 3.0 us) with PD driven through 200 ohm and 20 fF, and at tt with 2 kohm and
 50 fF, where the ss corners completed with every check met. A larger PD
 load and a shunt capacitance on every node did not help. The wake-up bench
-therefore still simulates the synthesised netlists, where it completes at
-every corner, and the routed wake-up is listed in ``signoff/pending``. The
-power-down bench simulates the routed netlists.
+therefore simulated the synthesised netlists for a time, where it completes
+at every corner, and the routed wake-up was listed in ``signoff/pending``.
+The power-down bench simulates the routed netlists.
+
+Later runs, each a ``signoff sim`` of the wake-up bench on the routed
+netlists or a plain ngspice copy of its ss_cold deck, moved the stop from
+node to node. With PD driven straight by its source the ss_hot run
+completed, and tt and ss_cold stopped at node BYP (200 ohm, no capacitor) at
+the release edge. With every pin driven straight tt completed, and ss_cold
+stopped at node VDDL at the first release edge (1.0 us). At ss_cold an
+iteration limit of 100 per time point, gmin steps with a lower abstol, a
+larger gmin with rshunt, trapezoidal and second-order Gear integration (the
+last two stopped at the header turn-on) all stopped as well. A largest
+time step of 0.2 ns instead of 1 ns ran through at every corner; 0.5 ns
+stopped at tt (PD rising, 1.85 us) and ss_cold (1.5 us).
+
+Cause, as far as these runs show: the stop follows the largest step that the solver takes into the
+clock and PD edges of the routed logic, whose clock tree and repair buffers
+draw their current from VDDL at once, not a node of the circuit; the node
+that ngspice names is the one with the largest error at that step. Fix: the
+bench drives its pins straight by their sources, takes the release from
+the enable edge on (ENABLE of the routed netlist rises for about 0.1 ns
+while VDD steps up at time zero) and limits the step to 0.2 ns. On the
+routed netlists it then met both rows at the four corners: VDDL settles in
+11.8, 17.9, 16.8 and 7.6 ns at tt, ss_hot, ss_cold and ff_cold, with a droop
+of 27, 22, 21 and 33 mV, and no wake-up error (``signoff sim
+signoff/aurvex.toml wakeup --corner tt,ss_hot,ff_cold`` and the plain
+ngspice run at ss_cold). A run takes about 17 minutes a corner against 6.
 
 4.9 VDDL droop with the clock tree
 ----------------------------------

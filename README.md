@@ -52,41 +52,59 @@ The IP has the following ports. Digital pins swing between VSS and VDD.
 
 ## 2 Results
 
-The schematic rows come from the clean-clone run of `.ci/run` on commit
-9a17530 (SIGNOFF PASS for both configurations, 31 of 31 specification items met), in which
-every analog block of `signoff/aurvex.toml` is simulated from its schematic.
-The extracted rows come from `signoff run signoff/core.toml` in the same run
-(negative resistance) and from the first clean-clone run on the extracted
-core, made before the calibrate probe was mended (startup, spurious,
-bypass). The four corners are tt, ss_hot, ss_cold and ff_cold, in that
-order. The datasheet (`doc/datasheet.rst`) gives the same results with the
-curves.
+The extracted rows come from the clean-clone run of `.ci/run` on commit
+b0879e5 (SIGNOFF PASS for both configurations, 31 of 31 specification items
+met), in which every bench of `signoff/aurvex.toml` simulates the drawn core
+from its extraction (capacitance only, parallel fingers merged by
+`make pex`) and the other analog blocks from their schematics. The
+schematic rows come from the clean-clone run on commit 9a17530, in which
+every analog block was simulated from its schematic. The four corners are
+tt, ss_hot, ss_cold and ff_cold, in that order. The datasheet
+(`doc/datasheet.rst`) gives the same results with the curves.
 
 | Row | Limit | View | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
 | Negative resistance, full code (ohm) | 250 min | extracted | 444 | 412 | 486 | 479 | met |
 | | | schematic | 449 | 416 | 490 | 484 | |
 | Negative resistance, stretch (ohm) | 500 min | extracted | 444 | 412 | 486 | 479 | missed, stretch |
-| XIN peak-to-peak 120 us after enable, Q 400 (V) | 0.4 to 0.7 | schematic | 0.567 | 0.612 | 0.608 | 0.516 | met |
-| Frozen code | | schematic | 20 | 24 | 20 | 16 | |
-| Drive level, Q 400 (uW) | 100 max | schematic | 24.8 | 28.9 | 28.7 | 20.6 | met |
-| Output duty cycle (%) | 45 to 55 | schematic | 51.3 | 51.2 | 51.4 | 51.4 | met |
-| Code frozen after enable (us) | 70 max | schematic | 64.6 | 64.6 | 64.6 | 64.6 | met |
-| Supply current after calibration (mA) | 0.9 max, tt | schematic | 0.275 | | | | met |
-| CLK_OUT frequency (MHz) | 24.9 to 25.1 | schematic | 24.983 | 24.982 | 24.984 | 24.984 | met |
-| XIN peak-to-peak, motional arm removed (mV) | 10 max | schematic | 0.0002 | 0.0008 | 0.0081 | 0.0 | met |
-| | | extracted | 0.0001 | 0.001 | 0.009 | 0.0 | |
-| Enable to XIN at 0.7 V peak-to-peak (us) | 12 max | schematic | 8.36 | 8.64 | 7.36 | 6.99 | met |
-| | | extracted | 8.50 | 8.64 | 7.41 | 7.26 | |
-| Enable to CLK_OUT at crystal frequency (us) | 15 max | schematic | 1.48 | 1.77 | 2.05 | 0.94 | met |
-| | | extracted | 1.50 | 1.75 | 2.08 | 1.04 | |
-| Power-down current, 1.32 V, 85 C, routed logic (uA) | 1 max | schematic | | | | 0.333 | met |
-| Bypass duty cycle (%) | 45 to 55 | schematic | 49.6 | 49.6 | 49.3 | 49.7 | met |
-| Bypass, CLK_OUT off its rail with the clock stopped (V) | 0.12 max | schematic | below 0.001 | below 0.001 | below 0.001 | below 0.001 | met |
-| Bypass static current (uA) | 5 max | schematic | 0.004 | 0.011 | 0.0002 | 0.005 | met |
-| Detector threshold, codes 32, 48, 63 (V) | 0.47 to 0.67 | schematic | 0.584 to 0.596 | 0.635 to 0.653 | 0.642 to 0.651 | 0.532 to 0.537 | met |
-| VDDL settling after PD falls (ns) | 250 max | schematic | 10.7 | 16.4 | 16.1 | 6.9 | met |
-| Wake-up errors | 0 | schematic | 0 | 0 | 0 | 0 | met |
+| XIN peak-to-peak 120 us after enable, Q 400 (V) | 0.4 to 0.7 | extracted | 0.564 | 0.609 | 0.623 | 0.514 | met |
+| | | schematic | 0.567 | 0.612 | 0.608 | 0.516 | |
+| Frozen code | | extracted | 20 | 24 | 21 | 16 | |
+| | | schematic | 20 | 24 | 20 | 16 | |
+| Drive level, Q 400 (uW) | 100 max | extracted | 24.8 | 28.8 | 30.3 | 20.6 | met |
+| | | schematic | 24.8 | 28.9 | 28.7 | 20.6 | |
+| Output duty cycle (%) | 45 to 55 | extracted | 51.3 | 51.2 | 51.4 | 51.4 | met |
+| | | schematic | 51.3 | 51.2 | 51.4 | 51.4 | |
+| Code frozen after enable (us) | 70 max | extracted | 64.6 | 64.6 | 64.6 | 64.6 | met |
+| | | schematic | 64.6 | 64.6 | 64.6 | 64.6 | |
+| Supply current after calibration (mA) | 0.9 max, tt | extracted | 0.275 | | | | met |
+| | | schematic | 0.275 | | | | |
+| CLK_OUT frequency (MHz) | 24.9 to 25.1 | extracted | 24.980 | 24.980 | 24.982 | 24.982 | met |
+| | | schematic | 24.983 | 24.982 | 24.984 | 24.984 | |
+| XIN peak-to-peak, motional arm removed (mV) | 10 max | extracted | 0.0001 | 0.001 | 0.0092 | 0.0 | met |
+| | | schematic | 0.0002 | 0.0008 | 0.0081 | 0.0 | |
+| Enable to XIN at 0.7 V peak-to-peak (us) | 12 max | extracted | 8.50 | 8.64 | 7.41 | 7.26 | met |
+| | | schematic | 8.36 | 8.64 | 7.36 | 6.99 | |
+| Enable to CLK_OUT at crystal frequency (us) | 15 max | extracted | 1.50 | 1.75 | 2.08 | 1.04 | met |
+| | | schematic | 1.48 | 1.77 | 2.05 | 0.94 | |
+| Power-down current, 1.32 V, 85 C, routed logic (uA) | 1 max | extracted | | | | 0.331 | met |
+| | | schematic | | | | 0.333 | |
+| Bypass duty cycle (%) | 45 to 55 | extracted | 49.6 | 49.6 | 49.3 | 49.7 | met |
+| | | schematic | 49.6 | 49.6 | 49.3 | 49.7 | |
+| Bypass, CLK_OUT off its rail with the clock stopped (V) | 0.12 max | extracted | below 0.001 | below 0.001 | below 0.001 | below 0.001 | met |
+| | | schematic | below 0.001 | below 0.001 | below 0.001 | below 0.001 | |
+| Bypass static current (uA) | 5 max | extracted | 0.004 | 0.011 | 0.0002 | 0.004 | met |
+| | | schematic | 0.004 | 0.011 | 0.0002 | 0.005 | |
+| Detector threshold, codes 32, 48, 63 (V) | 0.47 to 0.67 | extracted | 0.584 to 0.600 | 0.635 to 0.655 | 0.641 to 0.651 | 0.532 to 0.541 | met |
+| | | schematic | 0.584 to 0.596 | 0.635 to 0.653 | 0.642 to 0.651 | 0.532 to 0.537 | |
+| VDDL settling after PD falls (ns) | 250 max | routed logic | 11.8 | 17.9 | 16.8 | 7.6 | met |
+| Wake-up errors | 0 | routed logic | 0 | 0 | 0 | 0 | met |
+
+The wake-up bench simulates the logic supply and the search logic as routed,
+fill included, with no core, so it has one view. Its figures come from
+design runs of the bench as it now stands (`signoff sim signoff/aurvex.toml
+wakeup` at tt, ss_hot and ff_cold, and a plain ngspice run of the same deck
+at ss_cold); the CI run on b0879e5 still simulated the synthesised logic.
 
 The real-number model (`model/`) takes its drive table, detector curve and
 enable kick from block runs on the transistors at the same corner, and runs
@@ -96,10 +114,10 @@ transistor run of the analog top at the code that the model froze.
 
 | Row | Limit | View | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Settled XIN, model against transistors, Q 400 (%) | 10 max | model and schematic | 3.8 | 4.6 | 0.6 | 2.7 | met |
+| Settled XIN, model against transistors, Q 400 (%) | 10 max | model and extracted core | 3.8 | 4.6 | 0.6 | 2.7 | met |
 | Code frozen by the model, Q 400, WAIT 2 | | model | 19 | 24 | 21 | 15 | |
-| XIN to 90% of settled swing at full code, Q 50,000 (ms) | 2 max, stretch | model | 1.81 | 1.84 | 1.53 | 1.79 | met, stretch |
-| Calibrated XIN, Q 50,000, WAIT 9 (V) | 0.4 to 0.7 | model | 0.568 | 0.638 | 0.626 | 0.506 | met |
+| XIN to 90% of settled swing at full code, Q 50,000 (ms) | 2 max, stretch | model | 1.83 | 1.86 | 1.53 | 1.80 | met, stretch |
+| Calibrated XIN, Q 50,000, WAIT 9 (V) | 0.4 to 0.7 | model | 0.565 | 0.635 | 0.624 | 0.504 | met |
 
 The search logic is judged at one corner by its own benches. The FSM bench
 runs the product RTL around the detector model, and the flow routes the
@@ -116,11 +134,11 @@ OpenROAD flow at its slow and fast Liberty corners.
 | Derate applied (%) | 5 min | 5.0 | met |
 
 The mismatch rows are judged at tt on ten fixed-seed samples in the same CI
-run. Each range is the mean plus and minus three sigma.
+run (b0879e5). Each range is the mean plus and minus three sigma.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Detector threshold at code 32 (V) | 0.51 to 0.65 | 0.559 to 0.611 | met |
+| Detector threshold at code 32 (V) | 0.51 to 0.65 | 0.559 to 0.610 | met |
 | Squarer duty cycle at 0.4 V peak-to-peak (%) | 45 to 55 | 50.8 to 51.7 | met |
 | Squarer duty cycle at 0.7 V peak-to-peak (%) | 45 to 55 | 50.7 to 51.4 | met |
 | Comparator input offset before trim, one sigma (mV) | 5 max | 2.34 | met |
@@ -131,12 +149,12 @@ The drawn core is signed off on its own by `signoff run signoff/core.toml`
 LVS match, and meets negative resistance at every corner after extraction.
 Its own rule script finds no LU.b or wide-metal spacing violation, and the
 DAC step from code 31 to code 32 is 7.9 to 9.4 uA over ten mismatch samples.
-The corner crossings are recorded in `doc/crossings.rst`. Two parts stand
-open in `signoff/pending`, which CI prints. The whole-circuit benches still
-simulate the core's schematic, because on its extraction they take about
-twice as long and calibrate passed its time limit in CI. The wake-up bench
-still simulates the synthesised logic, because on the routed netlists its
-runs stop with a time step too small at the ss corners.
+The whole-circuit benches take the same extraction with the parallel
+fingers merged into one instance each and the shorted dummies left out
+(`layout/merge_parallel.py`), which signoff matches against the schematic;
+on Magic's netlist of every finger they took about twice as long. The
+corner crossings are recorded in `doc/crossings.rst`. `signoff/pending`,
+which CI prints, holds no open row or part.
 
 ![Drawn core](doc/img/core_layout.png)
 
@@ -156,6 +174,7 @@ means that everything that failed stands in `signoff/pending`.
 ```
 make sim     # calibrate bench at the typical corner, plot in build/sim/calibrate_tt.png
 make layout  # drawn core in build/gds/core.gds
+make pex     # its extraction, and the same with parallel fingers merged, in build/pex/core.spice
 make flow    # search logic through the stock OpenROAD flow, routed SPICE in build/flow
 make test    # logic and Python tests, signoff run on signoff/core.toml, then on signoff/aurvex.toml
 make crossings         # corner crossings, outside CI
@@ -163,7 +182,7 @@ make model-records     # model sweeps of threshold spread and WAIT, doc/model_re
 make datasheet-curves  # negative resistance against load, jitter estimate, comparator offset
 ```
 
-`make sim` takes about 25 minutes on one core. The run times of `make
+`make sim` takes about 30 minutes on one core. The run times of `make
 test` are given in `doc/bench_times.rst`.
 
 ## 4 Contents
@@ -176,7 +195,7 @@ The repository is laid out as follows.
 | rtl/ | search FSM, always-on part and logic top (SystemVerilog) and their Yosys script |
 | model/ | real-number SystemVerilog model (crystal envelope, detector and comparator, closed loop with the product RTL) and its bench script |
 | flow/ | configuration, constraints and scripts of the stock OpenROAD flow for both logic parts |
-| layout/ | klayout.db scripts: the drawn core, the own rule checks and the layout plot |
+| layout/ | klayout.db scripts: the drawn core, the own rule checks and the layout plot; the merge of parallel fingers in the extracted netlist |
 | crossings/ | configuration of the corner crossings, run outside CI |
 | bench/ | ngspice benches, bench models of the crystal, board and bias generator, the d_cosim wrapper and the waveform measurements |
 | tests/ | FSM testbenches (sequencing, bench around the model, reset), measurement, model and rule-script tests, test inputs in tests/cases, planted faults |
