@@ -595,9 +595,8 @@ given below.
 
 The wake-up bench holds the logic supply and the search logic as routed by
 the flow, fill included, alone, with no drawn block. Its figures come from
-design runs on commit b0879e5 with the bench as it now stands:
-``signoff sim signoff/aurvex.toml wakeup --corner tt,ss_hot,ff_cold`` and a
-plain ngspice run of the same deck at ss_cold. The CI run on b0879e5 still
+the clean-clone run of ``.ci/run`` on commit aec3c22, which gave every other
+figure of this section 5 unchanged from b0879e5. The run on b0879e5 still
 simulated the synthesised netlists, which gave 10.7, 16.4, 16.1 and 6.9 ns
 and a droop of 3 to 5 mV. The results are given below.
 

@@ -101,10 +101,10 @@ tt, ss_hot, ss_cold and ff_cold, in that order. The datasheet
 | Wake-up errors | 0 | routed logic | 0 | 0 | 0 | 0 | met |
 
 The wake-up bench simulates the logic supply and the search logic as routed,
-fill included, with no core, so it has one view. Its figures come from
-design runs of the bench as it now stands (`signoff sim signoff/aurvex.toml
-wakeup` at tt, ss_hot and ff_cold, and a plain ngspice run of the same deck
-at ss_cold); the CI run on b0879e5 still simulated the synthesised logic.
+fill included, with no core, so it has one view. Its figures come from the
+clean-clone run of `.ci/run` on commit aec3c22 (SIGNOFF PASS for both
+configurations, 31 of 31 items met, every other figure the same as on
+b0879e5); the run on b0879e5 still simulated the synthesised logic.
 
 The real-number model (`model/`) takes its drive table, detector curve and
 enable kick from block runs on the transistors at the same corner, and runs
