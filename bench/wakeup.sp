@@ -5,8 +5,9 @@
 .include spice/aurvex_logic.sp
 
 * Second-order Gear and trapezoidal integration stop with a time step too
-* small at node PD when the header turns on at the ss corners, so this deck
-* integrates by backward Euler.
+* small when the header turns on at the ss corners (at node PD with a 200 ohm
+* PD driver, at node VDDL with PD driven straight), so this deck integrates
+* by backward Euler.
 .option method=gear maxord=1
 
 * ---------------------------------------------------------------------------

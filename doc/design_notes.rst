@@ -404,10 +404,11 @@ last two stopped at the header turn-on) all stopped as well. A largest
 time step of 0.2 ns instead of 1 ns ran through at every corner; 0.5 ns
 stopped at tt (PD rising, 1.85 us) and ss_cold (1.5 us).
 
-Cause, as far as these runs show: the stop follows the largest step that the solver takes into the
-clock and PD edges of the routed logic, whose clock tree and repair buffers
-draw their current from VDDL at once, not a node of the circuit; the node
-that ngspice names is the one with the largest error at that step. Fix: the
+Cause, as far as these runs show: the stop follows the largest step that
+the solver takes into the clock and PD edges of the routed logic, whose
+clock tree and repair buffers draw their current from VDDL at once, not a
+node of the circuit; the node that ngspice names is the one with the
+largest error at that step. Fix: the
 bench drives its pins straight by their sources, takes the release from
 the enable edge on (ENABLE of the routed netlist rises for about 0.1 ns
 while VDD steps up at time zero) and limits the step to 0.2 ns. On the
@@ -415,7 +416,9 @@ routed netlists it then met both rows at the four corners: VDDL settles in
 11.8, 17.9, 16.8 and 7.6 ns at tt, ss_hot, ss_cold and ff_cold, with a droop
 of 27, 22, 21 and 33 mV, and no wake-up error (``signoff sim
 signoff/aurvex.toml wakeup --corner tt,ss_hot,ff_cold`` and the plain
-ngspice run at ss_cold). A run takes about 17 minutes a corner against 6.
+ngspice run at ss_cold). A run took about 17 minutes a corner in those
+design runs and about 20 in the clean-clone CI run on commit aec3c22,
+against 6 on the synthesised netlists.
 
 4.9 VDDL droop with the clock tree
 ----------------------------------
