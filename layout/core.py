@@ -355,32 +355,25 @@ def logic_devices():
     nmos_list = []
     pmos_list = []
     for bit in range(5, -1, -1):
-        code, onb, on, gate, mid = (f"CODE{bit}", f"onb{bit}", f"on{bit}",
-                                    f"gate{bit}", f"mid{bit}")
+        code, codeb, gate = f"CODE{bit}", f"codeb{bit}", f"gate{bit}"
         nmos_list += [
-            nmos(f"nand_a{bit}", onb, code, mid, 1, 0.13),
-            nmos(f"nand_b{bit}", mid, "en", "VSS", 1, 0.13),
-            nmos(f"inv{bit}", on, onb, "VSS", 0.5, 0.13),
-            nmos(f"tn{bit}", gate, on, "mirror", 1, 0.13),
+            nmos(f"inv{bit}", codeb, code, "VSS", 0.5, 0.13),
+            nmos(f"tn{bit}", gate, code, "mirror", 1, 0.13),
         ]
         pmos_list += [
-            pmos(f"nand_a{bit}", onb, code, "VDD", 1, 0.13),
-            pmos(f"nand_b{bit}", onb, "en", "VDD", 1, 0.13),
-            pmos(f"inv{bit}", on, onb, "VDD", 1, 0.13),
-            pmos(f"tp{bit}", gate, onb, "mirror", 2, 0.13),
-            pmos(f"off{bit}", gate, on, "VDD", 1, 0.13),
+            pmos(f"inv{bit}", codeb, code, "VDD", 1, 0.13),
+            pmos(f"tp{bit}", gate, codeb, "mirror", 2, 0.13),
+            pmos(f"off{bit}", gate, code, "VDD", 1, 0.13),
         ]
     nmos_list += [
         nmos("nor_a", "en", "PD", "VSS", 0.5, 0.13),
         nmos("nor_b", "en", "BYPASS", "VSS", 0.5, 0.13),
-        nmos("enb", "enb", "en", "VSS", 0.5, 0.13),
         nmos("iref", "mirror", "en", "IREF", 4, 0.13),
         nmos("clamp", "XIN", "PD", "VSS", 2, 0.13),
     ]
     pmos_list += [
         pmos("nor_a", "nor_mid", "PD", "VDD", 2, 0.13),
         pmos("nor_b", "en", "BYPASS", "nor_mid", 2, 0.13),
-        pmos("enb", "enb", "en", "VDD", 1, 0.13),
         pmos("mrpu", "mirror", "en", "VDD", 1, 0.13),
     ]
     return nmos_list, pmos_list

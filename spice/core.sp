@@ -17,27 +17,24 @@ xna y   a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnb y   b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends core_nor2
 
-.subckt core_nand2 a b y vdd vss
-xpa y   a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xpb y   b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xna y   a mid vss sg13_lv_nmos w=1u l=0.13u ng=1
-xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-.ends core_nand2
-
 * ---------------------------------------------------------------------------
 * DAC bit driver
 * ---------------------------------------------------------------------------
-* gate = mirror line when code and enable are high, else VDD
-.subckt core_bit_driver code en mirror gate vdd vss
-xnand code en onb vdd vss core_nand2
-xinv  onb  on     vdd vss core_inv
+* gate = mirror line when code is high, else VDD
+* No enable input is needed, because the mirror line is pulled to VDD and cut
+* from IREF whenever the core is off.
+.subckt core_bit_driver code mirror gate vdd vss
+xinv code codeb vdd vss core_inv
 
 * transmission gate to the mirror line
-xtn gate on  mirror vss sg13_lv_nmos w=1u l=0.13u ng=1
-xtp gate onb mirror vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* The NMOS half stays. At ss_cold the mirror line sits near 0.5 V, where a
+* PMOS alone brings bit 4 to only 69% of its current 1 us after switch-on.
+* The PMOS is twice as wide for the lower hole mobility.
+xtn  gate code  mirror vss sg13_lv_nmos w=1u l=0.13u ng=1
+xtp  gate codeb mirror vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * off state
-xoff gate on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xoff gate code  vdd    vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends core_bit_driver
 
 * ---------------------------------------------------------------------------
@@ -47,7 +44,6 @@ xoff gate on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * enable
 xnor PD BYPASS en VDD VSS core_nor2
-xenb en enb VDD VSS core_inv
 
 * amplifier
 * gm/ID of 15 to 17 at 0.63 mA (weak to moderate inversion) gives 10 to 11 mS
@@ -77,12 +73,12 @@ xcg5    gate5  VDD    cap_cmim w=36u l=36u
 xcg4    gate4  VDD    cap_cmim w=26u l=26u
 
 * bit drivers
-xbit5 CODE5 en mirror gate5 VDD VSS core_bit_driver
-xbit4 CODE4 en mirror gate4 VDD VSS core_bit_driver
-xbit3 CODE3 en mirror gate3 VDD VSS core_bit_driver
-xbit2 CODE2 en mirror gate2 VDD VSS core_bit_driver
-xbit1 CODE1 en mirror gate1 VDD VSS core_bit_driver
-xbit0 CODE0 en mirror gate0 VDD VSS core_bit_driver
+xbit5 CODE5 mirror gate5 VDD VSS core_bit_driver
+xbit4 CODE4 mirror gate4 VDD VSS core_bit_driver
+xbit3 CODE3 mirror gate3 VDD VSS core_bit_driver
+xbit2 CODE2 mirror gate2 VDD VSS core_bit_driver
+xbit1 CODE1 mirror gate1 VDD VSS core_bit_driver
+xbit0 CODE0 mirror gate0 VDD VSS core_bit_driver
 
 * DAC units
 * Unit 8u/1u: knee near 0.15 V at 10 uA, 1 Mohm out, 8 um2 of gate for
