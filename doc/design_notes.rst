@@ -306,6 +306,20 @@ Once the benches simulate the extracted core, that edit no longer reaches
 any run, so the fault moved to the detector's offset resistor, which is
 still simulated from its schematic.
 
+3.5 Latch-up fault after the logic rows shrank
+----------------------------------------------
+
+Once the bit drivers lost their enable NAND, the logic NMOS row held 16
+devices instead of 29 and the core became 51.2 um wide instead of 76.6 um.
+The planted fault that drew this row without its substrate ties then gave no
+LU.b violation, because every device of the shorter row lies within 20 um of
+a tie of the amplifier row, so the fault check of ``signoff run
+signoff/core.toml`` failed. The fault now leaves the pSD implant off the
+substrate ties of the NMOS rows, which turns each of them into N+ active. On
+this layout the rule script then finds 21 violations (the logic NMOS row,
+the far end of the amplifier row and the untied taps themselves), and the
+fault check passes. Drawing both NMOS rows without ties gave 16.
+
 
 2.13 Replica probe in the calibrate bench
 -----------------------------------------
