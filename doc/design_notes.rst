@@ -448,3 +448,354 @@ and is under 250 ohm (five times a 50 ohm ESR) above 16 pF at ss_hot (210
 ohm at 18 pF, schematic, ``make datasheet-curves``). This is a limit of the
 load that the core can drive with margin, not a failure at the specified
 10 pF load, and it is stated in the datasheet.
+
+5 Numerical integration and stability
+=====================================
+
+5.1 Damping of second-order Gear
+--------------------------------
+
+Second-order Gear (BDF2) applied to a sinusoid, y' = jwy with a step h and
+theta = wh, solves (3 - 2j theta) y[n+1] = 4 y[n] - y[n-1]. Its
+amplification factor per step is the larger root
+
+.. code-block:: text
+
+   z = (2 + sqrt(1 + 2j theta)) / (3 - 2j theta)
+
+In each step the amplitude falls by \|z\| and the phase advances by arg z,
+so a lossless resonator integrated this way has a numerical Q of
+arg z / (-2 ln \|z\|), about 2 / theta^3 for small theta. Damping rates add,
+so a resonator of quality Q is seen with 1/Q + 1/Q_num. The trapezoidal
+method has \|z\| = 1 at every step. It keeps a growing mode growing and a
+decaying one decaying, and only moves its frequency.
+
+The table below gives the numerical Q from the formula at the steps and
+frequencies that the benches use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - Step (ns)
+     - Numerical Q
+   * - 25 MHz
+     - 0.1
+     - 516,000
+   * - 25 MHz
+     - 0.16
+     - 126,000
+   * - 25 MHz
+     - 0.22
+     - 48,600
+   * - 25 MHz
+     - 0.4
+     - 8,130
+   * - 25 MHz
+     - 0.5
+     - 4,180
+   * - 25 MHz
+     - 1
+     - 543
+   * - 1.71 GHz
+     - 0.05
+     - 20.6
+   * - 3.44 GHz
+     - 0.05
+     - 5.3
+   * - 1.71 GHz
+     - 0.01
+     - 1,660
+   * - 3.44 GHz
+     - 0.01
+     - 218
+
+Below a Q of about 100 the figure depends on its definition. Counted as
+2 pi times the stored energy over the energy lost in one numerical cycle,
+the last four rows read 24, 9.0, 1,660 and 221.
+
+The formula was checked on a ring-down of the Q 400 bench arm (128.9 uH,
+322.3 fF and 50 ohm) closed by 10 pF, which has a Q of 406.4 at 25.09 MHz.
+The 10 pF starts at 1 V, and Q is taken from the decay of the current peaks
+between 2 and 22 us (plain ngspice, the arm alone, reltol 1e-4, maximum step
+as given). The predicted Q combines 406.4 with the numerical Q at the
+average step, which equals the cap except in the Gear run at 1 ns
+(0.988 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Step cap (ns)
+     - Time points
+     - Q measured
+     - Q predicted
+   * - trapezoidal
+     - 0.16
+     - 150,011
+     - 406.2
+     - 406.4
+   * - trapezoidal
+     - 0.4
+     - 60,011
+     - 406.3
+     - 406.4
+   * - trapezoidal
+     - 1
+     - 24,011
+     - 407.6
+     - 406.4
+   * - Gear
+     - 0.16
+     - 150,011
+     - 404.9
+     - 405.1
+   * - Gear
+     - 0.4
+     - 60,011
+     - 387.9
+     - 386.9
+   * - Gear
+     - 1
+     - 24,296
+     - 236.7
+     - 235.0
+
+5.2 Stability bench that could not fail
+---------------------------------------
+
+The ``spurious`` bench integrated by second-order Gear at a 0.05 ns cap. At
+that step the numerical Q is 20.6 at the package mode near 1.71 GHz and 5.3
+at the one near 3.44 GHz, so a mode whose net Q lies between -20.6 (or -5.3)
+and zero reads as decaying, and the stability row could not fail on most
+real package oscillations. The planted gate-stopper fault of 5.3 passed that
+bench at every corner.
+
+The time points were counted at tt before the method changed, on the old
+6 us record at reltol 1e-4 (plain ngspice copies of the signoff deck, drawn
+core from its extraction). Gear took 120,481 accepted and 335 rejected
+points in 195 s and the trapezoidal method 120,409 and 423 in 196 s. Both
+read 0.0001 mV, because the step is held at its cap in a quiet run. The old
+bench read 0.0001, 0.001, 0.0092 and 0 mV at tt, ss_hot, ss_cold and ff_cold
+with 120,384 to 120,519 points (``signoff sim``, run folders
+``build/stab/gear_tt`` and ``gear_clean`` of a clean copy of the project).
+
+The bench now integrates by the trapezoidal method with reltol 1e-3 (a deck
+option) and reads XIN from 3 to 4 us. In a quiet run the step stays at its
+cap whatever the reltol (60,017 points in 3 us at 1e-3 at tt). With the
+fault at tt and a 3 us record the run took 343 s and 133,908 accepted
+(40,620 rejected) points at 1e-4, against 108 s and 61,005 (1,853) at 1e-3
+(plain ngspice copies). The bias settles about 0.5 us after the enable edge at
+1 us, and what is left of it reads 0.04 to 1.7 mV in the window. A mode of
+net Q -Q at frequency f grows as exp(pi f t / Q), so in the 1.5 us between
+the settled bias and the window it rises from 1 uV past 10 mV for any Q up
+to 870 at 1.71 GHz and 1,760 at 3.44 GHz.
+
+The table gives the ``spurious`` figures with and without the fault, at
+every corner (``signoff sim signoff/aurvex.toml spurious -j 2``, drawn core
+from its extraction, run folders ``build/stab/trap_clean`` and, in a copy of
+the project with the fault applied and ``make pex`` run, ``trap_fault``;
+wall times from each run folder, with up to eight ngspice runs on the
+machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clean (mV)
+     - Time points
+     - Wall time (s)
+     - Fault (mV)
+     - Time points
+     - Wall time (s)
+   * - tt
+     - 0.1688
+     - 80,017
+     - 108
+     - 221.7
+     - 86,382
+     - 179
+   * - ss_hot
+     - 0.3865
+     - 80,020
+     - 110
+     - 198.4
+     - 83,500
+     - 159
+   * - ss_cold
+     - 1.6625
+     - 80,019
+     - 105
+     - 285.8
+     - 82,334
+     - 147
+   * - ff_cold
+     - 0.0434
+     - 80,022
+     - 113
+     - 245.6
+     - 94,268
+     - 218
+
+5.3 Gate stopper margin
+-----------------------
+
+The package modes were located by an AC analysis of the enabled circuit
+(PD low, bias currents on, full code): a 1 mA test current into XIN from
+0.2 to 6.2 GHz in 1 MHz steps, with the drawn core from its extraction and
+the stopper line edited (plain ngspice copies of the ``spurious`` deck). The
+net Q of a mode is the centre frequency over the half-power width of its
+impedance peak, and it is negative where the phase rises through the peak.
+The table gives the net Q at tt, ss_hot, ss_cold and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stopper
+     - Resistance at tt
+     - Mode near 1.71 GHz
+     - Mode near 3.44 GHz
+   * - w=4u l=2u (design)
+     - 147 ohm
+     - no peak
+     - 96, 93, 101, 104
+   * - w=4u l=0.5u
+     - 50 ohm
+     - 114, 72, 100, 187
+     - 1,145, 573, 1,145, -1,717
+   * - w=16u l=2u (fault)
+     - 37 ohm
+     - -49, -96, -48, -32
+     - -687, 1,718, -687, -382
+   * - w=40u l=2u
+     - 15 ohm
+     - -14 (tt only)
+     - -202 (tt only)
+
+Above a net Q of about 1,000 the 1 MHz steps resolve the width poorly. The
+stopper therefore needs about 50 ohm, and the design's 147 ohm is about
+three times that. Transient runs under the trapezoidal method at tt agree:
+with 50 ohm XIN settles, with 15 ohm it oscillates at about 400 mV
+peak-to-peak.
+
+The planted fault enters the stopper 16 um wide in ``spice/core.sp`` and
+``layout/core.py`` alike, so LVS still matches. Its mode near 1.71 GHz has a
+net Q of -32 to -96, weaker than the damping of Gear at 0.05 ns and strong
+enough to grow to full swing within about 0.1 us under the trapezoidal
+method. The old bench (Gear, 0.05 ns cap, 6 us, 120,632 to 120,841 time
+points) read it as 0.0001, 0.001, 0.0093 and 0 mV at tt, ss_hot, ss_cold and
+ff_cold, as it reads the clean design (run folder ``gear_fault`` of the same
+copy), so the slip passed unseen under Gear at every corner.
+
+5.4 Numerical Q of the benches
+------------------------------
+
+Every transient bench with the crystal or the package model was read for its
+method, reltol and step cap. The numerical Q is taken at the cap, which
+bounds it from below, except for ``bypass``, whose cap lies far above the
+steps that its bursts take. The aim is 20 times the Q that the rows must see:
+8,000 for the Q 400 crystal at 25 MHz, and about 2,000 for package modes
+whose net Q lies near 100 (the design's mode near 3.44 GHz). The AC and
+noise benches (``negres``, ``negres_load``, ``squarer_noise``) integrate
+nothing and are left out. The table lists the benches, and the average
+steps that were measured follow it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Method, reltol
+     - Step cap
+     - Read at
+     - Numerical Q
+     - Aim met
+   * - ``calibrate``
+     - Gear, 1e-3
+     - 0.4 ns
+     - 25 MHz, Q 400
+     - 8,130
+     - yes
+   * - ``startup``
+     - Gear, 1e-4
+     - 0.1 ns
+     - 25 MHz, Q 400
+     - 516,000
+     - yes
+   * - ``startup`` at 0.4 ns and reltol 1e-3
+     - Gear, 1e-3
+     - 0.4 ns
+     - 25 MHz, Q 400
+     - 8,130
+     - yes
+   * - ``spurious``
+     - trapezoidal, 1e-3
+     - 0.05 ns
+     - 1.71 and 3.44 GHz
+     - no damping
+     - yes
+   * - ``spurious`` before 5.2
+     - Gear, 1e-4
+     - 0.05 ns
+     - 1.71 and 3.44 GHz
+     - 20.6 and 5.3
+     - no
+   * - ``detector_threshold``
+     - Gear, 1e-4
+     - 0.4 ns
+     - 25 MHz, Q 400
+     - 8,130
+     - yes
+   * - ``detector_threshold_single``
+     - Gear, 1e-4
+     - 0.4 ns
+     - 25 MHz, Q 400
+     - 8,130
+     - yes
+   * - ``model``, transistor comparison
+     - Gear, 1e-3
+     - 0.4 ns
+     - 25 MHz, Q 400
+     - 8,130
+     - yes
+   * - ``model``, drive runs, Q 400 kick arm
+     - Gear, 1e-3
+     - 0.4 ns
+     - 25 MHz, Q 400
+     - 8,130
+     - yes
+   * - ``model``, drive runs, Q 50,000 kick arm
+     - Gear, 1e-3
+     - 0.4 ns
+     - 25 MHz, Q 50,000
+     - 8,130
+     - no
+   * - ``bypass``
+     - Gear, 1e-4
+     - 100 ns
+     - package modes after each tester edge
+     - 73 and 14 at the 0.030 ns burst average
+     - no
+   * - ``powerdown``
+     - Gear, 1e-4
+     - 5 ns
+     - 25 MHz, Q 400, amplifier off
+     - 9.2
+     - no
+
+The Gear benches at a 0.4 ns cap meet the aim by 2% at the cap. Three
+benches fall short, and none of them was changed here. The Q 50,000 kick arm
+of the model's drive runs is read 0.9 us after the enable edge, when Gear
+has taken at most 0.9% of its amplitude. The ``bypass`` rows read the
+CLK_OUT duty cycle, the held levels and the static current of a driven
+clock, and the package ringing after each 1 ns tester edge is damped by
+Gear with a numerical Q of 73 at 1.71 GHz and 14 at 3.44 GHz. The ``powerdown`` row reads the
+average supply current with the amplifier off, where nothing should ring.
+
+Two averages were measured. The ``spurious`` bench holds its cap, with
+80,017 points in 4 us at tt (5.2). The ``detector_threshold_single`` runs
+took 22,195 to 22,419 points in 7 us, an average step of 0.31 ns and a
+numerical Q of 16,800 (ten samples at tt, ``signoff sim``, run folder
+``build/stab/dts_tt``). The ``bypass`` run at tt took 30,031 of its 58,064
+points between 1.3 and 2.2 us, inside the first burst, an average step of
+0.030 ns (``signoff sim`` of a copy of the deck that counts them, clean copy
+of the project, run folder ``bypass_tt``, every row met).
