@@ -1,4 +1,4 @@
-* Aurvex detector threshold bench, core drive at code 32 for mismatch samples
+* Aurvex detector threshold bench, core drive at code 32
 .include spice/core.sp
 .include spice/detector.sp
 .include spice/comparator.sp
@@ -9,8 +9,8 @@
 * ---------------------------------------------------------------------------
 * Core at code 32, board, crystal, detector and comparator
 * ---------------------------------------------------------------------------
-* Code 32 grows slowest through the threshold of the three search codes that
-* settle above it, so its trip is the closest to a static threshold.
+* Of the codes that settle above the threshold at every corner, code 32 grows
+* through it slowest, so its trip is the closest to a static threshold.
 Rhi   vdd    hi    200
 Rlo   lo     0     200
 Xcore xin xout iref pd byp hi lo lo lo lo lo vdd 0 core
