@@ -40,7 +40,7 @@ Rh2   half   0     1meg
 
 .control
 save v(xin) v(out) v(half)
-tran 0.2n 7u 0 0.4n
+tran 0.2n 9u 0 0.4n
 
 let trip = -1
 let top = -1

@@ -245,6 +245,18 @@ the stopped windows took a few hundred. The first burst now runs 32 cycles
 and the other two 5 cycles, and the bench takes under 2 minutes at tt with
 the same figures (``signoff sim signoff/aurvex.toml bypass --corner tt``).
 
+2.14 Single-code threshold deck at ss_hot
+-----------------------------------------
+
+Once the corner threshold row read the single-code deck, its 7 us record
+ended before the comparator tripped at ss_hot, so that run printed no
+figure. Code 32 grows slowest of the search codes that settle above the
+threshold, and at ss_hot it trips only at 7.06 us. The deck now runs to
+9 us, as the three-code deck did. The figures at tt, ss_cold and ff_cold
+are the same in both records (``signoff sim signoff/aurvex.toml
+detector_threshold_single`` at each corner, extracted core, detector and
+comparator from their schematics).
+
 3 Layout
 ========
 
