@@ -257,6 +257,51 @@ are the same in both records (``signoff sim signoff/aurvex.toml
 detector_threshold_single`` at each corner, extracted core, detector and
 comparator from their schematics).
 
+2.15 Startup bench at the calibrate bench's settings
+----------------------------------------------------
+
+The startup bench ran at a 0.1 ns largest step under the reltol of 1e-4
+that signoff/aurvex.toml sets for every bench. Moved to the calibrate
+bench's 0.4 ns step and reltol 1e-3, it delayed the XIN start by 1.7%,
+over the 1% allowed, so a 0.2 ns step with reltol 1e-3 was run as well.
+The three runs below are ``signoff sim`` runs of copies of the deck at tt
+with ``rusage all`` added (extracted core, detector, comparator and squarer
+from their schematics, run folders ``build/bench/startup_old_tt``,
+``startup_new_tt`` and ``startup_c2_tt``), each beside other simulations
+on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step, reltol
+     - xin_start_us
+     - clk_start_us
+     - Accepted time points
+     - CPU (s)
+     - Wall (min)
+   * - 0.1 ns, 1e-4
+     - 8.5016
+     - 1.4990
+     - 177,270
+     - 419
+     - 7.5
+   * - 0.4 ns, 1e-3
+     - 8.6499 (+1.74%)
+     - 1.5001 (+0.07%)
+     - 49,216
+     - 153
+     - 2.9
+   * - 0.2 ns, 1e-3
+     - 8.5231 (+0.25%)
+     - 1.4992 (+0.01%)
+     - 85,157
+     - 172
+     - 2.9
+
+The bench now runs at 0.2 ns and reltol 1e-3. Gear's numerical damping at
+0.4 ns reads as an ESR about 5% high on the Q 400 crystal, which slows the
+growth of XIN, while the squarer's start hardly depends on it.
+
 3 Layout
 ========
 
