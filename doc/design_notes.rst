@@ -298,9 +298,10 @@ on the machine.
      - 172
      - 2.9
 
-The bench now runs at 0.2 ns and reltol 1e-3. Gear's numerical damping at
-0.4 ns reads as an ESR about 5% high on the Q 400 crystal, which slows the
-growth of XIN, while the squarer's start hardly depends on it.
+The bench now runs at 0.2 ns and reltol 1e-3. Most of the shift at 0.4 ns
+comes from the step rather than from reltol, because reltol 1e-3 at 0.2 ns
+moved the XIN start by only 0.25%. Gear's numerical damping at 0.4 ns reads
+as an ESR about 5% high on the Q 400 crystal, which slows the growth of XIN.
 
 3 Layout
 ========
