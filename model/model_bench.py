@@ -37,7 +37,9 @@ XIN_REST        = 0.5
 MOTIONAL_L = {"q400": 128.9e-6, "q50k": 15.92e-3}
 
 # Transistor comparison and model runs
-COMPARE_STOP   = 41e-6
+# At tt the model leaves full code at 13.75 us, and by 30 us the transistors'
+# XIN is within 0.5% of its value at 41 us, so the comparison stops there.
+COMPARE_STOP   = 30e-6
 MODEL_ENABLE   = 1e-6
 Q400_WAIT      = 2
 Q400_STOP_US   = 120
@@ -177,7 +179,7 @@ def compare_deck(code, switch, header, netlist):
         f".include {ROOT}/bench/xtal.sp",
         f".include {ROOT}/bench/bias.sp",
         f".include {ROOT}/bench/enable.sp",
-        "* The calibrate bench's reltol keeps this 40 us run in its CPU budget.",
+        "* The calibrate bench's reltol keeps this run in its CPU budget.",
         ".option reltol=1e-3",
     ]
     for bit in range(5, -1, -1):
