@@ -303,6 +303,96 @@ comes from the step rather than from reltol, because reltol 1e-3 at 0.2 ns
 moved the XIN start by only 0.25%. Gear's numerical damping at 0.4 ns reads
 as an ESR about 5% high on the Q 400 crystal, which slows the growth of XIN.
 
+2.16 Wake-up bench run time
+---------------------------
+
+The wake-up bench simulated 3.3 us of the routed logic (2,789 MOSFETs) at a
+0.2 ns largest step by backward Euler. At tt its run took 1,021 s for
+19,378 accepted time points and 51,251 Newton iterations, 83% of it in
+device evaluation. Nearly every point sat at the step limit, so the cost
+followed the simulated time and the largest step.
+
+The record is now 1.4 us. CLK runs at 4 MHz, PD falls at 50 ns, the release
+follows at 500 ns, the 200 ns PD pulse ends at 850 ns and the release
+returns at 1.25 us. Both settling windows (449 and 349 ns) are longer than
+the 250 ns limit, and the fifteen checks are those of the 3.3 us record.
+A uniform largest step of 1 ns stopped with a time step too small at node
+VDDL at ss_cold during the header turn-on (62.5 ns), and one of 2 ns at the
+release edge (500 ns). The deck therefore runs at up to 2 ns and sets
+breakpoints every 0.5 ns for 6 to 40 ns after each PD edge and each rising
+CLK edge, which hold the step there at 0.2 ns or less. reltol 1e-3 in place
+of 1e-4 gave the same figures at ss_cold in about half the CPU time. Trials
+with trtol 1 at a uniform 1 ns or 2 ns step ran for over 15 minutes at
+ss_cold and were stopped.
+
+The runs below are ``signoff sim`` runs of copies of the deck with
+``rusage all`` added, on the routed netlists, with run folders under
+``build/bench``. The time is ngspice's own elapsed time, each run on a core
+of its own. The last deck is the one kept, with breakpoint windows
+after the falling CLK edges left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record and step
+     - Corner
+     - Accepted points
+     - All points
+     - Iterations
+     - Time (s)
+   * - 3.3 us, 0.2 ns (``wakeup_old_tt``)
+     - tt
+     - 19,378
+     - 21,738
+     - 51,251
+     - 1,021
+   * - 1.4 us, 0.2 ns (``wk_t02_ss_cold``)
+     - ss_cold
+     - 9,948
+     - 12,278
+     - 32,650
+     - 604
+   * - 1.4 us, 2 ns, windows at every CLK edge, reltol 1e-4 (``wk_win_ss_cold``)
+     - ss_cold
+     - 5,659
+     - 7,946
+     - 24,067
+     - 431
+   * - The same at reltol 1e-3 (``wk_win_r3_ss_cold``)
+     - ss_cold
+     - 3,467
+     - 3,935
+     - 11,228
+     - 230
+   * - 1.4 us, 2 ns, kept windows, reltol 1e-3 (``wk_fin_ss_cold``)
+     - ss_cold
+     - 2,514
+     - 2,982
+     - 9,437
+     - 175
+   * - The same (``wk_fin_3``)
+     - tt
+     - 2,507
+     - 2,965
+     - 8,968
+     - 166
+   * - The same (``wk_fin_3``)
+     - ss_hot
+     - 2,431
+     - 2,842
+     - 8,681
+     - 170
+   * - The same (``wk_fin_3``)
+     - ff_cold
+     - 2,586
+     - 3,093
+     - 9,348
+     - 175
+
+Every run above met both rows. VDDL settled in 11.6, 17.6, 16.6 and 7.5 ns
+at tt, ss_hot, ss_cold and ff_cold in the kept deck, against 11.8, 17.9,
+16.8 and 7.6 ns in the 3.3 us record.
+
 3 Layout
 ========
 
