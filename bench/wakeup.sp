@@ -48,7 +48,8 @@ Vw0   wait0  0     0
 * edge or a rising CLK edge, which holds the step there at 0.2 ns or less,
 * while the quiet time runs at up to 2 ns. A 1 ns or 2 ns step through the
 * header turn-on and the release edge stopped with a time step too small at
-* ss_cold (design notes). The sources drive nothing.
+* ss_cold (Aurvex design failures and fixes, section 2.16). The sources
+* drive nothing.
 Vsw00 sw00   0     pulse(0 1m 0     0.5n 0.5n 0.5n 2n 5)
 Vsw01 sw01   0     pulse(0 1m 50n   0.5n 0.5n 0.5n 2n 20)
 Vsw02 sw02   0     pulse(0 1m 250n  0.5n 0.5n 0.5n 2n 3)
