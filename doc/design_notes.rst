@@ -248,9 +248,10 @@ the same figures (``signoff sim signoff/aurvex.toml bypass --corner tt``).
 2.14 Single-code threshold deck at ss_hot
 -----------------------------------------
 
-Once the corner threshold row read the single-code deck, its 7 us record
-ended before the comparator tripped at ss_hot, so that run printed no
-figure. Code 32 grows slowest of the search codes that settle above the
+The corner threshold row now reads the single-code deck of the mismatch
+row, and the three-code deck of 2.5 is gone. The single-code deck's 7 us
+record ended before the comparator tripped at ss_hot, so that run printed
+no figure. Code 32 grows slowest of the search codes that settle above the
 threshold, and at ss_hot it trips only at 7.06 us. The deck now runs to
 9 us, as the three-code deck did. The figures at tt, ss_cold and ff_cold
 are the same in both records (``signoff sim signoff/aurvex.toml
