@@ -10,8 +10,13 @@ it by hand and with small calculations. No circuit was simulated in the
 review. A second reading of the plan added findings 9 to 11. The switched
 logic supply, the rebuilt detector offset path, the run budget and the drawn
 core were reviewed again in the same way, with short ngspice runs of single
-kit cells and devices, and added findings 12 to 15. Each finding is
-listed below with the test or run that now covers it.
+kit cells and devices, and added findings 12 to 15. The run cost, the
+search range, the drawn detector and comparator and the modes were reviewed
+a third time, with small ngspice circuits (tanks, the board model), copies
+of the FSM bench and copies of the layout script with the rule script, and
+added findings 16 to 20. Each finding is listed below with the test or run
+that now covers it. Findings 19 and 20 are not covered yet, and the second
+part of finding 17 waits for the drawn detector.
 
 2 Findings
 ==========
@@ -47,8 +52,8 @@ coverage.
      - high
      - The detector is AC-coupled through cmim and biased through rhigh at
        V_B, so both followers sit near 0.23 V at every amplitude.
-     - ``detector_threshold`` (core-driven, three codes); ``calibrate``
-       prints the frozen code.
+     - ``detector_threshold`` (core-driven at code 32, every corner);
+       ``calibrate`` prints the frozen code.
    * - 3
      - Bond wire, trace and pad with Cgd form loops near 1.7 and 3.5 GHz
        that need only 1.5 to 9.4 mS, well below the full-code gm.
@@ -156,3 +161,39 @@ coverage.
        always-on, 0.30 uA in all.
      - ``powerdown_current`` at ff_cold, 85 C, on the kit-cell netlist with
        the header; ``wakeup`` at every corner; ``make test-rtl``.
+   * - 16
+     - The ``spurious`` bench integrated by second-order Gear at a 0.05 ns
+       cap, whose numerical Q is about 21 at 1.71 GHz and 5 at 3.44 GHz. A
+       package mode with a net Q between about -20 and zero read as
+       decaying, so the stability row could not fail.
+     - high
+     - The bench integrates by the trapezoidal method and reads XIN from 3
+       to 4 us. A planted fault enters the gate stopper 16 um wide (37
+       instead of 147 ohm) in schematic and layout. It oscillates at every
+       corner on the new bench and read the clean figures on the old one.
+     - ``stability`` at every corner; the ``gate_stopper_width`` fault;
+       Aurvex design failures and fixes, sections 5.2 to 5.4.
+   * - 17
+     - Without the enable NAND in the bit drivers the logic rows of the
+       core are shorter, and the planted fault that drew the logic NMOS row
+       without ties gave no LU.b violation. Once the detector is drawn,
+       faults that patch its schematic reach no run.
+     - high
+     - The layout fault now draws the NMOS-row substrate ties without
+       their pSD implant (21 violations). Each fault is run on the layout
+       as it stands. The detector faults move to what is simulated once the
+       detector is drawn.
+     - ``logic_row_ties`` fault of ``signoff/core.toml``; every
+       ``[[fault]]`` of ``signoff/aurvex.toml`` in the clean-clone run.
+   * - 18
+     - Fewer bit-driver devices, a shorter wake-up record and cheaper fault
+       reruns bring 381 CPU-minutes only to about 290, past CI's two hours
+       on two cores, and in a small board-model circuit the trapezoidal
+       method took twice the time points of Gear.
+     - high
+     - One budget of 190 CPU-minutes. Startup at reltol 1e-3, the corner
+       threshold row from the single-code deck, a shorter wake-up record and
+       model comparison, the longest benches first, and time points counted
+       before a bench changes its integration method.
+     - ``doc/bench_times.rst`` from the clean-clone run, with the critical
+       path; Aurvex design failures and fixes, sections 2.14 to 2.16 and 5.2.
