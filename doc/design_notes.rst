@@ -878,17 +878,17 @@ steps that were measured follow it.
      - 25 MHz, Q 400
      - 8,130
      - yes
-   * - ``startup``
+   * - ``startup`` before 2.15
      - Gear, 1e-4
      - 0.1 ns
      - 25 MHz, Q 400
      - 516,000
      - yes
-   * - ``startup`` at 0.4 ns and reltol 1e-3
+   * - ``startup``
      - Gear, 1e-3
-     - 0.4 ns
+     - 0.2 ns
      - 25 MHz, Q 400
-     - 8,130
+     - 64,600
      - yes
    * - ``spurious``
      - trapezoidal, 1e-3
@@ -902,12 +902,6 @@ steps that were measured follow it.
      - 1.71 and 3.44 GHz
      - 20.6 and 5.3
      - no
-   * - ``detector_threshold``
-     - Gear, 1e-4
-     - 0.4 ns
-     - 25 MHz, Q 400
-     - 8,130
-     - yes
    * - ``detector_threshold_single``
      - Gear, 1e-4
      - 0.4 ns
@@ -932,12 +926,18 @@ steps that were measured follow it.
      - 25 MHz, Q 50,000
      - 8,130
      - no
-   * - ``bypass``
+   * - ``bypass`` before 5.5
      - Gear, 1e-4
      - 100 ns
      - package modes after each tester edge
      - 73 and 14 at the 0.030 ns burst average
      - no
+   * - ``bypass``
+     - trapezoidal, 1e-4
+     - 100 ns
+     - package modes after each tester edge
+     - no damping
+     - yes
    * - ``powerdown``
      - Gear, 1e-4
      - 5 ns
@@ -945,14 +945,13 @@ steps that were measured follow it.
      - 9.2
      - no
 
-The Gear benches at a 0.4 ns cap meet the aim by 2% at the cap. Three
-benches fall short, and none of them was changed here. The Q 50,000 kick arm
+The Gear benches at a 0.4 ns cap meet the aim by 2% at the cap. Two
+benches fall short, and both are left as they are. The Q 50,000 kick arm
 of the model's drive runs is read 0.9 us after the enable edge, when Gear
-has taken at most 0.9% of its amplitude. The ``bypass`` rows read the
-CLK_OUT duty cycle, the held levels and the static current of a driven
-clock, and the package ringing after each 1 ns tester edge is damped by
-Gear with a numerical Q of 73 at 1.71 GHz and 14 at 3.44 GHz. The ``powerdown`` row reads the
-average supply current with the amplifier off, where nothing should ring.
+has taken at most 0.9% of its amplitude. The ``powerdown`` bench holds PD
+high from time zero, so the crystal is never excited, and its row reads the
+average supply current with the amplifier off. The ``bypass`` bench fell
+short too, and now integrates by the trapezoidal method (5.5).
 
 Two averages were measured. The ``spurious`` bench holds its cap, with
 80,017 points in 4 us at tt (5.2). The ``detector_threshold_single`` runs
@@ -962,3 +961,22 @@ numerical Q of 16,800 (ten samples at tt, ``signoff sim``, run folder
 points between 1.3 and 2.2 us, inside the first burst, an average step of
 0.030 ns (``signoff sim`` of a copy of the deck that counts them, clean copy
 of the project, run folder ``bypass_tt``, every row met).
+
+5.5 Bypass bench by the trapezoidal method
+------------------------------------------
+
+The ``bypass`` rows read CLK_OUT while a tester clock with 1 ns edges
+drives XIN through the package. Every edge rings the package modes, and
+inside the bursts Gear stepped at about 0.03 ns, where its numerical Q is
+73 at 1.71 GHz and 14 at 3.44 GHz. That damps the ringing which the squarer
+input sees, so the deck now integrates by the trapezoidal method.
+
+The time points were counted at tt before the change (``signoff sim`` of a
+copy of the deck with ngspice's ``rusage``, drawn core from its extraction
+after the bit-driver rework, commit 5d8acd2). Gear took 58,162 accepted and
+24,597 rejected points in 94 s, the trapezoidal method 46,134 and 18,020 in
+73 s. Both read a duty cycle of 49.64% and the same held levels and static
+current. Under the trapezoidal method the other corners read 49.55, 49.34
+and 49.66% at ss_hot, ss_cold and ff_cold (42,878 to 51,007 accepted
+points, 72 to 81 s), the figures of the Gear bench in the clean-clone run
+of that commit.
