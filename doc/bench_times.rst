@@ -2,120 +2,152 @@
 Aurvex bench run times
 ======================
 
-1 Wall times
-============
+1 Whole run
+===========
 
-The table gives the wall time in minutes of every bench run in the
-clean-clone run of ``.ci/run`` on commit aec3c22, on eight cores, with the
-drawn core simulated from its extraction (parallel fingers merged), the
-search logic in the wake-up and power-down benches as routed, and the other
-analog blocks from their schematics. Each time is taken from the run
-folder, as the time between the command file written at the start of the
-run and the last write of its logs. No other simulation shared the
-machine.
+The clean-clone run of ``.ci/run`` on commit 5d8acd2, on eight cores with
+an empty HOME, took 28.8 minutes of wall time and 168.3 CPU-minutes (9,984 s
+user and 114 s system time of the whole run, from ``/usr/bin/time``). It gave
+SIGNOFF PASS for ``signoff/core.toml`` and ``signoff/aurvex.toml``, with 31 of
+31 specification items and 4 of 4 faults of the oscillator and the one fault
+of the drawn core. The budget is 190 CPU-minutes, so that the same run lands
+inside CI's two hours on a two-core machine. Every bench simulated the drawn
+core from its extraction (45 MOSFETs after parallel fingers were merged), the
+search logic as routed in the wake-up and power-down benches, and the other
+analog blocks from their schematics. No other simulation shared the machine.
+
+The critical path on eight cores is given below, in minutes from the start
+of the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Start
+     - End
+   * - installs, logic tests, layout, Python tests, drawn core's sign-off, extraction
+     - 0
+     - 0.3
+   * - search logic through the stock flow (``make flow``)
+     - 0.3
+     - 2.2
+   * - slowest calibrate run (ff_cold)
+     - 2.2
+     - 23.8
+   * - slowest fault rerun (``gate_stopper_width``)
+     - 23.8
+     - 28.7
+
+The calibrate runs start first, since signoff starts the runs in the order
+of the rows and the locked rows come first. Every other bench of the
+configuration ran beside them on the other four cores and had ended 3.7
+minutes before the last calibrate run, so the faults, which signoff runs
+after the rows, set the rest of the path.
+
+2 Benches against their shares
+==============================
+
+The table gives each bench's time over all its runs against its share of the
+190 CPU-minutes. Each time is the wall time of single-thread ngspice runs,
+taken from the run folder as the time between the first command file written
+at the start of the run and the last write of its logs, and summed over the
+runs. The last row is found by difference from the whole run's CPU time.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
+     - Runs
+     - Minutes a run
      - Sum (min)
+     - Share (CPU-min)
    * - calibrate
-     - 32.7
-     - 28.5
-     - 33.7
-     - 37.2
-     - 132.1
-   * - wakeup
-     - 20.5
-     - 19.7
-     - 20.3
-     - 20.3
-     - 80.8
+     - tt, ss_hot, ss_cold, ff_cold
+     - 18.9, 17.3, 19.1, 21.6
+     - 76.9
+     - 80
    * - model
-     - 8.8
-     - 8.1
-     - 8.3
-     - 8.7
-     - 33.9
-   * - startup
-     - 8.5
-     - 7.6
-     - 7.8
-     - 9.4
-     - 33.3
+     - four corners
+     - 3.5 to 4.1
+     - 15.0
+     - 22, with model_q50k
    * - model_q50k
-     - 2.0
-     - 1.9
-     - 2.2
-     - 2.2
-     - 8.3
-   * - detector_threshold
-     - 5.7
-     - 4.6
-     - 6.1
-     - 7.8
-     - 24.2
+     - four corners
+     - 1.2 to 1.3
+     - 4.9
+     -
+   * - wakeup
+     - four corners
+     - 2.6 to 3.0
+     - 11.3
+     - 30, with startup, spurious and powerdown
+   * - startup
+     - four corners
+     - 2.1 to 2.2
+     - 8.5
+     -
    * - spurious
-     - 3.5
-     - 3.6
-     - 3.5
-     - 4.3
-     - 14.9
-   * - bypass
-     - 2.6
-     - 2.5
-     - 3.1
-     - 3.2
-     - 11.4
+     - four corners
+     - 1.4
+     - 5.5
+     -
    * - powerdown
+     - ff_cold at 85 C
+     - 4.1
+     - 4.1
      -
+   * - bypass
+     - four corners
+     - 1.6 to 1.9
+     - 6.9
+     - 8
+   * - detector_threshold_single
+     - four corners and ten samples at tt
+     - 0.6 to 0.8
+     - 9.1
+     - 10
+   * - squarer_duty, comparator_offset
+     - ten samples each at tt
+     - 0.4, 0.06
+     - 4.7
+     - 6
+   * - negres, fsm_bench, fsm_reset, fsm_flow
+     - four corners, then one run each
+     - under 0.02, 0.2, under 0.02, 2.0
+     - 2.2
+     - 4
+   * - faults
+     - gate_stopper_width, replica_finger_width, offset_resistor and fsm_early_freeze reruns
+     - 1.9 to 2.7, 1.2, 0.6 to 0.7, 0.2
+     - 16.3
+     - 20
+   * - installs, build, tests, drawn core's sign-off
+     - one each
      -
-     -
-     - 6.0 (85 C)
-     - 6.0
-   * - negres
-     - under 10 s
-     - under 10 s
-     - under 10 s
-     - under 10 s
-     - 0.1
+     - 2.9, by difference
+     - 10
 
-The mismatch benches ran at tt only, ten samples each: the single-code
-threshold deck 0.7 to 1.0 minutes a sample (8.8 minutes), the squarer duty
-deck about 0.5 minutes (4.8 minutes) and the comparator offset deck about
-4 seconds (0.6 minutes). The logic benches simulate no corner: fsm_bench
-took 0.2 minutes, fsm_reset under 10 seconds and fsm_flow 2.4 minutes. The
-specification items of ``signoff/aurvex.toml`` took 52 minutes (3123 s) in
-all and the three planted faults of that configuration 12 minutes (720 s).
-The drawn core's own run, ``signoff run signoff/core.toml``, took under a
-minute, and the whole of ``.ci/run`` took 71 minutes against a 30-minute
-aim. The wake-up runs started only after the calibrate runs of the
-configuration's order had begun to finish, so they added about 15 minutes
-of wall time.
+Every bench is inside its share. The four fault reruns took 8.7 minutes
+(``spurious`` with the gate stopper too small, which oscillates), 4.8
+(``model_q50k``), 2.6 (``detector_threshold_single``) and 0.2
+(``fsm_bench``). The drawn core's own run, ``signoff run
+signoff/core.toml``, took 12 seconds, its layout fault included.
 
-2 Budget
-========
+After this run the ``bypass`` bench moved to the trapezoidal method (Aurvex
+design failures and fixes, section 5.5). Run alone through ``signoff sim``,
+it then took 73, 72, 81 and 78 s at tt, ss_hot, ss_cold and ff_cold against
+94 s under Gear at tt, so its share is not exceeded.
 
-The bench runs took about 362 CPU-minutes against a budget of 200. The
-model benches took 42.2 CPU-minutes against their 40, and the logic benches
-about 3 against their share of 20. Two benches are far over their share:
-calibrate, 132 CPU-minutes against 60, because one whole-circuit run of
-121 us needs about 300,000 time points, and the wake-up bench on the routed
-netlists, 81 CPU-minutes, because its largest step is 0.2 ns (Aurvex design
-failures and fixes, section 4.8). The planted faults rerun the
-detector-threshold and model_q50k benches at every corner on top of this.
+3 Earlier runs
+==============
 
-In the clean-clone run on commit 9a17530, with every analog block from its
-schematic and the wake-up bench on the synthesised logic, the bench runs
-took about 262 CPU-minutes (calibrate 110, wake-up 22.5, model benches
-33.9) and the whole of ``.ci/run`` 47 minutes. On Magic's netlist of every
-finger the whole-circuit runs took about twice as long as on the schematic
-(the startup bench at tt 842 s against 457 s, the two runs side by side),
-and the first clean-clone run on it stopped calibrate at a 90-minute limit
-at every corner. On the merged netlist the startup bench at tt took 628 s
-against 579 s on the schematic, again side by side (Aurvex design failures
-and fixes, section 3.3).
+The clean-clone run on commit aec3c22 took 71 minutes and about 381
+CPU-minutes, with calibrate at 132 (28.5 to 37.2 minutes a corner), the
+wake-up bench at 81 (3.3 us of the routed logic at a 0.2 ns step), the model
+benches at 42, startup at 33 and the three-code threshold bench at 24. The
+changes since then are the bit drivers without the enable NAND (71 to 45
+MOSFETs in the core), the startup bench at reltol 1e-3 and a 0.2 ns step,
+the corner threshold row on the single-code deck, a 1.4 us wake-up record,
+a 30 us transistor comparison in the model bench, and the ``spurious``
+bench by the trapezoidal method over a 4 us record (Aurvex design failures
+and fixes, sections 2.14 to 2.16, 3.5 and 5.2).

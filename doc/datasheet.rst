@@ -42,7 +42,7 @@ budgets after calibration.
      - search FSM on a switched supply VDDL behind a PMOS header, always-on release and output isolation
      - a few uA
 
-The core is drawn and measures 76.6 by 239.3 um (18,337 um2). It has zero
+The core is drawn and measures 51.2 by 220.3 um (11,292 um2). It has zero
 DRC errors and an LVS match in ``signoff run signoff/core.toml``. The other
 blocks are schematics.
 
@@ -252,13 +252,15 @@ pad in each pin. Every result is given at the corners listed below.
 ---------------------------
 
 The extracted figures come from the clean-clone run of ``.ci/run`` on
-commit b0879e5 (SIGNOFF PASS for both configurations), in which every bench
+commit 5d8acd2 (SIGNOFF PASS for both configurations), in which every bench
 simulates the drawn core from its extraction (capacitance only, with its
 parallel fingers merged by ``make pex``) and the other analog blocks from
 their schematics; the extracted negative resistance comes from ``signoff
 run signoff/core.toml`` in the same run, on Magic's netlist of every finger.
 The schematic figures come from the clean-clone run on commit 9a17530, in
-which every analog block was simulated from its schematic. Both runs met
+which every analog block was simulated from its schematic, with the bit
+drivers and benches of that commit (the stability bench by Gear over 6 us,
+the threshold at codes 32, 48 and 63, startup at a 0.1 ns step). Both runs met
 every specification item. The power-down current is taken with the search
 logic as routed by the flow, fill included, in both runs. The results are
 given below.
@@ -291,9 +293,9 @@ given below.
      - 0.4 to 0.7
      - extracted
      - 0.564
-     - 0.609
+     - 0.625
      - 0.623
-     - 0.514
+     - 0.513
    * - 
      -
      - schematic
@@ -305,7 +307,7 @@ given below.
      - 
      - extracted
      - 20
-     - 24
+     - 25
      - 21
      - 16
    * - 
@@ -318,8 +320,8 @@ given below.
    * - Crystal drive level, Q 400 (uW)
      - 100 max
      - extracted
-     - 24.8
-     - 28.8
+     - 24.7
+     - 30.2
      - 30.3
      - 20.6
    * - 
@@ -388,10 +390,10 @@ given below.
    * - XIN peak-to-peak, motional arm removed (mV)
      - 10 max
      - extracted
-     - 0.0001
-     - 0.001
-     - 0.0092
-     - 0.0
+     - 0.17
+     - 0.38
+     - 1.63
+     - 0.04
    * - 
      -
      - schematic
@@ -402,10 +404,10 @@ given below.
    * - Enable to XIN at 0.7 V peak-to-peak (us)
      - 12 max
      - extracted
-     - 8.50
-     - 8.64
-     - 7.41
-     - 7.26
+     - 8.78
+     - 8.62
+     - 7.38
+     - 7.20
    * - 
      -
      - schematic
@@ -416,10 +418,10 @@ given below.
    * - Enable to CLK_OUT at the crystal frequency (us)
      - 15 max
      - extracted
-     - 1.50
+     - 1.53
      - 1.75
-     - 2.08
-     - 1.04
+     - 2.07
+     - 0.99
    * - 
      -
      - schematic
@@ -433,7 +435,7 @@ given below.
      -
      -
      -
-     - 0.331
+     - 0.306
    * - 
      -
      - schematic
@@ -483,14 +485,14 @@ given below.
      - 0.011
      - 0.0002
      - 0.005
-   * - Detector threshold, codes 32, 48 and 63 (V)
+   * - Detector threshold, code 32 (V)
      - 0.47 to 0.67
      - extracted
-     - 0.584 to 0.600
-     - 0.635 to 0.655
-     - 0.641 to 0.651
-     - 0.532 to 0.541
-   * - 
+     - 0.584
+     - 0.634
+     - 0.641
+     - 0.530
+   * - Detector threshold, codes 32, 48 and 63 (V)
      -
      - schematic
      - 0.584 to 0.596
@@ -500,9 +502,12 @@ given below.
 
 The negative resistance meets the 250 ohm row at every corner and misses
 the 500 ohm stretch row, by 88 ohm at ss_hot on the extracted core. The
-calibrated codes lie between 16 and 24 in both views. The extracted core
-moves the calibrated XIN swing by 15 mV at most (ss_cold, where the search
-froze one code higher) and the start-up time by 0.27 us at most (ff_cold).
+calibrated codes lie between 16 and 25. Against the schematic the extracted
+core moves the calibrated XIN swing by 15 mV at most (ss_hot and ss_cold,
+where the search froze one code higher) and the start-up time by 0.42 us at
+most (tt). The stability bench integrates by the trapezoidal method, which
+does not damp a growing package mode, and reads 1.63 mV at most, what is
+left of the bias settling 2 us after the enable edge.
 
 5.2 Model
 ---------
@@ -510,8 +515,8 @@ froze one code higher) and the start-up time by 0.27 us at most (ff_cold).
 The real-number model takes its drive table, detector curve and enable
 kick from block runs on the transistors at the same corner and runs the
 product's search logic in closed loop. Its figures below come from the
-model and model_q50k benches of the CI run on commit b0879e5. The
-agreement compares the settled XIN of the model with a 41 us transistor run
+model and model_q50k benches of the CI run on commit 5d8acd2. The
+agreement compares the settled XIN of the model with a 30 us transistor run
 of the analog top (extracted core, other blocks from their schematics) at
 the code that the model froze, from the same full-code start.
 
@@ -526,10 +531,10 @@ the code that the model froze, from the same full-code start.
      - ff_cold
    * - Settled XIN, model against transistors, Q 400 (%)
      - 10 max
-     - 3.8
-     - 4.6
+     - 4.3
+     - 4.7
      - 0.6
-     - 2.7
+     - 2.8
    * - Code frozen by the model, Q 400, WAIT 2
      -
      - 19
@@ -544,7 +549,7 @@ the code that the model froze, from the same full-code start.
      - 1.80
    * - Calibrated XIN, Q 50,000, WAIT 9 (V)
      - 0.4 to 0.7
-     - 0.565
+     - 0.564
      - 0.635
      - 0.624
      - 0.504
@@ -558,7 +563,7 @@ freeze codes 15 to 17 at 0.49 to 0.52 V peak-to-peak.
 ----------------
 
 The search logic is judged at one corner by its own benches in the CI run
-on commit b0879e5. The FSM bench runs the product RTL around the detector model with
+on commit 5d8acd2. The FSM bench runs the product RTL around the detector model with
 amplitude steps through the threshold in both orders, WAIT 1, 2 and 15, and
 PD, RESET_N and BYPASS in mid-search. The flow routes the switched and the
 always-on parts as two blocks with the kit's stock OpenROAD flow, fill cells
@@ -595,10 +600,10 @@ given below.
 
 The wake-up bench holds the logic supply and the search logic as routed by
 the flow, fill included, alone, with no drawn block. Its figures come from
-the clean-clone run of ``.ci/run`` on commit aec3c22, which gave every other
-figure of this section 5 unchanged from b0879e5. The run on b0879e5 still
-simulated the synthesised netlists, which gave 10.7, 16.4, 16.1 and 6.9 ns
-and a droop of 3 to 5 mV. The results are given below.
+the clean-clone run of ``.ci/run`` on commit 5d8acd2. The bench runs CLK at
+4 MHz over a 1.4 us record (a release after a long power-down, a PD pulse
+shorter than one CLK period and the release after it), so its droop is that
+of twice the product's clock rate. The results are given below.
 
 .. list-table::
    :header-rows: 1
@@ -611,16 +616,16 @@ and a droop of 3 to 5 mV. The results are given below.
      - ff_cold
    * - VDDL settling after PD falls (ns)
      - 250 max
-     - 11.8
-     - 17.9
-     - 16.8
-     - 7.6
+     - 11.6
+     - 17.6
+     - 16.6
+     - 7.5
    * - VDDL droop under the running search (mV)
      -
-     - 27.0
+     - 27.1
      - 21.9
      - 21.2
-     - 32.6
+     - 32.9
    * - Wake-up errors
      - 0
      - 0
@@ -632,7 +637,7 @@ and a droop of 3 to 5 mV. The results are given below.
 ------------
 
 The mismatch rows are judged at tt on ten fixed-seed samples of the CI run
-on commit b0879e5, as the mean plus and minus three sigma. The threshold
+on commit 5d8acd2, as the mean plus and minus three sigma. The threshold
 bench is driven by the extracted core. The results are given below.
 
 .. list-table::
@@ -643,7 +648,7 @@ bench is driven by the extracted core. The results are given below.
      - Mean plus and minus 3 sigma
    * - Detector threshold at code 32 (V)
      - 0.51 to 0.65
-     - 0.559 to 0.610
+     - 0.564 to 0.605
    * - Squarer duty cycle at 0.4 V peak-to-peak (%)
      - 45 to 55
      - 50.8 to 51.7

@@ -394,6 +394,22 @@ Every run above met both rows. VDDL settled in 11.6, 17.6, 16.6 and 7.5 ns
 at tt, ss_hot, ss_cold and ff_cold in the kept deck, against 11.8, 17.9,
 16.8 and 7.6 ns in the 3.3 us record.
 
+2.17 Calibrate bench by the trapezoidal method
+----------------------------------------------
+
+The trapezoidal method does not damp the crystal, so a calibrate run could
+take a larger step cap. One run at tt with the trapezoidal method and a
+0.8 ns cap (``signoff sim``, core with the enable NAND still in its bit
+drivers, commit bdc9795, about seven other simulations on the machine) took 24.5
+minutes, with 430,785 accepted and 177,168 rejected time points and 2.02
+million iterations. It froze code 19 at 0.559 V and 24.988 MHz, against code
+20 at 0.564 V and 24.980 MHz under Gear. The Gear run on the old core had
+547,750 points, and on the core without the NAND (commit 235a1de) Gear took 17.4 to 22.3
+minutes a corner (ss_hot with 512,131 accepted and 132,728 rejected points,
+ff_cold with 608,916 and 195,160). The rejected points of the edges in the
+squarer chain take back what the larger cap saves, so the bench stays on
+Gear at its 0.4 ns cap.
+
 3 Layout
 ========
 

@@ -196,4 +196,4 @@ coverage.
        model comparison, the longest benches first, and time points counted
        before a bench changes its integration method.
      - ``doc/bench_times.rst`` from the clean-clone run, with the critical
-       path; Aurvex design failures and fixes, sections 2.14 to 2.16 and 5.2.
+       path; Aurvex design failures and fixes, sections 2.14 to 2.17 and 5.2.

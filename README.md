@@ -53,12 +53,15 @@ The IP has the following ports. Digital pins swing between VSS and VDD.
 ## 2 Results
 
 The extracted rows come from the clean-clone run of `.ci/run` on commit
-b0879e5 (SIGNOFF PASS for both configurations, 31 of 31 specification items
-met), in which every bench of `signoff/aurvex.toml` simulates the drawn core
+5d8acd2 (SIGNOFF PASS for both configurations, 31 of 31 specification items
+and every planted fault caught), in which every bench of `signoff/aurvex.toml` simulates the drawn core
 from its extraction (capacitance only, parallel fingers merged by
 `make pex`) and the other analog blocks from their schematics. The
 schematic rows come from the clean-clone run on commit 9a17530, in which
-every analog block was simulated from its schematic. The four corners are
+every analog block was simulated from its schematic, with the core's bit
+drivers and the benches as they were then (the stability bench by Gear over
+6 us, the threshold at codes 32, 48 and 63, startup at a 0.1 ns step, the
+NAND in every bit driver). The four corners are
 tt, ss_hot, ss_cold and ff_cold, in that order. The datasheet
 (`doc/datasheet.rst`) gives the same results with the curves.
 
@@ -67,11 +70,11 @@ tt, ss_hot, ss_cold and ff_cold, in that order. The datasheet
 | Negative resistance, full code (ohm) | 250 min | extracted | 444 | 412 | 486 | 479 | met |
 | | | schematic | 449 | 416 | 490 | 484 | |
 | Negative resistance, stretch (ohm) | 500 min | extracted | 444 | 412 | 486 | 479 | missed, stretch |
-| XIN peak-to-peak 120 us after enable, Q 400 (V) | 0.4 to 0.7 | extracted | 0.564 | 0.609 | 0.623 | 0.514 | met |
+| XIN peak-to-peak 120 us after enable, Q 400 (V) | 0.4 to 0.7 | extracted | 0.564 | 0.625 | 0.623 | 0.513 | met |
 | | | schematic | 0.567 | 0.612 | 0.608 | 0.516 | |
-| Frozen code | | extracted | 20 | 24 | 21 | 16 | |
+| Frozen code | | extracted | 20 | 25 | 21 | 16 | |
 | | | schematic | 20 | 24 | 20 | 16 | |
-| Drive level, Q 400 (uW) | 100 max | extracted | 24.8 | 28.8 | 30.3 | 20.6 | met |
+| Drive level, Q 400 (uW) | 100 max | extracted | 24.7 | 30.2 | 30.3 | 20.6 | met |
 | | | schematic | 24.8 | 28.9 | 28.7 | 20.6 | |
 | Output duty cycle (%) | 45 to 55 | extracted | 51.3 | 51.2 | 51.4 | 51.4 | met |
 | | | schematic | 51.3 | 51.2 | 51.4 | 51.4 | |
@@ -81,13 +84,13 @@ tt, ss_hot, ss_cold and ff_cold, in that order. The datasheet
 | | | schematic | 0.275 | | | | |
 | CLK_OUT frequency (MHz) | 24.9 to 25.1 | extracted | 24.980 | 24.980 | 24.982 | 24.982 | met |
 | | | schematic | 24.983 | 24.982 | 24.984 | 24.984 | |
-| XIN peak-to-peak, motional arm removed (mV) | 10 max | extracted | 0.0001 | 0.001 | 0.0092 | 0.0 | met |
+| XIN peak-to-peak, motional arm removed (mV) | 10 max | extracted | 0.17 | 0.38 | 1.63 | 0.04 | met |
 | | | schematic | 0.0002 | 0.0008 | 0.0081 | 0.0 | |
-| Enable to XIN at 0.7 V peak-to-peak (us) | 12 max | extracted | 8.50 | 8.64 | 7.41 | 7.26 | met |
+| Enable to XIN at 0.7 V peak-to-peak (us) | 12 max | extracted | 8.78 | 8.62 | 7.38 | 7.20 | met |
 | | | schematic | 8.36 | 8.64 | 7.36 | 6.99 | |
-| Enable to CLK_OUT at crystal frequency (us) | 15 max | extracted | 1.50 | 1.75 | 2.08 | 1.04 | met |
+| Enable to CLK_OUT at crystal frequency (us) | 15 max | extracted | 1.53 | 1.75 | 2.07 | 0.99 | met |
 | | | schematic | 1.48 | 1.77 | 2.05 | 0.94 | |
-| Power-down current, 1.32 V, 85 C, routed logic (uA) | 1 max | extracted | | | | 0.331 | met |
+| Power-down current, 1.32 V, 85 C, routed logic (uA) | 1 max | extracted | | | | 0.306 | met |
 | | | schematic | | | | 0.333 | |
 | Bypass duty cycle (%) | 45 to 55 | extracted | 49.6 | 49.6 | 49.3 | 49.7 | met |
 | | | schematic | 49.6 | 49.6 | 49.3 | 49.7 | |
@@ -95,29 +98,30 @@ tt, ss_hot, ss_cold and ff_cold, in that order. The datasheet
 | | | schematic | below 0.001 | below 0.001 | below 0.001 | below 0.001 | |
 | Bypass static current (uA) | 5 max | extracted | 0.004 | 0.011 | 0.0002 | 0.004 | met |
 | | | schematic | 0.004 | 0.011 | 0.0002 | 0.005 | |
-| Detector threshold, codes 32, 48, 63 (V) | 0.47 to 0.67 | extracted | 0.584 to 0.600 | 0.635 to 0.655 | 0.641 to 0.651 | 0.532 to 0.541 | met |
-| | | schematic | 0.584 to 0.596 | 0.635 to 0.653 | 0.642 to 0.651 | 0.532 to 0.537 | |
-| VDDL settling after PD falls (ns) | 250 max | routed logic | 11.8 | 17.9 | 16.8 | 7.6 | met |
+| Detector threshold, code 32 (V) | 0.47 to 0.67 | extracted | 0.584 | 0.634 | 0.641 | 0.530 | met |
+| Detector threshold, codes 32, 48, 63 (V) | | schematic | 0.584 to 0.596 | 0.635 to 0.653 | 0.642 to 0.651 | 0.532 to 0.537 | |
+| VDDL settling after PD falls (ns) | 250 max | routed logic | 11.6 | 17.6 | 16.6 | 7.5 | met |
 | Wake-up errors | 0 | routed logic | 0 | 0 | 0 | 0 | met |
 
 The wake-up bench simulates the logic supply and the search logic as routed,
 fill included, with no core, so it has one view. Its figures come from the
-clean-clone run of `.ci/run` on commit aec3c22 (SIGNOFF PASS for both
-configurations, 31 of 31 items met, every other figure the same as on
-b0879e5); the run on b0879e5 still simulated the synthesised logic.
+same run on 5d8acd2, over a 1.4 us record with CLK at 4 MHz (Aurvex design
+failures and fixes, section 2.16). The stability row reads XIN from 3 to 4 us
+under the trapezoidal method, which does not damp a growing package mode as
+the earlier Gear bench did (section 5.2).
 
 The real-number model (`model/`) takes its drive table, detector curve and
 enable kick from block runs on the transistors at the same corner, and runs
 the product's search logic in closed loop. Its rows come from the same CI
-run. The model error compares the settled XIN of the model with a 41 us
+run. The model error compares the settled XIN of the model with a 30 us
 transistor run of the analog top at the code that the model froze.
 
 | Row | Limit | View | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Settled XIN, model against transistors, Q 400 (%) | 10 max | model and extracted core | 3.8 | 4.6 | 0.6 | 2.7 | met |
+| Settled XIN, model against transistors, Q 400 (%) | 10 max | model and extracted core | 4.3 | 4.7 | 0.6 | 2.8 | met |
 | Code frozen by the model, Q 400, WAIT 2 | | model | 19 | 24 | 21 | 15 | |
 | XIN to 90% of settled swing at full code, Q 50,000 (ms) | 2 max, stretch | model | 1.83 | 1.86 | 1.53 | 1.80 | met, stretch |
-| Calibrated XIN, Q 50,000, WAIT 9 (V) | 0.4 to 0.7 | model | 0.565 | 0.635 | 0.624 | 0.504 | met |
+| Calibrated XIN, Q 50,000, WAIT 9 (V) | 0.4 to 0.7 | model | 0.564 | 0.635 | 0.624 | 0.504 | met |
 
 The search logic is judged at one corner by its own benches. The FSM bench
 runs the product RTL around the detector model, and the flow routes the
@@ -134,21 +138,23 @@ OpenROAD flow at its slow and fast Liberty corners.
 | Derate applied (%) | 5 min | 5.0 | met |
 
 The mismatch rows are judged at tt on ten fixed-seed samples in the same CI
-run (b0879e5). Each range is the mean plus and minus three sigma.
+run (5d8acd2). Each range is the mean plus and minus three sigma.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Detector threshold at code 32 (V) | 0.51 to 0.65 | 0.559 to 0.610 | met |
+| Detector threshold at code 32 (V) | 0.51 to 0.65 | 0.564 to 0.605 | met |
 | Squarer duty cycle at 0.4 V peak-to-peak (%) | 45 to 55 | 50.8 to 51.7 | met |
 | Squarer duty cycle at 0.7 V peak-to-peak (%) | 45 to 55 | 50.7 to 51.4 | met |
 | Comparator input offset before trim, one sigma (mV) | 5 max | 2.34 | met |
 
 The drawn core is signed off on its own by `signoff run signoff/core.toml`
-(SIGNOFF PASS in the same clean-clone run). It measures 76.6 by 239.3 um
-(18,337 um2) with 1,453 fF of extracted wiring, has zero DRC errors and an
+(SIGNOFF PASS in the same clean-clone run). It measures 51.2 by 220.3 um
+(11,292 um2) with 985 fF of extracted wiring, has zero DRC errors and an
 LVS match, and meets negative resistance at every corner after extraction.
 Its own rule script finds no LU.b or wide-metal spacing violation, and the
-DAC step from code 31 to code 32 is 7.9 to 9.4 uA over ten mismatch samples.
+DAC step from code 31 to code 32 is 8.7 to 10.2 uA over ten mismatch samples.
+Its planted layout fault (substrate ties drawn without their implant) gives
+LU.b violations and is caught.
 The whole-circuit benches take the same extraction with the parallel
 fingers merged into one instance each and the shorted dummies left out
 (`layout/merge_parallel.py`), which signoff matches against the schematic;
@@ -182,7 +188,7 @@ make model-records     # model sweeps of threshold spread and WAIT, doc/model_re
 make datasheet-curves  # negative resistance against load, jitter estimate, comparator offset
 ```
 
-`make sim` takes about 30 minutes on one core. The run times of `make
+`make sim` takes about 20 minutes on one core. The run times of `make
 test` are given in `doc/bench_times.rst`.
 
 ## 4 Contents
