@@ -16,12 +16,17 @@ core from its extraction (45 MOSFETs after parallel fingers were merged), the
 search logic as routed in the wake-up and power-down benches, and the other
 analog blocks from their schematics. No other simulation shared the machine.
 
-The clean-clone run on commit 5d8acd2, which differs from 1a61cfd in the
-``bypass`` bench's integration method and in documents only, took 28.8
-minutes and 168.3 CPU-minutes with the same verdicts and the same figures
-(``bypass`` aside, within 0.01%). The 6% between the two runs is the spread
-of run time on this machine, and the margin of the later run under the
-budget is 11.7 CPU-minutes, also about 6%.
+The same work was run twice more from clean clones. The run on commit
+5d8acd2, which differs from 1a61cfd in the ``bypass`` bench's integration
+method and in documents only, took 28.8 minutes and 168.3 CPU-minutes with
+the same verdicts and the same figures (``bypass`` aside, within 0.01%). The
+run on commit 1b778b1, which changes this document only, took 33.4 minutes
+and 190.1 CPU-minutes (11,271 s user and 138 s system time) with the same
+verdicts, every bench 2 to 14% slower than on 1a61cfd and calibrate at 87.3
+CPU-minutes (19.1 to 24.8 minutes a corner). The budget is therefore met
+only while the machine runs at the speed of the first two runs, and the
+whole run stays listed in ``signoff/pending`` as ``run_budget`` until it
+fits with margin. Calibrate, 77 to 87 CPU-minutes, is the next lever.
 
 The critical path of the run on 1a61cfd is given below, in minutes from the
 start of the run.
@@ -135,8 +140,9 @@ whole run's CPU time.
      - 3.1, by difference
      - 8
 
-Every bench is inside its share, calibrate by 2.0 CPU-minutes and the faults
-by 0.8. The four fault reruns took 9.6 minutes (``spurious`` with the gate
+In this run every bench is inside its share, calibrate by 2.0 CPU-minutes
+and the faults by 0.8. In the run on 1b778b1 calibrate took 87.3 against its
+84 and the faults 18.5. The four fault reruns took 9.6 minutes (``spurious`` with the gate
 stopper too small, which oscillates), 5.6 (``model_q50k``), 2.8
 (``detector_threshold_single``) and 0.2 (``fsm_bench``). The drawn core's own
 run, ``signoff run signoff/core.toml``, took under 20 seconds, its layout
