@@ -160,7 +160,10 @@ fingers merged into one instance each and the shorted dummies left out
 (`layout/merge_parallel.py`), which signoff matches against the schematic;
 on Magic's netlist of every finger they took about twice as long. The
 corner crossings are recorded in `doc/crossings.rst`. `signoff/pending`,
-which CI prints, holds no open row or part.
+which CI prints, holds no open specification row or part. It lists one
+project figure, the CPU time of the whole CI run, which met its 190
+CPU-minute budget in two clean-clone runs and missed it by 0.1 in a third
+(`doc/bench_times.rst`).
 
 ![Drawn core](doc/img/core_layout.png)
 
