@@ -7,6 +7,11 @@
 .include bench/xtal.sp
 .include bench/bias.sp
 
+* Each tester edge rings the package near 1.7 GHz, where Gear at the burst
+* steps (about 0.03 ns) has a numerical Q of about 70 and damps the ringing
+* that the squarer sees, so this deck integrates by the trapezoidal method.
+.option method=trap
+
 * supply and controls
 Vdd   vdd    0     {vdd}
 Vpd   pd_s   0     0
@@ -19,11 +24,6 @@ Vgen  vgen   0     {vdd}
 Irefn vgen   refn  10u
 Irefp refp   0     10u
 Xbias iref iofs refn refp vgen 0 bias_generator
-
-* Each tester edge rings the package near 1.7 GHz, where Gear at the burst
-* steps (about 0.03 ns) has a numerical Q of about 70 and damps the ringing
-* that the squarer sees, so this deck integrates by the trapezoidal method.
-.option method=trap
 Rcode vdd    code  100
 
 * tester clock at the crystal terminal, 25 MHz bursts with 1 ns edges
