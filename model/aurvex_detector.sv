@@ -9,6 +9,7 @@ module aurvex_detector #(
 ) (
   input  real  amplitude,
   input  logic enable,
+  input  real  extra_offset = 0.0,
   output logic cmp
 );
 
@@ -152,7 +153,7 @@ module aurvex_detector #(
 
         reference += (reference_target - reference) * follow;
       end
-      decision = enable === 1'b1 && hold - reference > comparator_offset_v;
+      decision = enable === 1'b1 && hold - reference > comparator_offset_v + extra_offset;
       #(STEP_NS);
     end
   end

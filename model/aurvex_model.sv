@@ -60,9 +60,10 @@ module aurvex_model;
   );
 
   aurvex_detector detector (
-    .amplitude (amplitude),
-    .enable    (!pd && !bypass),
-    .cmp       (cmp)
+    .amplitude    (amplitude),
+    .enable       (!pd && !bypass),
+    .extra_offset (0.0),
+    .cmp          (cmp)
   );
 
   // -------------------------------------------------------------------------
