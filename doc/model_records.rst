@@ -22,16 +22,16 @@ Q 400 and WAIT 9 at Q 50,000. The results are listed in the following table.
 ====== ========= ========= ========== =============== ========== ===============
 Sample Bench (V) Model (V) Code Q 400 Swing Q 400 (V) Code Q 50k Swing Q 50k (V)
 ====== ========= ========= ========== =============== ========== ===============
-1      0.577     0.575     19         0.568           19         0.568
-2      0.581     0.580     19         0.568           19         0.568
-3      0.586     0.585     19         0.568           19         0.568
-4      0.580     0.579     19         0.568           19         0.568
-5      0.576     0.575     19         0.568           19         0.568
-6      0.584     0.583     19         0.568           19         0.568
-7      0.601     0.600     20         0.589           20         0.589
-8      0.577     0.576     19         0.568           19         0.568
-9      0.587     0.585     19         0.568           19         0.568
-10     0.597     0.596     19         0.568           20         0.589
+1      0.577     0.575     19         0.564           19         0.564
+2      0.581     0.580     19         0.564           19         0.564
+3      0.586     0.585     19         0.564           19         0.564
+4      0.580     0.579     19         0.564           19         0.564
+5      0.576     0.575     19         0.564           19         0.564
+6      0.584     0.583     19         0.564           19         0.564
+7      0.601     0.600     20         0.585           20         0.585
+8      0.577     0.576     19         0.564           19         0.564
+9      0.587     0.585     19         0.564           19         0.564
+10     0.597     0.596     20         0.585           20         0.585
 ====== ========= ========= ========== =============== ========== ===============
 
 2 Search time base
@@ -44,18 +44,18 @@ to 12 on both crystals, as listed in the following table.
 ==== =========== ========== ============ =============== ========== ============ ===============
 WAIT Freeze (us) Code Q 400 Frozen Q 400 Swing Q 400 (V) Code Q 50k Frozen Q 50k Swing Q 50k (V)
 ==== =========== ========== ============ =============== ========== ============ ===============
-1    33          19         33.8 us      0.568           15         1.069 ms     0.487
-2    65          19         64.8 us      0.568           15         1.095 ms     0.487
-3    129         19         128.8 us     0.568           15         1.147 ms     0.487
-4    257         19         256.8 us     0.568           16         1.251 ms     0.504
-5    513         19         512.8 us     0.568           16         1.459 ms     0.504
-6    1025        19         1024.8 us    0.568           17         1.875 ms     0.520
-7    2049        19         2048.8 us    0.568           19         2.707 ms     0.568
-8    4097        19         4096.8 us    0.568           19         4.371 ms     0.568
-9    8193        19         8192.8 us    0.568           19         8.193 ms     0.568
-10   16385       19         16384.8 us   0.568           19         16.385 ms    0.568
-11   32769       19         32768.8 us   0.568           19         32.769 ms    0.568
-12   65537       19         65536.8 us   0.568           19         65.537 ms    0.568
+1    33          19         34.3 us      0.564           15         1.084 ms     0.485
+2    65          19         64.8 us      0.564           15         1.110 ms     0.485
+3    129         19         128.8 us     0.564           15         1.162 ms     0.485
+4    257         19         256.8 us     0.564           16         1.266 ms     0.502
+5    513         19         512.8 us     0.564           17         1.474 ms     0.516
+6    1025        19         1024.8 us    0.564           17         1.890 ms     0.516
+7    2049        19         2048.8 us    0.564           19         2.722 ms     0.564
+8    4097        19         4096.8 us    0.564           19         4.386 ms     0.564
+9    8193        19         8192.8 us    0.564           19         8.193 ms     0.564
+10   16385       19         16384.8 us   0.564           19         16.385 ms    0.564
+11   32769       19         32768.8 us   0.564           19         32.769 ms    0.564
+12   65537       19         65536.8 us   0.564           19         65.537 ms    0.564
 ==== =========== ========== ============ =============== ========== ============ ===============
 
 The frozen code stops changing from WAIT 1 on at Q 400 and
