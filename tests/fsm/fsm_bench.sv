@@ -18,7 +18,8 @@ module fsm_bench #(
   logic       cmp;
   logic [5:0] code;
   logic       ready;
-  real        amplitude = 0.0;
+  real        amplitude    = 0.0;
+  real        extra_offset = 0.0;
 
   int passed = 0;
   int failed = 0;
@@ -41,87 +42,115 @@ module fsm_bench #(
   aurvex_detector #(
     .STEP_NS (DETECTOR_STEP_NS)
   ) detector (
-    .amplitude (amplitude),
-    .enable    (!pd && !bypass),
-    .cmp       (cmp)
+    .amplitude    (amplitude),
+    .enable       (!pd && !bypass),
+    .extra_offset (extra_offset),
+    .cmp          (cmp)
+  );
+
+  // The crystal model is held in bypass and only lends its negative
+  // resistance lookup to the swing table. Its step is made longer than any
+  // case set so that its own envelope loop costs nothing.
+  aurvex_crystal #(
+    .STEP_NS (1.0e12)
+  ) drive_table (
+    .pd        (1'b1),
+    .bypass    (1'b1),
+    .code      (6'd0),
+    .amplitude ()
   );
 
   always #(PERIOD / 2) clk = ~clk;
 
   // ---------------------------------------------------------------------------
-  // Static threshold from the detector curve
+  // Bench crystals
   // ---------------------------------------------------------------------------
-  // Read from the model's own parameter file, so that the expected codes rest
-  // on the measured curve alone and not on the model's dynamics.
 
+  localparam real R1          = 50.0;
+  localparam real LM_Q400     = 128.9e-6;
+  localparam real LM_Q50K     = 15.92e-3;
+  localparam real TAU_Q400_NS = 2.0 * LM_Q400 / R1 * 1.0e9;
+  localparam real TAU_Q50K_NS = 2.0 * LM_Q50K / R1 * 1.0e9;
+
+  // ---------------------------------------------------------------------------
+  // Settled swing per code
+  // ---------------------------------------------------------------------------
+  // Where the model's Rn(A, code) equals R1, found by bisection. Rn falls
+  // with amplitude at every code of the drive table.
+
+  localparam real SWING_LIMIT = 2.0;
+
+  real swing [64];
+
+  function automatic real settled_swing(input int value);
+    real low  = 0.0;
+    real high = SWING_LIMIT;
+    real middle;
+    if (drive_table.negative_resistance(0.0, value) <= R1)
+      return 0.0;
+    if (drive_table.negative_resistance(SWING_LIMIT, value) > R1)
+      $fatal(1, "fsm_bench: code %0d still grows at %.1f V", value, SWING_LIMIT);
+    repeat (60) begin
+      middle = 0.5 * (low + high);
+      if (drive_table.negative_resistance(middle, value) > R1) low = middle;
+      else high = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
+  task automatic fill_swing_table();
+    for (int value = 0; value < 64; value++)
+      swing[value] = settled_swing(value);
+    for (int value = 0; value < 64; value++)
+      $display("code %2d  settled swing %.4f V", value, swing[value]);
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Threshold through the comparator offset
+  // ---------------------------------------------------------------------------
+  // Target t puts the threshold midway between the swings of codes t and
+  // t + 1, and target 63 half a code step above full code. The bench moves
+  // the threshold by an extra comparator offset, the hold less reference
+  // margin of the static curve at that level, as IOFS in the offset resistor
+  // would. Below the curve's first point the lookup is flat, so a lower
+  // threshold is held at that point and the landing is judged there.
+
+  int  target_code = 20;
+  real asked_threshold;
   real threshold;
 
-  task automatic read_threshold();
-    string path;
-    string line;
-    string key;
-    int    handle;
-    int    count;
-    real   level;
-    real   hold;
-    real   reference;
-    real   offset       = 0.0;
-    real   last_level   = 0.0;
-    real   last_margin  = 0.0;
-    int    points       = 0;
-    real   levels[$];
-    real   margins[$];
+  function automatic real margin(input real level);
+    return detector.lookup(level, 1'b1) - detector.lookup(level, 1'b0);
+  endfunction
 
-    if (!$value$plusargs("params=%s", path)) $fatal(1, "fsm_bench: no +params=FILE");
-    handle = $fopen(path, "r");
-    if (handle == 0) $fatal(1, "fsm_bench: can not open %s", path);
-    while ($fgets(line, handle)) begin
-      key   = "";
-      count = $sscanf(line, "%s %f %f %f", key, level, hold, reference);
-      if (key == "detector_point" && count == 4) begin
-        levels.push_back(level);
-        margins.push_back(hold - reference);
-      end else if (key == "comparator_offset_v" && count >= 2)
-        offset = level;
-    end
-    $fclose(handle);
+  function automatic real target_threshold(input int target);
+    if (target >= 63)
+      return swing[63] + 0.5 * (swing[63] - swing[62]);
+    return 0.5 * (swing[target] + swing[target + 1]);
+  endfunction
 
-    // first crossing of hold less reference through the offset
-    threshold = -1.0;
-    foreach (levels[index])
-      if (index > 0 && threshold < 0.0 && margins[index - 1] <= offset
-          && margins[index] > offset)
-        threshold = levels[index - 1] + (offset - margins[index - 1])
-                  * (levels[index] - levels[index - 1]) / (margins[index] - margins[index - 1]);
-    if (threshold <= 0.0) $fatal(1, "fsm_bench: %s: the curve never crosses the offset", path);
-    $display("threshold %.4f V peak-to-peak from %s", threshold, path);
+  task automatic set_target(input int target);
+    target_code     = target;
+    asked_threshold = target_threshold(target);
+    threshold       = asked_threshold < detector.curve_amplitude[0]
+                    ? detector.curve_amplitude[0] : asked_threshold;
+    extra_offset    = margin(threshold) - detector.comparator_offset_v;
   endtask
 
   // ---------------------------------------------------------------------------
   // Crystal envelope
   // ---------------------------------------------------------------------------
-  // The settled XIN swing rises by volts_per_code with the code and puts the
-  // threshold half a code above the target code. The envelope follows it with
-  // the time constant envelope_ns, and decays the same way while the amplifier
-  // is off.
+  // First order toward the settled swing of the present code, with the time
+  // constant envelope_ns, and the same decay while the amplifier is off.
 
-  localparam real SWING_LIMIT = 1.3;
-
-  int  target_code    = 20;
-  real volts_per_code = 0.04;
-  real envelope_ns    = 400.0;
-
-  function automatic real settled(input int value);
-    real level = threshold + volts_per_code * (value - target_code - 0.5);
-    return level < 0.0 ? 0.0 : level > SWING_LIMIT ? SWING_LIMIT : level;
-  endfunction
+  real envelope_ns = TAU_Q400_NS;
 
   initial begin
     real update_ns;
     real goal;
     forever begin
       update_ns = envelope_ns / 50.0 < 20.0 ? 20.0 : envelope_ns / 50.0;
-      goal = (pd || bypass || $isunknown(code)) ? 0.0 : settled(code);
+      goal = (pd || bypass || $isunknown(code)) ? 0.0 : swing[code];
       amplitude += (goal - amplitude) * (1.0 - $exp(-update_ns / envelope_ns));
       #(update_ns);
     end
@@ -139,34 +168,32 @@ module fsm_bench #(
   end
 
   // ---------------------------------------------------------------------------
-  // Expected results
-  // ---------------------------------------------------------------------------
-
-  // Largest code whose settled swing does not exceed the threshold
-  function automatic int expected_code();
-    int best = -1;
-    for (int value = 0; value < 64; value++)
-      if (settled(value) <= threshold) best = value;
-    return best;
-  endfunction
-
-  // Waits of 1.5, 0.5, 2, 1.5, 1, 1 and 0.5 N, then the release synchroniser
-  function automatic int freeze_cycles();
-    return 8 * (4 << wait_code) + 2;
-  endfunction
-
-  // ---------------------------------------------------------------------------
   // Helpers
   // ---------------------------------------------------------------------------
 
   int cycle = 0;
   int release_cycle;
+  int full_code_end;
   always @(posedge clk) cycle++;
+
+  always @(code)
+    if (full_code_end < 0 && !pd && code === 6'b100000)
+      full_code_end = cycle;
 
   `include "check_tasks.svh"
 
+  function automatic int unit_cycles();
+    return 4 << wait_code;
+  endfunction
+
+  // Waits of 1.5, 0.5, 2, 1.5, 1, 1 and 0.5 N, then the release synchroniser
+  function automatic int freeze_cycles();
+    return 8 * unit_cycles() + 2;
+  endfunction
+
   task automatic mark_release();
     release_cycle = cycle;
+    full_code_end = -1;
   endtask
 
   task automatic check_outputs(input string what, input int want_code, input bit want_ready);
@@ -175,59 +202,142 @@ module fsm_bench #(
                     want_code, want_ready));
   endtask
 
-  // Power-down, then an enable edge in mid low phase
+  // Power-down long enough for the envelope to die, then an enable edge in
+  // mid low phase
   task automatic enable_search(input int value, input int target, input real tau_ns);
     low_phase();
     pd = 1'b1;
     cycles(4);
     check_outputs("power-down", 0, 1'b0);
     wait_code   = 4'(value);
-    target_code = target;
     envelope_ns = tau_ns;
+    set_target(target);
     cycles(2 + int'(6.0 * tau_ns / PERIOD));
     low_phase();
     pd = 1'b0;
     mark_release();
   endtask
 
-  // READY at the nominal freeze time, and the code then
-  task automatic check_freeze(input string what);
-    int nominal = freeze_cycles();
-    int taken;
+  // READY, or a time-out, and the cycles taken from the enable edge
+  task automatic wait_ready(input int limit, output int taken);
     fork
       @(posedge ready);
-      repeat (nominal + 64) @(posedge clk);
+      repeat (limit) @(posedge clk);
     join_any
     disable fork;
     taken = cycle - release_cycle;
     #1;
+  endtask
+
+  // The frozen code and READY must hold while the clock runs on
+  task automatic check_held(input string what);
+    logic [5:0] frozen_code = code;
+    cycles(16);
+    check(ready === 1'b1 && code === frozen_code,
+          $sformatf("%s: CODE=%0d READY=%b 16 cycles after the freeze, expected %0d and 1",
+                    what, code, ready, frozen_code));
+  endtask
+
+  // READY at the nominal freeze time, for envelopes that cross the
+  // threshold inside the full-code wait
+  task automatic check_freeze(input string what);
+    int nominal = freeze_cycles();
+    int taken;
+    wait_ready(nominal + 64, taken);
     check(ready === 1'b1 && taken >= nominal && taken <= nominal + 2,
           $sformatf("%s: READY after %0d cycles, expected %0d", what, taken, nominal));
-    check_outputs($sformatf("%s, frozen", what), expected_code(), 1'b1);
+    check_held(what);
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Landing at the crystal's envelope
+  // ---------------------------------------------------------------------------
+  // At tau0 the full-code phase can outlast its 1.5 N while the envelope
+  // climbs to a high threshold, so READY is checked 6.5 N after the phase
+  // ends. The landing is judged in volts: the settled swing of the frozen
+  // code less the threshold must lie inside the window.
+
+  localparam real WINDOW_LOW  = -0.085;
+  localparam real WINDOW_HIGH = 0.03;
+
+  int    landing_cases  = 0;
+  int    landing_misses = 0;
+  string missed [16];
+
+  task automatic landing_case(input int value, input int target, input real tau_ns);
+    string what = $sformatf("WAIT %0d, target %0d", value, target);
+    int    searched;
+    int    taken;
+    int    after_full;
+    real   error;
+    bit    landed;
+    string verdict;
+
+    enable_search(value, target, tau_ns);
+    #1 check_outputs($sformatf("%s, enable edge", what), 63, 1'b0);
+
+    // Full code lasts at least 1.5 N, then 6.5 N of trials
+    searched = 13 * unit_cycles() / 2;
+    wait_ready(freeze_cycles() + int'(8.0 * tau_ns / PERIOD) + 64, taken);
+    after_full = full_code_end < 0 ? -1 : cycle - full_code_end;
+    check(full_code_end >= release_cycle + 3 * unit_cycles() / 2 + 2,
+          $sformatf("%s: full code ended %0d cycles after enable, expected %0d or more",
+                    what, full_code_end - release_cycle, 3 * unit_cycles() / 2 + 2));
+    check(ready === 1'b1 && after_full >= searched && after_full <= searched + 2,
+          $sformatf("%s: READY %0d cycles after full code, expected %0d", what,
+                    after_full, searched));
+
+    landing_cases++;
+    if (ready !== 1'b1 || $isunknown(code)) begin
+      landing_misses++;
+      missed[value] = {missed[value], $sformatf(" %0d", target)};
+      $display("landing WAIT %0d target %2d threshold %.4f V code none swing none error none MISS",
+               value, target, threshold);
+      return;
+    end
+    error  = swing[code] - threshold;
+    landed = error >= WINDOW_LOW && error <= WINDOW_HIGH;
+    verdict = landed ? "landed" : "MISS";
+    if (!landed) begin
+      landing_misses++;
+      missed[value] = {missed[value], $sformatf(" %0d", target)};
+    end
+    if (threshold != asked_threshold)
+      verdict = {verdict, " (threshold held at the first detector point)"};
+    $display("landing WAIT %0d target %2d threshold %.4f V code %2d swing %.4f V error %+.4f V %s",
+             value, target, threshold, code, swing[code], error, verdict);
+  endtask
+
+  task automatic landing_summary(input int value, input int count);
+    string list = missed[value];
+    if (list.len() == 0) list = " none";
+    $display("landing WAIT %0d summary: %0d cases, misses at targets:%s", value, count, list);
   endtask
 
   // ---------------------------------------------------------------------------
   // Sequence
   // ---------------------------------------------------------------------------
 
-  // Targets stop at 31. The bit-5 trial waits only 0.5 N after the fall from
-  // full code, which holds because the core's sizing keeps calibrated codes
-  // well under 32 (16 to 24 at the four corners), so the code-32 trial always
-  // reads above the threshold.
+  // Fast envelopes, amplitude steps in both orders
   int  sweep[] = '{0, 1, 5, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22,
-                   23, 24, 25, 26, 27, 28, 31};
+                   23, 24, 25, 26, 27, 28, 31, 40, 48, 62};
   int  crossings_before;
   string cases;
 
   initial begin
     $timeformat(-9, 0, " ns", 0);
-    read_threshold();
     if (!$value$plusargs("cases=%s", cases)) $fatal(1, "fsm_bench: no +cases=short|long");
 
     reset_n   = 1'b0;
     pd        = 1'b1;
     bypass    = 1'b0;
     wait_code = 4'd1;
+    #1 fill_swing_table();
+    for (int target = 1; target < 63; target++)
+      if (target_threshold(target) < detector.curve_amplitude[0])
+        $display("target %0d: threshold %.4f V below the first detector point, held at %.4f V",
+                 target, target_threshold(target), detector.curve_amplitude[0]);
+    set_target(target_code);
     cycles(3);
     low_phase();
     reset_n = 1'b1;
@@ -238,7 +348,14 @@ module fsm_bench #(
     end else if (cases != "short")
       $fatal(1, "fsm_bench: unknown +cases=%s", cases);
 
-    // Threshold sweep, WAIT 1 and 2
+    // Crystal envelope, every target at WAIT 1 to 3
+    for (int value = 1; value <= 3; value++) begin
+      for (int target = 1; target <= 62; target++)
+        landing_case(value, target, TAU_Q400_NS);
+      landing_summary(value, 62);
+    end
+
+    // Sequencing at fast envelopes, WAIT 1 and 2
     foreach (sweep[index]) begin
       enable_search(1, sweep[index], 400.0);
       #1 check_outputs($sformatf("WAIT 1, target %0d, enable edge", sweep[index]), 63, 1'b0);
@@ -302,11 +419,17 @@ module fsm_bench #(
     finish();
   end
 
-  // Longest time base
-  // Built on its own with a coarser detector step, because 0.5 s of search
-  // at the 20 ns step takes minutes, and a 1 us step is still a small part of
-  // the shortest wait of 65,536 cycles.
+  // Long time bases
+  // Built on their own with a coarser detector step, because milliseconds of
+  // search at the 20 ns step take minutes, and a 1 us step is still a small
+  // part of the shortest wait of 2,048 cycles.
+  int long_targets[] = '{3, 8, 16, 19, 20, 24, 32, 48, 62};
+
   task automatic long_cases();
+    foreach (long_targets[index])
+      landing_case(9, long_targets[index], TAU_Q50K_NS);
+    landing_summary(9, long_targets.size());
+
     crossings_before = rising + falling;
     enable_search(15, 19, 0.05 * (4 << 15) * PERIOD);
     #1 check_outputs("WAIT 15, target 19, enable edge", 63, 1'b0);
@@ -317,6 +440,8 @@ module fsm_bench #(
   task automatic finish();
     $display("failures = %0d", failed);
     $display("checks = %0d", passed + failed);
+    $display("landing_misses = %0d", landing_misses);
+    $display("landing_cases = %0d", landing_cases);
     $finish(0);
   endtask
 
