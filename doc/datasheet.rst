@@ -180,6 +180,53 @@ a slow crystal is never judged before it has started.
      - 0.5 N
      - 8 cycles
 
+The range that the search resolves was found around the model at tt, with
+the envelope of the bench crystal settling with tau0 = 2 Lm / R1 (5.2 us at
+Q 400, 0.637 ms at Q 50,000) toward the settled swing of each code from the
+drive table of the extracted core. A target code t places the threshold
+midway between the settled swings of codes t and t + 1, and the search
+lands when the settled swing of the frozen code lies within -0.085 to
++0.03 V of the threshold. Codes 1 and 2 do not start the crystal at tt. The
+targets that land and miss at each WAIT are listed below (``signoff sim
+signoff/aurvex.toml fsm_bench --out build/fsm_sim`` on commit 7af2349,
+from the model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - WAIT
+     - Crystal
+     - Targets that land
+     - Targets that miss
+     - Error (V)
+   * - 1
+     - Q 400
+     - 1, 2, 7 to 9, 12, 14 to 18, 20 to 24, 26 to 35, 47 to 52, 54, 55,
+       57 to 62
+     - 3 to 6, 10, 11, 13, 19, 25, 36 to 46, 53, 56
+     - -0.2236 to +0.0408
+   * - 2
+     - Q 400
+     - 1 to 3, 5 to 35, 45 to 62
+     - 4, 36 to 44
+     - -0.1907 to +0.0179
+   * - 3
+     - Q 400
+     - 1 to 35, 40 to 62
+     - 36 to 39
+     - -0.1235 to -0.0045
+   * - 9
+     - Q 50,000
+     - 3, 8, 16, 19, 20, 24, 32, 48, 62 (the targets run)
+     - none
+     - -0.0389 to +0.0052
+
+Targets 32 to 44 freeze at code 31 at WAIT 2, and targets 32 to 39 at
+WAIT 3, because the bit-5 trial is judged 0.5 N after the fall from full
+code, while the envelope still lies above thresholds of up to 0.96 V at
+WAIT 2 and 0.89 V at WAIT 3. At WAIT 1, N is shorter than tau0 of a Q 400
+crystal, and targets 19 and 25 of the calibrated range miss.
+
 3.4 Freeze
 ----------
 
@@ -188,8 +235,17 @@ When XIN passes the threshold within the full-code wait, the code freezes
 or 65 us at N = 16 and a 2 MHz CLK. READY is then asserted, CODE[5:0]
 shows the frozen code, and the search clock is gated off. The calibrated
 XIN swing must lie in 0.4 to 0.7 V peak-to-peak, and the frozen codes lie
-between 16 and 24 at the four corners (section 5.1). A crystal of Q 50,000 needs a
-longer time base (WAIT = 9, N = 2048), with the freeze after 8.2 ms.
+between 16 and 25 at the four corners on the extracted core (section 5.1).
+A crystal of Q 50,000 needs a longer time base (WAIT = 9, N = 2048), with
+the freeze after 8.2 ms.
+
+The frozen code is resolved to within the landing window for targets 1 to
+3, 5 to 35 and 45 to 62 at WAIT 2, and 1 to 35 and 40 to 62 at WAIT 3, at
+tt with the Q 400 bench crystal (section 3.3). Both ranges hold the
+calibrated codes of every corner. At WAIT 1 the resolved targets are
+broken up and miss codes 19 and 25, so WAIT 1 does not resolve the
+calibrated range of a Q 400 crystal and WAIT 2 or more is needed. The nine
+targets run at WAIT 9 with the Q 50,000 crystal all land.
 
 3.5 Bypass
 ----------

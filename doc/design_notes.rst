@@ -556,6 +556,10 @@ short bit-5 wait can not resolve a trial just under the threshold after the
 fall from full code. The calibrated codes lie between 16 and 24 at the four
 corners, so the bench sweeps its targets up to 31.
 
+That bench ran an envelope far faster than the crystal's, and its limit of
+31 hid the same fault at the crystal's own time constant. It was replaced
+(section 4.12).
+
 4.8 Wake-up bench on the routed netlists
 ----------------------------------------
 
@@ -627,6 +631,209 @@ and is under 250 ohm (five times a 50 ohm ESR) above 16 pF at ss_hot (210
 ohm at 18 pF, schematic, ``make datasheet-curves``). This is a limit of the
 load that the core can drive with margin, not a failure at the specified
 10 pF load, and it is stated in the datasheet.
+
+4.12 FSM bench on an envelope no crystal has
+--------------------------------------------
+
+The FSM bench modelled the crystal envelope with time constants of 400 ns
+at WAIT 1 and 1000 ns at WAIT 2, 5 to 13 times faster than tau0 = 2 Lm / R1
+= 5.2 us of the Q 400 bench crystal, with a settled swing that rose by
+0.04 V a code, and it checked the exact frozen code. Its sweep stopped at
+target 31 (section 4.7), and it passed on a search that lands far from the
+threshold at the crystal's own envelope.
+
+The bench now settles the envelope with tau0 toward the settled swing of
+the present code, which is where the model's Rn(A, code) of the drive table
+at tt equals R1. A target t puts the threshold midway between the swings of
+codes t and t + 1 through an extra comparator offset on the detector model,
+the hold less reference margin of the measured curve at that level. Each
+landing is judged in volts, and the settled swing of the frozen code less
+the threshold must lie in -0.085 to +0.03 V. Every target from 1 to 62 runs at
+WAIT 1, 2 and 3 (Q 400), and nine targets run at WAIT 9 with the Q 50,000
+tau0 of 0.637 ms. The fast envelopes remain for the sequencing checks only.
+Codes 1 and 2 do not start at tt, and the threshold of target 1 lies below
+the detector curve's first point (0.030 V), where it is held.
+
+The run ``signoff sim signoff/aurvex.toml fsm_bench --out build/fsm_sim`` on
+commit 7af2349 (from the model, with the drive table of the extracted core) gave
+0 failures in 1,001 sequencing checks and 36 of 195 landings outside the
+window, listed in the following table. Each miss stays in the bench and is
+counted by the project row ``fsm_landing_misses``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - WAIT
+     - Misses
+     - Targets
+     - Error range (V)
+   * - 1
+     - 22 of 62
+     - 3 to 6, 10, 11, 13, 19, 25, 36 to 46, 53, 56
+     - -0.2236 to +0.0408
+   * - 2
+     - 10 of 62
+     - 4, 36 to 44
+     - -0.1907 to +0.0179
+   * - 3
+     - 4 of 62
+     - 36 to 39
+     - -0.1235 to -0.0045
+   * - 9
+     - 0 of 9
+     - none
+     - -0.0389 to +0.0052
+
+That run took 23.9 s of CPU time. The planted early-freeze fault, applied
+to a copy of commit 7220e1e, gave 255 failed checks in the same bench.
+
+4.13 Landing misses of the tapered search at tau0
+-------------------------------------------------
+
+The misses of section 4.12 have three causes. The bit-5 trial waits 0.5 N
+after the fall from full code (1.2 V peak-to-peak), which is 0.77 tau0 at
+WAIT 2, so the envelope still reads above thresholds up to about 0.96 V.
+Targets 32 to 44 freeze at 31, and from target 36 on that lies outside the
+window. At the lowest codes one code moves XIN by
+0.05 to 0.08 V, and after the 1 N bit-2 wait the envelope from code 8
+(0.31 V) has not fallen below the threshold of target 4. At WAIT 1, N is
+4 us, shorter than tau0, and every trial is judged before its envelope has
+settled.
+
+Other tapers were run in the same bench on copies of the RTL, with the
+total wait raised to at most 8.5 N, which is 138 cycles or 69 us at WAIT 2
+against the 70 us limit. The waits are given in half units of N, for full
+code and bits 5 to 0. The bench's own READY checks expect 8 N, so they fail
+in every 8.5 N run and only the landings are compared. The results are
+listed in the following table (``tests/fsm/run_bench.sh`` on copies of
+commit 7220e1e, whose bench and model are those of 7af2349).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Waits
+     - Total
+     - Misses, WAIT 1
+     - Misses, WAIT 2
+     - Misses, WAIT 3
+     - Misses, WAIT 9
+     - WAIT 2 error (V)
+   * - 3 1 4 3 2 2 1 (landed)
+     - 8 N
+     - 22
+     - 10
+     - 4
+     - 0
+     - -0.1907 to +0.0179
+   * - 3 2 4 3 2 2 1
+     - 8.5 N
+     - 15
+     - 2
+     - 0
+     - 0
+     - -0.1058 to +0.0179
+   * - 3 3 4 2 2 2 1
+     - 8.5 N
+     - 22
+     - 1
+     - 0
+     - 0
+     - -0.1058 to +0.0237
+   * - 3 2 4 2 2 2 2
+     - 8.5 N
+     - 23
+     - 2
+     - 0
+     - 0
+     - -0.1058 to +0.0237
+   * - 3 2 3 3 2 2 2
+     - 8.5 N
+     - 17
+     - 2
+     - 0
+     - 0
+     - -0.1058 to +0.0150
+   * - 3 3 3 3 2 2 1
+     - 8.5 N
+     - 17
+     - 1
+     - 0
+     - 0
+     - -0.1058 to +0.0235
+   * - 3 2 4 2 3 2 1
+     - 8.5 N
+     - 16
+     - 1
+     - 0
+     - 0
+     - -0.0851 to +0.0237
+   * - 3 2 3 3 3 2 1
+     - 8.5 N
+     - 15
+     - 1
+     - 0
+     - 0
+     - -0.0851 to +0.0179
+   * - 3 3 3 2 3 2 1
+     - 8.5 N
+     - 17
+     - 1
+     - 0
+     - 0
+     - -0.0574 to +0.0319
+   * - 3 3 4 1 3 2 1
+     - 8.5 N
+     - 25
+     - 8
+     - 0
+     - 1
+     - -0.1183 to +0.0596
+   * - 3 3 4 2 3 1 1
+     - 8.5 N
+     - 19
+     - 0
+     - 0
+     - 0
+     - -0.0574 to +0.0251
+   * - 3 3 3 3 3 1 1
+     - 8.5 N
+     - 17
+     - 0
+     - 0
+     - 0
+     - -0.0442 to +0.0251
+   * - 2 3 4 3 2 2 1
+     - 8.5 N
+     - 13
+     - 1
+     - 0
+     - 0
+     - -0.1058 to +0.0179
+   * - 2 2 4 3 2 2 2
+     - 8.5 N
+     - 14
+     - 1
+     - 0
+     - 0
+     - -0.1058 to +0.0150
+   * - 2 3 4 2 3 2 1
+     - 8.5 N
+     - 14
+     - 0
+     - 0
+     - 0
+     - -0.0574 to +0.0237
+
+The taper 3 3 3 3 3 1 1 (full code, bits 5 to 2 each 1.5 N, bits 1 and 0
+each 0.5 N) lands every target at WAIT 2, 3 and 9, within -0.0442 to
++0.0251 V at WAIT 2 and -0.0389 to +0.0251 V at WAIT 3. No taper within
+8.5 N lands every target at WAIT 1. The tapers that shorten full code to
+1 N are not candidates. The transistors reach 0.7 V peak-to-peak 8.8 us
+after enable at tt, so full code would still end near 9 to 10 us on the
+comparator, and the freeze 7.5 N later would reach about 70 us. This is an
+estimate from the startup figure, and no such run was made. The RTL
+is unchanged. A new taper needs every calibrate row at every corner rerun,
+and until then the datasheet states the range that the search resolves.
 
 5 Numerical integration and stability
 =====================================

@@ -15,8 +15,8 @@ search range, the drawn detector and comparator and the modes were reviewed
 a third time, with small ngspice circuits (tanks, the board model), copies
 of the FSM bench and copies of the layout script with the rule script, and
 added findings 16 to 20. Each finding is listed below with the test or run
-that now covers it. Findings 19 and 20 are not covered yet, and the second
-part of finding 17 waits for the drawn detector.
+that now covers it. Finding 20 is not covered yet, and the second part of
+finding 17 waits for the drawn detector.
 
 2 Findings
 ==========
@@ -42,8 +42,9 @@ coverage.
      - Waits tapered by bit (full code 1.5 N, bit 5 0.5 N, bit 4 2 N, bit 3
        1.5 N, bits 2 and 1 N, bit 0 0.5 N). The freeze stays at 8 N plus the
        synchroniser.
-     - ``fsm_bench`` (amplitude steps through the threshold in both orders
-       around the detector model, WAIT 1 and 15); ``calibrate`` and
+     - ``fsm_bench`` (landings at the crystal's tau0 for every target at
+       WAIT 1 to 3 and nine at WAIT 9, amplitude steps through the
+       threshold in both orders, WAIT 15); ``calibrate`` and
        ``model`` at every corner; ``make model-records`` (WAIT 1 to 12).
    * - 2
      - The DAC fixes the average current, so the DC level of XIN falls by
@@ -197,3 +198,20 @@ coverage.
        before a bench changes its integration method.
      - ``doc/bench_times.rst`` from the clean-clone run, with the critical
        path; Aurvex design failures and fixes, sections 2.14 to 2.17 and 5.2.
+   * - 19
+     - The FSM bench modelled the envelope with 400 ns and 1000 ns time
+       constants, 5 to 13 times faster than the crystal's 5.2 us, and
+       checked the exact code. In a copy of the bench at 5.2 us every
+       target from 32 to 48 froze at 31 at WAIT 2 and targets 8, 16 and 20
+       landed one code low, so the bench passed a search that the crystal
+       never sees.
+     - medium
+     - The bench takes the envelope at tau0 (Q 400, and Q 50,000 at WAIT
+       9), the settled swing per code from the model's transistor drive
+       table, and the threshold through an extra comparator offset. Every
+       target from 1 to 62 runs at WAIT 1, 2 and 3 and is judged in volts
+       against the -0.085 to +0.03 V landing window, and each miss stays
+       in as a listed case. The fast envelopes check sequencing only.
+     - ``fsm_bench`` (``fsm_landing_misses``, open with 36 of 195
+       landings outside the window); Aurvex design failures and fixes,
+       sections 4.12 and 4.13.
