@@ -156,6 +156,38 @@ datasheet-curves: pex
 	python3 bench/datasheet_curves.py $(DATASHEET) doc/img/negres_load.png \
 	  | tee $(DATASHEET)/tables.rst
 
+# ---------------------------------------------------------------------------
+# Datasheet waveforms
+# ---------------------------------------------------------------------------
+
+CALIBRATE_CORNERS ?= tt
+CALIBRATE_SIM     = signoff sim signoff/aurvex.toml calibrate -j 2 --corner $(CALIBRATE_CORNERS) \
+                      --out $(DATASHEET)/calibrate
+STARTUP_SIM       = signoff sim signoff/aurvex.toml startup -j 2 --corner $(DATASHEET_CORNERS) \
+                      --out $(DATASHEET)/startup
+
+# RUN names one folder that holds both benches, such as build/signoff/aurvex
+RUN           ?=
+CALIBRATE_RUN ?= $(or $(RUN),$(DATASHEET)/calibrate)
+STARTUP_RUN   ?= $(or $(RUN),$(DATASHEET)/startup)
+
+.PHONY: datasheet-waveforms datasheet-plots
+
+# Outside CI. The commit is stamped before each run, since signoff empties
+# the output folder, and moved in beside the waveforms afterwards.
+# About 25 minutes at tt alone.
+datasheet-waveforms: rtl pex
+	python3 bench/plot_waveforms.py stamp $(DATASHEET)/calibrate.record $(CALIBRATE_SIM)
+	$(CALIBRATE_SIM)
+	mv $(DATASHEET)/calibrate.record $(DATASHEET)/calibrate/run_record.txt
+	python3 bench/plot_waveforms.py stamp $(DATASHEET)/startup.record $(STARTUP_SIM)
+	$(STARTUP_SIM)
+	mv $(DATASHEET)/startup.record $(DATASHEET)/startup/run_record.txt
+	$(MAKE) datasheet-plots
+
+datasheet-plots:
+	python3 bench/plot_waveforms.py plot $(CALIBRATE_RUN) $(STARTUP_RUN) doc/img
+
 test: test-rtl test-netlist layout test-python signoff-core signoff
 
 # ---------------------------------------------------------------------------

@@ -16,6 +16,14 @@ class MeasureError(Exception):
 
 
 # ---------------------------------------------------------------------------
+# Bench crystal
+# ---------------------------------------------------------------------------
+
+PERIOD = 40e-9
+ESR    = 50.0
+
+
+# ---------------------------------------------------------------------------
 # Input
 # ---------------------------------------------------------------------------
 
@@ -169,13 +177,58 @@ def first_crossing(time, values, level, rising, start):
     return edges[0]
 
 
+def square_integral(time, values):
+    """Running integral of the square of the piecewise-linear waveform, exact
+    on every step, so that unequal steps weigh as their length."""
+    total = [0.0]
+    for t0, t1, v0, v1 in zip(time, time[1:], values, values[1:]):
+        total.append(total[-1] + (t1 - t0) * (v0 * v0 + v0 * v1 + v1 * v1) / 3)
+    return total
+
+
+def square_integral_at(time, values, total, index, t):
+    """Integral of the square up to t, with t inside the step that starts at index."""
+    t0, v0 = time[index], values[index]
+    if t <= t0:
+        return total[index]
+    step = time[index + 1] - t0
+    slope = (values[index + 1] - v0) / step
+    part = t - t0
+    return total[index] + v0 * v0 * part + v0 * slope * part * part + slope * slope * part ** 3 / 3
+
+
+def peak_drive(time, current, start, stop=None, span=4 * PERIOD):
+    """Largest ESR times mean-square motional current over any window of span
+    lying within start to stop, and the centre of that window. With stop None,
+    as when READY never rises, the windows run to the end of the record."""
+    stop = time[-1] if stop is None else stop
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"drive window {start:g} to {stop:g} outside {time[0]:g} to {time[-1]:g}")
+    if stop - start < span:
+        raise MeasureError(f"no {span:g} s window fits from {start:g} to {stop:g}")
+    total = square_integral(time, current)
+
+    # window ends at every sample, and at stop itself
+    ends = [t for t in time if start + span <= t < stop] + [stop]
+    best = None
+    left = 0
+    right = 0
+    for end in ends:
+        begin = end - span
+        while time[left + 1] < begin:
+            left += 1
+        while time[right + 1] < end:
+            right += 1
+        area = (square_integral_at(time, current, total, right, end)
+                - square_integral_at(time, current, total, left, begin))
+        if best is None or area > best[0]:
+            best = (area, end - span / 2)
+    return ESR * best[0] / span, best[1]
+
+
 # ---------------------------------------------------------------------------
 # Bench reports
 # ---------------------------------------------------------------------------
-
-PERIOD = 40e-9
-ESR = 50.0
-
 
 def report_startup(data, vdd, enable):
     xin = column(data, "v(xin)")
@@ -196,6 +249,8 @@ def report_calibrate(data, vdd, enable, settle):
     motional = column(data, "i(v.xxtal.vsense)")
     supply = column(data, "i(vdd)")
     late = stop - 1e-6
+    rises = crossings(time, ready, vdd / 2, True, enable)
+    drive, centre = peak_drive(time, motional, enable, rises[0] if rises else None)
     return {
         "xin_pp_v": peak_to_peak(time, xin, late, stop),
         "drive_uw": ESR * rms(time, motional, late, stop) ** 2 * 1e6,
@@ -203,6 +258,8 @@ def report_calibrate(data, vdd, enable, settle):
         "clk_mhz": frequency(time, clk, vdd / 2, stop - 10e-6, stop) / 1e6,
         "freeze_us": (first_crossing(time, ready, vdd / 2, True, enable) - enable) * 1e6,
         "idd_ma": abs(average(time, supply, settle, stop)) * 1e3,
+        "peak_drive_uw": drive * 1e6,
+        "peak_drive_us": (centre - enable) * 1e6,
     }
 
 

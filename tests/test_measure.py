@@ -149,3 +149,91 @@ def test_missing_file_fails_on_command_line(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert "=" not in result.stdout
+
+
+# peak drive
+
+def uneven_sine_burst(levels, stop):
+    """Motional current whose amplitude steps at the given times, sampled at
+    0.05 ns near the crests and 0.4 ns elsewhere, so that a plain mean of the
+    samples reads high."""
+    def amplitude(t):
+        return [value for start, value in levels if t >= start][-1]
+    time = [0.0]
+    while time[-1] < stop:
+        crest = abs(math.sin(2 * math.pi * FREQUENCY * time[-1])) > 0.7
+        time.append(min(stop, time[-1] + (0.05e-9 if crest else 0.4e-9)))
+    return time, [amplitude(t) * math.sin(2 * math.pi * FREQUENCY * t) for t in time]
+
+
+BURST = [(0.0, 1e-3), (1e-6, 2e-3), (1.6e-6, 1.2e-3), (3e-6, 2.5e-3)]
+
+
+def drive_of(amplitude):
+    return measure.ESR * amplitude ** 2 / 2
+
+
+def test_peak_drive_of_stepped_burst():
+    time, current = uneven_sine_burst(BURST, 4e-6)
+    drive, centre = measure.peak_drive(time, current, 0.2e-6, 2.8e-6)
+    assert drive == pytest.approx(drive_of(2e-3), rel=1e-3)
+    assert 1e-6 + 80e-9 - 1e-9 <= centre <= 1.6e-6 - 80e-9 + 1e-9
+
+
+def test_peak_drive_steps_are_weighed():
+    time, current = uneven_sine_burst(BURST, 4e-6)
+    picked = [i * i for t, i in zip(time, current) if 1.1e-6 <= t <= 1.5e-6]
+    assert measure.ESR * sum(picked) / len(picked) > 1.2 * drive_of(2e-3)
+
+
+def test_peak_drive_window_holds_only_part_of_a_step():
+    time, current = uneven_sine_burst(BURST, 4e-6)
+    # the last 40 ns before the stop see the larger step
+    drive, centre = measure.peak_drive(time, current, 1.7e-6, 3.04e-6)
+    expected = (3 * drive_of(1.2e-3) + drive_of(2.5e-3)) / 4
+    assert drive == pytest.approx(expected, rel=1e-2)
+    assert centre == pytest.approx(3.04e-6 - 80e-9, abs=1e-9)
+
+
+def test_peak_drive_to_end_of_record():
+    time, current = uneven_sine_burst(BURST, 4e-6)
+    drive, centre = measure.peak_drive(time, current, 0.2e-6)
+    assert drive == pytest.approx(drive_of(2.5e-3), rel=1e-3)
+    assert 3e-6 + 80e-9 - 1e-9 <= centre <= 4e-6 - 80e-9 + 1e-9
+
+
+def test_peak_drive_empty_window_fails():
+    time, current = uneven_sine_burst(BURST, 4e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_drive(time, current, 1e-6, 1.1e-6)
+
+
+def test_peak_drive_outside_record_fails():
+    time, current = uneven_sine_burst(BURST, 4e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_drive(time, current, 1e-6, 5e-6)
+
+
+def test_calibrate_without_motional_current_fails():
+    time, values = sampled(sine(0.2), 1e-6)
+    data = {"time": time, "v(xin)": values, "v(clk_out)": values, "v(ready)": values, "i(vdd)": values}
+    with pytest.raises(measure.MeasureError):
+        measure.report_calibrate(data, 1.2, 0.1e-6, 0.5e-6)
+
+
+def test_calibrate_peak_drive_stops_at_freeze():
+    enable, freeze, stop = 1e-6, 5e-6, 11e-6
+    levels = [(0.0, 0.0), (enable, 1e-3), (3e-6, 1.5e-3), (4e-6, 1e-3), (7e-6, 2.5e-3), (8e-6, 1e-3)]
+    time, current = uneven_sine_burst(levels, stop)
+    clock = square(0.5)
+    data = {
+        "time": time,
+        "v(xin)": [0.6 + 200 * i for i in current],
+        "v(clk_out)": [clock(t) for t in time],
+        "v(ready)": [1.2 if t >= freeze else 0.0 for t in time],
+        "i(v.xxtal.vsense)": current,
+        "i(vdd)": [-0.3e-3 for _ in time],
+    }
+    figures = measure.report_calibrate(data, 1.2, enable, 9e-6)
+    assert figures["peak_drive_uw"] == pytest.approx(drive_of(1.5e-3) * 1e6, rel=1e-3)
+    assert 2.0 + 0.08 - 0.001 <= figures["peak_drive_us"] <= 3.0 - 0.08 + 0.001
