@@ -49,7 +49,7 @@ def add_caption(figure, caption):
     return 0.02 + 0.022 * len(lines)
 
 
-def plot(data, image_path, caption=None, title=None, generator="bench/plot_calibrate.py"):
+def plot(data, image_path, caption=None, title=None, generator="bench/plot_calibrate.py", marks=()):
     time = data["time"]
     time_us = [t * 1e6 for t in time]
     code = measure.column(data, "code")
@@ -79,6 +79,12 @@ def plot(data, image_path, caption=None, title=None, generator="bench/plot_calib
         axis.grid(True, linewidth=0.3)
     if title:
         xin_axis.set_title(title, fontsize=9)
+    for mark_us, label in marks:
+        for axis in (xin_axis, code_axis, ready_axis, supply_axis):
+            axis.axvline(mark_us, color="tab:red", linewidth=0.6, linestyle="--")
+        xin_axis.annotate(label, (mark_us, 1.0), xycoords=("data", "axes fraction"),
+                          xytext=(3, -3), textcoords="offset points", fontsize=7, va="top",
+                          color="tab:red")
 
     bottom = add_caption(figure, caption) if caption else 0.0
     figure.tight_layout(rect=(0, bottom, 1, 1))
