@@ -142,6 +142,17 @@ full code (63, 0.63 mA), and XIN must pass 0.7 V peak-to-peak within 12 us
 of the enable edge, before the first trial is judged. Every enable edge
 restarts the whole sequence from full code.
 
+The start-up of XIN at full code is shown below at the four corners, as its
+range over each 40 ns cycle, with the time at which it reaches 0.7 V
+peak-to-peak marked. The curves come from ``signoff sim signoff/aurvex.toml
+startup -j 2 --corner tt,ss_hot,ss_cold,ff_cold``, run by ``make
+datasheet-waveforms`` on commit 5644121 with the core simulated from its
+extracted layout (capacitance only) and the other blocks from their
+schematics.
+
+.. image:: img/startup_corners.png
+   :width: 600
+
 3.3 Search
 ----------
 
@@ -179,6 +190,20 @@ a slow crystal is never judged before it has started.
    * - bit 0
      - 0.5 N
      - 8 cycles
+
+The calibration at tt is shown below. It comes from the calibrate bench
+(Q 400, WAIT 2, enable edge at 1 us) run at the four corners by ``make
+datasheet-waveforms CALIBRATE_CORNERS=tt,ss_hot,ss_cold,ff_cold`` on commit
+5644121, with the core simulated from its extracted layout (capacitance
+only) and the other blocks from their schematics. XIN passes 0.58 V
+peak-to-peak 8.0 us after the enable edge, but the full-code wait holds
+code 63 until 12.6 us, and XIN grows meanwhile to 1.02 V peak-to-peak. The
+crystal drive peaks there at 77.0 uW, against 24.7 uW after the freeze and
+the crystal's rating of 100 uW (section 5.1). The supply current is drawn
+as its mean over each cycle.
+
+.. image:: img/calibrate_tt.png
+   :width: 600
 
 3.4 Freeze
 ----------
@@ -262,8 +287,14 @@ which every analog block was simulated from its schematic, with the bit
 drivers and benches of that commit (the stability bench by Gear over 6 us,
 the threshold at codes 32, 48 and 63, startup at a 0.1 ns step). Both runs met
 every specification item. The power-down current is taken with the search
-logic as routed by the flow, fill included, in both runs. The results are
-given below.
+logic as routed by the flow, fill included, in both runs. The peak drive
+during the search was not part of either run. It comes from the calibrate
+bench run at the four corners by ``make datasheet-waveforms
+CALIBRATE_CORNERS=tt,ss_hot,ss_cold,ff_cold`` on commit 5644121 (extracted
+core), whose other calibrate figures equal those of the clean-clone run. It
+is the largest ESR times mean-square motional current over any four crystal
+cycles from the enable edge to the freeze, and its time is that of the
+window's centre. The results are given below.
 
 .. list-table::
    :header-rows: 1
@@ -331,6 +362,20 @@ given below.
      - 28.9
      - 28.7
      - 20.6
+   * - Peak crystal drive during the search, Q 400 (uW)
+     - 100 max
+     - extracted
+     - 77.0
+     - 73.7
+     - 87.3
+     - 87.7
+   * - Peak crystal drive, time after enable (us)
+     -
+     - extracted
+     - 12.6
+     - 12.6
+     - 12.6
+     - 12.6
    * - Output duty cycle (%)
      - 45 to 55
      - extracted
@@ -505,9 +550,11 @@ the 500 ohm stretch row, by 88 ohm at ss_hot on the extracted core. The
 calibrated codes lie between 16 and 25. Against the schematic the extracted
 core moves the calibrated XIN swing by 15 mV at most (ss_hot and ss_cold,
 where the search froze one code higher) and the start-up time by 0.42 us at
-most (tt). The stability bench integrates by the trapezoidal method, which
-does not damp a growing package mode, and reads 1.63 mV at most, what is
-left of the bias settling 2 us after the enable edge.
+most (tt). The crystal drive peaks at the end of the full-code wait, at
+87.7 uW at ff_cold, 12% under the crystal's rating. The stability bench
+integrates by the trapezoidal method, which does not damp a growing package
+mode, and reads 1.63 mV at most, what is left of the bias settling 2 us
+after the enable edge.
 
 5.2 Model
 ---------

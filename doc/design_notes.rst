@@ -410,6 +410,26 @@ ff_cold with 608,916 and 195,160). The rejected points of the edges in the
 squarer chain take back what the larger cap saves, so the bench stays on
 Gear at its 0.4 ns cap.
 
+2.18 Crystal drive during the search
+------------------------------------
+
+The locked drive row reads the motional current over the last microsecond
+of the calibrate record, long after the freeze, so it could not fail for a
+drive that only the search reaches. At tt XIN passes 0.58 V peak-to-peak
+8.0 us after the enable edge, but the full-code wait holds code 63 until
+12.6 us after it, and XIN grows meanwhile to 1.02 V peak-to-peak.
+``bench/measure.py`` now also prints the largest ESR times mean-square
+motional current over any four crystal cycles (160 ns) from the enable
+edge to the rising edge of READY, with the time of that window's centre.
+Each step is weighed by its length, since the steps range from under a
+picosecond at the switching edges to the 0.4 ns cap and a mean over the
+samples would favour the edges. The project row ``search_peak_drive`` holds the
+figure to the crystal's 100 uW at every corner. The calibrate bench at the
+four corners (``signoff sim``, extracted core, commit 5644121) read 77.0,
+73.7, 87.3 and 87.7 uW at tt, ss_hot, ss_cold and ff_cold, each 12.6 us
+after the enable edge, in the last cycles before the code-32 trial. The
+drive after the freeze is 20.6 to 30.3 uW.
+
 3 Layout
 ========
 
