@@ -86,7 +86,7 @@ The IP has the ports listed below. Digital pins swing between VSS and VDD.
      - amplifier, DAC and detector off, CLK_OUT follows XIN, search held in reset
    * - WAIT[3:0]
      - input
-     - search time base N = 2^(WAIT+2) CLK cycles, WAIT of 1 or more
+     - search time base N = 2^(WAIT+2) CLK cycles, WAIT of 2 or more for a Q 400 crystal (section 3.4), 1 at the least
    * - CLK_OUT
      - output
      - 25 MHz clock

@@ -45,7 +45,7 @@ The IP has the following ports. Digital pins swing between VSS and VDD.
 | RESET_N | input | FSM reset, asserted low, asynchronous |
 | PD | input | power-down when high, its falling edge is the enable edge |
 | BYPASS | input | amplifier, DAC and detector off, CLK_OUT follows XIN, FSM held in reset |
-| WAIT[3:0] | input | search time base N = 2^(WAIT+2) CLK cycles, 1 or more |
+| WAIT[3:0] | input | search time base N = 2^(WAIT+2) CLK cycles, 2 or more for a Q 400 crystal, 1 at the least |
 | CLK_OUT | output | 25 MHz clock |
 | READY | output | code frozen, or bypass, low in power-down |
 | CODE[5:0] | output | frozen code, for test |
