@@ -76,6 +76,7 @@ tt, ss_hot, ss_cold and ff_cold, in that order. The datasheet
 | | | schematic | 20 | 24 | 20 | 16 | |
 | Drive level, Q 400 (uW) | 100 max | extracted | 24.7 | 30.2 | 30.3 | 20.6 | met |
 | | | schematic | 24.8 | 28.9 | 28.7 | 20.6 | |
+| Peak drive during the search, four cycles, Q 400 (uW) | 100 max | extracted | 77.0 | 73.7 | 87.3 | 87.7 | met |
 | Output duty cycle (%) | 45 to 55 | extracted | 51.3 | 51.2 | 51.4 | 51.4 | met |
 | | | schematic | 51.3 | 51.2 | 51.4 | 51.4 | |
 | Code frozen after enable (us) | 70 max | extracted | 64.6 | 64.6 | 64.6 | 64.6 | met |
@@ -103,6 +104,13 @@ tt, ss_hot, ss_cold and ff_cold, in that order. The datasheet
 | VDDL settling after PD falls (ns) | 250 max | routed logic | 11.6 | 17.6 | 16.6 | 7.5 | met |
 | Wake-up errors | 0 | routed logic | 0 | 0 | 0 | 0 | met |
 
+The peak drive during the search is the largest drive level over any four
+crystal cycles from the enable edge to the freeze. Its figures come from
+`make datasheet-waveforms` (the calibrate bench at the four corners through
+`signoff sim`) on commit 5644121, whose other calibrate figures equal those
+of the CI run above. The calibration transient and the start-up are plotted
+in the datasheet.
+
 The wake-up bench simulates the logic supply and the search logic as routed,
 fill included, with no core, so it has one view. Its figures come from the
 same run on 5d8acd2, over a 1.4 us record with CLK at 4 MHz (Aurvex design
@@ -124,13 +132,21 @@ transistor run of the analog top at the code that the model froze.
 | Calibrated XIN, Q 50,000, WAIT 9 (V) | 0.4 to 0.7 | model | 0.564 | 0.635 | 0.624 | 0.504 | met |
 
 The search logic is judged at one corner by its own benches. The FSM bench
-runs the product RTL around the detector model, and the flow routes the
-switched and the always-on parts as two blocks with the kit's stock
-OpenROAD flow at its slow and fast Liberty corners.
+runs the product RTL around the detector model. Its sequencing checks use
+fast envelopes, and its landings use the envelope of the bench crystal
+(tau0 = 2 Lm / R1) toward the settled swing of each code from the model's
+drive table of the extracted core at tt, for every target code from 1 to 62
+at WAIT 1, 2 and 3 and nine targets at WAIT 9 with the Q 50,000 crystal. A
+landing must lie within -0.085 to +0.03 V of the threshold. The flow routes
+the switched and the always-on parts as two blocks with the kit's stock
+OpenROAD flow at its slow and fast Liberty corners. The FSM bench figures
+come from `signoff sim signoff/aurvex.toml fsm_bench` on commit 7af2349, the
+others from the CI run on 5d8acd2.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| FSM bench failures | 0 | 0 of 200 checks | met |
+| FSM bench failures | 0 | 0 of 1,001 checks | met |
+| FSM bench landings outside the window | 0 | 36 of 195 (WAIT 1: 22, WAIT 2: 10, WAIT 3: 4, WAIT 9: 0) | missed, listed in `signoff/pending` |
 | Unknown outputs after reset, synthesised netlist | 0 | 0 | met |
 | Routing violations | 0 | 0 | met |
 | Worst setup slack, 5% derate (ns) | 0 min | 299.65 | met |
@@ -160,10 +176,14 @@ fingers merged into one instance each and the shorted dummies left out
 (`layout/merge_parallel.py`), which signoff matches against the schematic;
 on Magic's netlist of every finger they took about twice as long. The
 corner crossings are recorded in `doc/crossings.rst`. `signoff/pending`,
-which CI prints, holds no open specification row or part. It lists one
-project figure, the CPU time of the whole CI run, which met its 190
-CPU-minute budget in two clean-clone runs and missed it by 0.1 in a third
-(`doc/bench_times.rst`).
+which CI prints, holds no open specification row or part. It lists two
+project figures. The first is the FSM bench's landings at the crystal's
+envelope, of which 36 of 195 fall outside the window, so the sign-off of
+`signoff/aurvex.toml` is SIGNOFF OPEN. The WAIT 2 misses are targets 4 and
+36 to 44, outside the calibrated codes 16 to 25 of the four corners (Aurvex
+design failures and fixes, sections 4.12 and 4.13). The second is the CPU
+time of the whole CI run, which met its 190 CPU-minute budget in two
+clean-clone runs and missed it in the others (`doc/bench_times.rst`).
 
 ![Drawn core](doc/img/core_layout.png)
 
