@@ -665,10 +665,13 @@ freeze codes 15 to 17 at 0.49 to 0.52 V peak-to-peak.
 5.3 Search logic
 ----------------
 
-The search logic is judged at one corner by its own benches in the CI run
-on commit 5d8acd2. The FSM bench runs the product RTL around the detector model with
-amplitude steps through the threshold in both orders, WAIT 1, 2 and 15, and
-PD, RESET_N and BYPASS in mid-search. The flow routes the switched and the
+The search logic is judged at one corner by its own benches. The FSM bench
+runs the product RTL around the detector model, with fast envelopes for its
+sequencing checks (amplitude steps through the threshold in both orders,
+WAIT 1, 2 and 15, PD, RESET_N and BYPASS in mid-search) and the envelope of
+the bench crystal for its landings (section 3.3). Its figures come from
+``signoff sim signoff/aurvex.toml fsm_bench`` on commit 7af2349, the others
+from the CI run on commit 5d8acd2. The flow routes the switched and the
 always-on parts as two blocks with the kit's stock OpenROAD flow, fill cells
 only, and times them at the slow and fast Liberty corners. The results are
 given below.
@@ -679,9 +682,12 @@ given below.
    * - Figure
      - Limit
      - Result
-   * - FSM bench, failed checks
+   * - FSM bench, failed sequencing checks
      - 0
-     - 0 of 200
+     - 0 of 1,001
+   * - FSM bench, landings outside -0.085 to +0.03 V of the threshold
+     - 0
+     - 36 of 195, missed (section 3.3)
    * - Unknown outputs after reset, synthesised netlist
      - 0
      - 0
