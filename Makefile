@@ -132,7 +132,7 @@ signoff: rtl pex flow
 	signoff run signoff/aurvex.toml
 
 # Corner crossings, run once outside CI, figures kept in doc/crossings.rst
-crossings: rtl layout flow
+crossings: rtl pex flow
 	signoff run crossings/aurvex_crossings.toml
 
 # ---------------------------------------------------------------------------
@@ -165,8 +165,42 @@ test: test-rtl test-netlist layout test-python signoff-core signoff
 MODEL_PARAMS  := tests/cases/model_params_tt.txt
 MODEL_SAMPLES := tests/cases/detector_threshold_samples.txt
 
-.PHONY: model-records
+.PHONY: model-records drift load-range
 
 # About 16 minutes on one core, most of it the WAIT 11 and 12 runs at Q 50000
 model-records:
 	python3 model/records.py $(MODEL_PARAMS) $(MODEL_SAMPLES) $(BUILD)/model doc/model_records.rst
+
+# ---------------------------------------------------------------------------
+# Operating limits, outside CI
+# ---------------------------------------------------------------------------
+
+LIMITS := $(BUILD)/limits
+
+# Each corner's calibrated code (extracted core, clean-clone run of 5d8acd2)
+# at its own corner and at the far end of temperature and supply. About five
+# minutes a run.
+drift: pex
+	signoff sim signoff/aurvex.toml frozen_code -j 3 --corner tt --at code=20 \
+	  --at temp=-40,27,85 --out $(LIMITS)/drift_tt
+	signoff sim signoff/aurvex.toml frozen_code -j 2 --corner ss_hot,ss_cold \
+	  --at code=25 --out $(LIMITS)/drift_code25
+	signoff sim signoff/aurvex.toml frozen_code -j 2 --corner ss_hot,ss_cold \
+	  --at code=21 --out $(LIMITS)/drift_code21
+	signoff sim signoff/aurvex.toml frozen_code --corner ff_cold --at code=16 \
+	  --out $(LIMITS)/drift_ff_cold
+	signoff sim signoff/aurvex.toml frozen_code -j 2 --corner ff_cold --at code=16 \
+	  --at temp=85 --at vdd=1.32,1.08 --out $(LIMITS)/drift_ff_hot
+	python3 bench/limits_tables.py drift $(LIMITS)/drift_*
+
+# Calibrate bench at other loads, board and crystal retuned by bench/xtal.sp.
+# About 25 minutes a run.
+LOADS_TT     := 6,14,18
+LOADS_SS_HOT := 6,14,18
+
+load-range: rtl pex
+	signoff sim signoff/aurvex.toml calibrate -j 3 --corner tt --at load_pf=$(LOADS_TT) \
+	  --out $(LIMITS)/load_tt
+	signoff sim signoff/aurvex.toml calibrate -j 3 --corner ss_hot --at load_pf=$(LOADS_SS_HOT) \
+	  --out $(LIMITS)/load_ss_hot
+	python3 bench/limits_tables.py load $(LIMITS)/load_tt $(LIMITS)/load_ss_hot

@@ -13,6 +13,9 @@
 * bench moved by 0.5% between the two at tt.
 .option reltol=1e-3
 
+* series load of the board, 10 pF in the product
+.param load_pf = 10
+
 * ---------------------------------------------------------------------------
 * FSM pins
 * ---------------------------------------------------------------------------
@@ -56,8 +59,8 @@ Rc0   code0_d code0 200
 * Analog top, package, board and crystal
 * ---------------------------------------------------------------------------
 Xana  xin xout iref iofs pd byp code5 code4 code3 code2 code1 code0 cmp clk_out vdd 0 aurvex_analog
-Xbrd  xin xout xa xb board
-Xxtal xa xb xtal_q400
+Xbrd  xin xout xa xb board load_pf={load_pf}
+Xxtal xa xb xtal_q400 load_pf={load_pf}
 Cclk  clk_out 0 100f
 
 .control

@@ -10,29 +10,9 @@ negres_load: Pierce core impedance at 25 MHz against the crystal load
 * ---------------------------------------------------------------------------
 * Load capacitance
 * ---------------------------------------------------------------------------
-* Both board capacitors scale from 15 pF and 22 pF by one factor, chosen so
-* that with 2 pF of pad, package and IP input on each side the series load
-* C1 C2 / (C1 + C2) equals load_pf. The factor is the root of
-* 330 k^2 + (74 - 37 CL) k + 4 - 4 CL = 0, with CL in pF.
+* The board of bench/xtal.sp scales both load capacitors by one factor so
+* that the series load equals load_pf.
 .param load_pf = 10
-.param scale   = {(37*load_pf - 74 + sqrt((74 - 37*load_pf)**2 + 5280*(load_pf - 1))) / 660}
-.param c_xin   = {15e-12 * scale}
-.param c_xout  = {22e-12 * scale}
-
-* package and board of bench/xtal.sp with scaled load capacitors
-.subckt board_load xin xout xa xb
-Cpadi  xin  0    1p
-Lbondi xin  pi   1n
-Ltrci  pi   xa   3n
-Cpado  xout 0    1p
-Lbondo xout po   1n
-Ltrco  po   xb   3n
-Cpkg   xa   xb   0.2p
-Lc1    xa   c1n  0.5n
-C1     c1n  0    {c_xin}
-Lc2    xb   c2n  0.5n
-C2     c2n  0    {c_xout}
-.ends board_load
 
 * supply and controls
 vdd     vdd   0  {vdd}
@@ -52,7 +32,7 @@ rcode0  vdd   code0 1k
 * ---------------------------------------------------------------------------
 iref    iref  0  dc 10u
 xcore   xin xout iref pd byp code5 code4 code3 code2 code1 code0 vdd 0 core
-xboard  xin xout xa xb board_load
+xboard  xin xout xa xb board load_pf={load_pf}
 xshunt  xa xb xtal_c0
 iprobe  xa xb dc 0 ac 1
 
