@@ -181,8 +181,10 @@ LIMITS := $(BUILD)/limits
 # at its own corner and at the far end of temperature and supply. About five
 # minutes a run.
 drift: pex
-	signoff sim signoff/aurvex.toml frozen_code -j 3 --corner tt --at code=20 \
-	  --at temp=-40,27,85 --out $(LIMITS)/drift_tt
+	signoff sim signoff/aurvex.toml frozen_code --corner tt --at code=20 \
+	  --out $(LIMITS)/drift_tt_ref
+	signoff sim signoff/aurvex.toml frozen_code -j 2 --corner tt --at code=20 \
+	  --at temp=-40,85 --out $(LIMITS)/drift_tt
 	signoff sim signoff/aurvex.toml frozen_code -j 2 --corner ss_hot,ss_cold \
 	  --at code=25 --out $(LIMITS)/drift_code25
 	signoff sim signoff/aurvex.toml frozen_code -j 2 --corner ss_hot,ss_cold \

@@ -49,7 +49,7 @@ Xxtal xa xb xtal_q400
 Cclk  clk_out 0 100f
 
 .control
-save v(xin) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(v.xxtal.vsense)
+save v(xin) v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(v.xxtal.vsense)
 tran 0.4n 60u 0 0.4n
 
 * code read back from the pins

@@ -628,6 +628,54 @@ ohm at 18 pF, schematic, ``make datasheet-curves``). This is a limit of the
 load that the core can drive with margin, not a failure at the specified
 10 pF load, and it is stated in the datasheet.
 
+4.12 Load sweep board at the nominal load
+-----------------------------------------
+
+The load sweep kept its own copy of the board, whose factor on 15 and 22 pF
+was solved with 2 pF of pad, package and IP input on each side. With
+exactly 2 pF the product's 15 and 22 pF make 9.95 pF, not 10 pF, so the
+sweep's 10 pF point held 15.08 and 22.12 pF and read 443.56 ohm at tt
+against 444.59 ohm from the negres bench on the product's board. The sweep
+now uses the board of ``bench/xtal.sp``, which takes the load as a
+parameter and puts 2.095 pF on each side, the value at which 15 and 22 pF
+make exactly 10 pF. The factor is applied as the capacitors' m, so the
+default board keeps the exact values. Printed by ngspice with 17 digits,
+C1, C2, Cm, Cpkg and Lm of the default netlist equal those of the old
+``bench/xtal.sp``, and ``signoff sim signoff/aurvex.toml negres --corner
+tt`` prints the same run log before and after (444.588 ohm, 12.5087 mS).
+The sweep at tt moved as given below (``signoff sim signoff/aurvex.toml
+negres_load --corner tt``, old deck at commit 0e34a61, new deck as
+committed in 4274358, extracted core). The sweep in Aurvex datasheet,
+section 6.1, and in the datasheet curves was taken with the old factor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load (pF)
+     - Old factor (ohm)
+     - Shared board (ohm)
+   * - 6
+     - 384.75
+     - 381.57
+   * - 8
+     - 457.82
+     - 457.29
+   * - 10
+     - 443.56
+     - 444.53
+   * - 12
+     - 392.08
+     - 393.48
+   * - 14
+     - 334.54
+     - 335.90
+   * - 16
+     - 282.76
+     - 283.92
+   * - 18
+     - 239.43
+     - 240.39
+
 5 Numerical integration and stability
 =====================================
 

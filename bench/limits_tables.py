@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# limits_tables.py  Drift and load-range tables from signoff sim folders
+# ---------------------------------------------------------------------------
+"""usage: python3 bench/limits_tables.py drift|load FOLDER [FOLDER ...]
+
+Every run folder under FOLDER/spec/BENCH must hold its figures, or the script
+stops with an error naming the run."""
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ENABLE_S   = 1e-6
+SETTLE_S   = 100e-6
+WINDOW_S   = 4 * measure.PERIOD
+SWING_V    = (0.4, 0.7)
+DRIVE_UW   = 100
+FREEZE_US  = 70
+CLOCK_MHZ  = (24.9, 25.1)
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+HEADER = re.compile(r"^\* run at (\w+), ([\d.]+) V, (-?[\d.]+) C")
+PARAM  = re.compile(r"^\.param (\w+)=(\S+)$")
+
+
+class TableError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Run folders
+# ---------------------------------------------------------------------------
+
+def runs(folders, bench):
+    found = []
+    for folder in folders:
+        found += sorted(path for path in Path(folder, "spec", bench).glob("*") if path.is_dir())
+    if not found:
+        raise TableError(f"no {bench} runs under {', '.join(map(str, folders))}")
+    return found
+
+
+def conditions(run):
+    deck = run / "run.sp"
+    if not deck.is_file():
+        raise TableError(f"{run}: no run.sp")
+    process = vdd = temp = None
+    params = {}
+    for line in deck.read_text().splitlines():
+        header = HEADER.match(line)
+        if header and process is None:
+            process, vdd, temp = header.group(1), float(header.group(2)), float(header.group(3))
+        param = PARAM.match(line)
+        if param:
+            params[param.group(1)] = param.group(2)
+    if process is None:
+        raise TableError(f"{deck}: no '* run at' line")
+    return process, vdd, temp, params
+
+
+def printed(run):
+    log = run / "run.log"
+    if not log.is_file():
+        raise TableError(f"{run}: no run.log")
+    figures = {}
+    for line in log.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise TableError(f"{log}: garbled figure '{line.strip()}'") from None
+    return figures
+
+
+def need(figures, name, run):
+    if name not in figures:
+        raise TableError(f"{run}: no {name} in run.log")
+    return figures[name]
+
+
+# ---------------------------------------------------------------------------
+# Peak drive before the freeze
+# ---------------------------------------------------------------------------
+
+def peak_drive(time, current, stop):
+    """Largest ESR i_rms^2 over any window of four cycles that ends by stop."""
+    energy = [0.0]
+    for t0, t1, i0, i1 in zip(time, time[1:], current, current[1:]):
+        energy.append(energy[-1] + (t1 - t0) * (i0 * i0 + i1 * i1) / 2)
+
+    def integral(at):
+        low, high = 0, len(time) - 1
+        while high - low > 1:
+            middle = (low + high) // 2
+            if time[middle] <= at:
+                low = middle
+            else:
+                high = middle
+        span = time[high] - time[low]
+        fraction = (at - time[low]) / span if span > 0 else 0.0
+        return energy[low] + fraction * (energy[high] - energy[low])
+
+    best = None
+    start = ENABLE_S
+    while start + WINDOW_S <= stop:
+        power = measure.ESR * (integral(start + WINDOW_S) - integral(start)) / WINDOW_S
+        best = power if best is None else max(best, power)
+        start += measure.PERIOD / 8
+    if best is None:
+        raise measure.MeasureError(f"no four-cycle window between enable and {stop:g}")
+    return best * 1e6
+
+
+# ---------------------------------------------------------------------------
+# Tables
+# ---------------------------------------------------------------------------
+
+def drift(folders):
+    print("corner-run  process  vdd_v  temp_c  code  xin_pp_v  drive_uw  swing")
+    for run in runs(folders, "frozen_code"):
+        process, vdd, temp, params = conditions(run)
+        figures = printed(run)
+        code = need(figures, "code", run)
+        if "code" in params and int(float(params["code"])) != int(code):
+            raise TableError(f"{run}: pins read code {code:g}, deck set {params['code']}")
+        swing = need(figures, "xin_pp_v", run)
+        verdict = "inside" if SWING_V[0] <= swing <= SWING_V[1] else "OUTSIDE"
+        print(f"{run.name:38s} {process:4s} {vdd:5.2f} {temp:6.0f} {code:4.0f} "
+              f"{swing:9.3f} {need(figures, 'drive_uw', run):9.1f}  {verdict}")
+
+
+def load(folders):
+    print("run  process  load_pf  code  xin_pp_v  drive_uw  peak_drive_uw  freeze_us  clk_mhz  verdict")
+    for run in runs(folders, "calibrate"):
+        process, vdd, _, params = conditions(run)
+        data = measure.read_wrdata(run / "calibrate.dat")
+        figures = measure.report_calibrate(data, vdd, ENABLE_S, SETTLE_S)
+        time = data["time"]
+        ready = measure.column(data, "v(ready)")
+        freeze = measure.first_crossing(time, ready, vdd / 2, True, ENABLE_S)
+        peak = peak_drive(time, measure.column(data, "i(v.xxtal.vsense)"), freeze)
+        codes = measure.column(data, "code")
+        if "load_pf" not in params:
+            raise TableError(f"{run}: no load_pf in run.sp")
+        misses = []
+        if not SWING_V[0] <= figures["xin_pp_v"] <= SWING_V[1]:
+            misses.append("swing")
+        if figures["drive_uw"] > DRIVE_UW:
+            misses.append("drive")
+        if peak > DRIVE_UW:
+            misses.append("peak drive")
+        if figures["freeze_us"] > FREEZE_US:
+            misses.append("freeze")
+        if not CLOCK_MHZ[0] <= figures["clk_mhz"] <= CLOCK_MHZ[1]:
+            misses.append("clock")
+        verdict = "met" if not misses else "missed " + ", ".join(misses)
+        print(f"{run.name:24s} {process:4s} {float(params['load_pf']):5.1f} "
+              f"{codes[-1]:4.0f} {figures['xin_pp_v']:9.3f} {figures['drive_uw']:9.1f} "
+              f"{peak:9.1f} {figures['freeze_us']:9.1f} {figures['clk_mhz']:9.3f}  {verdict}")
+
+
+def main(arguments):
+    if len(arguments) < 2 or arguments[0] not in ("drift", "load"):
+        raise TableError(__doc__.strip().splitlines()[0])
+    if arguments[0] == "drift":
+        drift(arguments[1:])
+    else:
+        load(arguments[1:])
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (TableError, measure.MeasureError, OSError, ValueError) as error:
+        print(f"limits_tables: {error}", file=sys.stderr)
+        sys.exit(1)
