@@ -117,11 +117,42 @@ def peak_drive(time, current, stop):
 
 
 # ---------------------------------------------------------------------------
+# Full-code phase
+# ---------------------------------------------------------------------------
+
+def full_code_phase(time, codes, xin):
+    """End of the full-code phase after enable, and the largest XIN
+    peak-to-peak in any one cycle before it."""
+    begin = next((t for t, code in zip(time, codes) if t >= ENABLE_S and code == 63), None)
+    if begin is None:
+        raise measure.MeasureError("code never reaches full code after enable")
+    end = next((t for t, code in zip(time, codes) if t > begin and code < 63), None)
+    if end is None:
+        raise measure.MeasureError("code never leaves full code")
+    cycles = {}
+    for t, value in zip(time, xin):
+        if ENABLE_S <= t < end:
+            slot = int((t - ENABLE_S) / measure.PERIOD)
+            low, high = cycles.get(slot, (value, value))
+            cycles[slot] = (min(low, value), max(high, value))
+    if not cycles:
+        raise measure.MeasureError("no samples in the full-code phase")
+    return end, max(high - low for low, high in cycles.values())
+
+
+def start_time(time, xin):
+    try:
+        return (measure.first_time_pp_above(time, xin, 0.7, measure.PERIOD, ENABLE_S) - ENABLE_S) * 1e6
+    except measure.MeasureError:
+        return None
+
+
+# ---------------------------------------------------------------------------
 # Tables
 # ---------------------------------------------------------------------------
 
 def drift(folders):
-    print("corner-run  process  vdd_v  temp_c  code  xin_pp_v  drive_uw  swing")
+    print("run                                   process  vdd_v  temp_c  code  xin_pp_v  drive_uw  swing")
     for run in runs(folders, "frozen_code"):
         process, vdd, temp, params = conditions(run)
         figures = printed(run)
@@ -130,14 +161,15 @@ def drift(folders):
             raise TableError(f"{run}: pins read code {code:g}, deck set {params['code']}")
         swing = need(figures, "xin_pp_v", run)
         verdict = "inside" if SWING_V[0] <= swing <= SWING_V[1] else "OUTSIDE"
-        print(f"{run.name:38s} {process:4s} {vdd:5.2f} {temp:6.0f} {code:4.0f} "
+        print(f"{run.name:38s} {process:7s} {vdd:5.2f} {temp:6.0f} {code:4.0f} "
               f"{swing:9.3f} {need(figures, 'drive_uw', run):9.1f}  {verdict}")
 
 
 def load(folders):
-    print("run  process  load_pf  code  xin_pp_v  drive_uw  peak_drive_uw  freeze_us  clk_mhz  verdict")
+    print("run                      load_pf  code  xin_pp_v  drive_uw  peak_uw  freeze_us  clk_mhz"
+          "  full_code_us  full_code_pp_v  xin_start_us  verdict")
     for run in runs(folders, "calibrate"):
-        process, vdd, _, params = conditions(run)
+        _, vdd, _, params = conditions(run)
         data = measure.read_wrdata(run / "calibrate.dat")
         figures = measure.report_calibrate(data, vdd, ENABLE_S, SETTLE_S)
         time = data["time"]
@@ -159,9 +191,14 @@ def load(folders):
         if not CLOCK_MHZ[0] <= figures["clk_mhz"] <= CLOCK_MHZ[1]:
             misses.append("clock")
         verdict = "met" if not misses else "missed " + ", ".join(misses)
-        print(f"{run.name:24s} {process:4s} {float(params['load_pf']):5.1f} "
+        xin = measure.column(data, "v(xin)")
+        end, full_swing = full_code_phase(time, codes, xin)
+        start = start_time(time, xin)
+        start_text = "never" if start is None else f"{start:.2f}"
+        print(f"{run.name:24s} {float(params['load_pf']):7.1f} "
               f"{codes[-1]:4.0f} {figures['xin_pp_v']:9.3f} {figures['drive_uw']:9.1f} "
-              f"{peak:9.1f} {figures['freeze_us']:9.1f} {figures['clk_mhz']:9.3f}  {verdict}")
+              f"{peak:8.1f} {figures['freeze_us']:10.1f} {figures['clk_mhz']:8.3f} "
+              f"{(end - ENABLE_S) * 1e6:13.2f} {full_swing:15.3f} {start_text:>13s}  {verdict}")
 
 
 def main(arguments):

@@ -768,6 +768,284 @@ A crystal of up to 82 ohm ESR keeps a margin of 5 at every corner, and one
 of up to 41 ohm keeps a margin of 10. At the specification's 50 ohm the
 margin is 8.2 or more.
 
+6.3 Load range of the calibration
+---------------------------------
+
+The whole circuit was calibrated at other loads with the calibrate bench
+(Q 400 crystal, search logic by d_cosim, extracted core, other analog
+blocks from their schematics). Both board capacitors scale from 15 pF and
+22 pF by one factor, so that the series load equals the stated load with
+2.095 pF of pad, package and IP input on each side. That is the side
+capacitance at which 15 pF and 22 pF make exactly 10 pF. At each load the
+motional capacitance of the crystal is solved so that its series value with
+the 3.2 pF of crystal and package shunt capacitance and the load stays
+314.6 fF, its value at 10 pF, which holds the load resonance of the 10 pF
+crystal. Lm stays 128.9 uH, so Q and the envelope time constant (5.2 us)
+are those of the specified crystal. The values are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load (pF)
+     - Capacitor at XIN (pF)
+     - Capacitor at XOUT (pF)
+     - Motional capacitance (fF)
+   * - 4
+     - 4.92
+     - 7.21
+     - 328.99
+   * - 6
+     - 8.28
+     - 12.14
+     - 325.76
+   * - 10
+     - 15.00
+     - 22.00
+     - 322.30
+   * - 14
+     - 21.73
+     - 31.86
+     - 320.48
+   * - 15
+     - 23.41
+     - 34.33
+     - 320.15
+   * - 16
+     - 25.09
+     - 36.80
+     - 319.86
+   * - 18
+     - 28.45
+     - 41.73
+     - 319.36
+
+Each point is one run of ``signoff sim signoff/aurvex.toml calibrate
+--corner C --at load_pf=L``. The points at 6, 14 and 18 pF ran on commit
+4274358 (``make load-range``), those at 4 pF and at 15 and 16 pF at ss_hot
+on commit b99b355, whose benches are the same. The figures were read from
+each run's waveform by ``python3 bench/limits_tables.py load``, which
+applies ``bench/measure.py`` as the calibrate bench does and adds the
+largest drive level over any four cycles between the enable edge and the
+freeze. The 10 pF points are those of section 5.1. The results are given
+below, with the limits of section 5.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load (pF)
+     - Corner
+     - Frozen code
+     - XIN peak-to-peak (V)
+     - Drive level (uW)
+     - Largest drive before the freeze (uW)
+     - Code frozen after enable (us)
+     - CLK_OUT (MHz)
+     - Result
+   * - 4
+     - tt
+     - 8
+     - 0.569
+     - 7.6
+     - 31.7
+     - 68.1
+     - 24.988
+     - met
+   * - 6
+     - tt
+     - 11
+     - 0.563
+     - 12.0
+     - 67.9
+     - 64.6
+     - 24.984
+     - met
+   * - 10
+     - tt
+     - 20
+     - 0.564
+     - 24.7
+     - not read
+     - 64.6
+     - 24.980
+     - met
+   * - 14
+     - tt
+     - 31
+     - 0.551
+     - 40.2
+     - 74.4
+     - 64.6
+     - 24.980
+     - met
+   * - 18
+     - tt
+     - 48
+     - 0.567
+     - 64.8
+     - 77.6
+     - 68.6
+     - 24.980
+     - met
+   * - 4
+     - ss_hot
+     - 9
+     - 0.590
+     - 8.1
+     - 31.4
+     - 67.1
+     - 24.988
+     - met
+   * - 6
+     - ss_hot
+     - 14
+     - 0.631
+     - 14.9
+     - 62.1
+     - 64.6
+     - 24.983
+     - met
+   * - 10
+     - ss_hot
+     - 25
+     - 0.625
+     - 30.2
+     - not read
+     - 64.6
+     - 24.980
+     - met
+   * - 14
+     - ss_hot
+     - 40
+     - 0.624
+     - 51.5
+     - 65.4
+     - 65.6
+     - 24.979
+     - met
+   * - 15
+     - ss_hot
+     - 44
+     - 0.621
+     - 57.2
+     - 70.2
+     - 67.6
+     - 24.979
+     - met
+   * - 16
+     - ss_hot
+     - 48
+     - 0.618
+     - 62.9
+     - 75.3
+     - 69.6
+     - 24.979
+     - met
+   * - 18
+     - ss_hot
+     - 59
+     - 0.625
+     - 78.6
+     - 81.9
+     - 77.1
+     - 24.979
+     - missed, freeze 7.1 us late
+
+The range follows from the full-code phase, which lasts until the
+comparator first reads XIN above the threshold (section 3.3). Its length,
+the largest XIN peak-to-peak in one cycle during it and the time at which
+XIN passes 0.7 V peak-to-peak are given below from the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load (pF)
+     - Corner
+     - Full code held after enable (us)
+     - Largest XIN at full code (V)
+     - XIN at 0.7 V peak-to-peak (us)
+   * - 4
+     - tt
+     - 16.10
+     - 0.831
+     - 15.27
+   * - 6
+     - tt
+     - 12.60
+     - 1.327
+     - 8.00
+   * - 14
+     - tt
+     - 12.60
+     - 0.748
+     - 11.29
+   * - 18
+     - tt
+     - 16.60
+     - 0.605
+     - not reached
+   * - 4
+     - ss_hot
+     - 15.10
+     - 0.859
+     - 14.00
+   * - 6
+     - ss_hot
+     - 12.60
+     - 1.272
+     - 8.31
+   * - 14
+     - ss_hot
+     - 13.60
+     - 0.699
+     - 13.62
+   * - 15
+     - ss_hot
+     - 15.60
+     - 0.686
+     - 15.64
+   * - 16
+     - ss_hot
+     - 17.60
+     - 0.665
+     - not reached
+   * - 18
+     - ss_hot
+     - 25.10
+     - 0.637
+     - not reached
+
+With the specified crystal the calibration keeps the swing inside 0.4 to
+0.7 V, the drive at or under 100 uW and the freeze within 70 us at both
+corners from 4 pF, the lightest load run, up to 16 pF. At 18 pF the ss_hot
+run froze code 59 at 77.1 us, 7.1 us over the limit, although its swing and
+drive met theirs. The tt run at 18 pF met every limit. The freeze sets the
+range at both ends, with 0.4 us to spare at 16 pF and ss_hot and 1.9 us at
+4 pF and tt. Loads under 4 pF were not run.
+
+Both ends come from the full-code phase. A heavier load puts more
+capacitance at XIN and lowers the swing that full code can reach. At 18 pF
+and ss_hot XIN reaches 0.637 V peak-to-peak at full code, against a
+threshold of 0.634 V at that corner (section 5.1), so the comparator trips
+25.1 us after the enable edge and the search starts 12.5 us late. A load at
+which the full-code swing stays under the threshold would hold full code
+and never freeze. No such load was run. The negative resistance falls
+toward light loads (section 6.1), and at 4 pF XIN grows more slowly, so
+full code is held for 15 to 16 us.
+
+The start-up time of section 3.2 (XIN at 0.7 V peak-to-peak within 12 us)
+is specified at 10 pF. It is missed at 4 pF at both corners, from 14 pF at
+ss_hot and at 18 pF at tt, so a part on such a load starts later even where
+it calibrates. From 14 pF at ss_hot and at 18 pF at tt the code-32 trial
+reads below the threshold, the MSB is kept and the frozen code lies above
+32.
+
+The drive level after calibration grows with the square of the capacitance
+at XIN (I_m = w V1 (C1 + C0 (1 + C1/C2))), from 8.1 uW at 4 pF to 78.6 uW
+at 18 pF at ss_hot. The largest drive before the freeze is 81.9 uW, at 18 pF
+and ss_hot, so the drive limit is not reached up to 18 pF. CLK_OUT reads
+24.979 to 24.988 MHz against 24.980 MHz at 10 pF, so the retuned crystal
+holds its frequency within 0.04%.
+
 7 Comparator offset
 ===================
 

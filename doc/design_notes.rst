@@ -676,6 +676,29 @@ section 6.1, and in the datasheet curves was taken with the old factor.
      - 239.43
      - 240.39
 
+4.13 Frozen-code deck without the supply vector
+-----------------------------------------------
+
+The first run of the frozen-code deck at tt and code 20 (commit 4274358)
+saved XIN, the code pins and the motional current but not VDD, so the
+measure that reads the supply for the code read-back failed, and signoff
+voided the run although XIN and the drive had been printed. The deck now
+saves VDD, and the run was repeated on commit b99b355.
+
+4.14 Late freeze at 18 pF and ss_hot
+------------------------------------
+
+The calibrate bench at an 18 pF load and ss_hot (``signoff sim
+signoff/aurvex.toml calibrate --corner ss_hot --at load_pf=18``, commit
+4274358) froze code 59 at 77.1 us, over the 70 us limit, with its swing
+(0.625 V) and drive (78.6 uW) inside theirs. The full-code phase lasts
+until the comparator first reads XIN above the threshold. At 18 pF the
+larger capacitance at XIN holds the full-code swing to 0.637 V
+peak-to-peak, just over the 0.634 V threshold at ss_hot, so the first trip
+came 25.1 us after the enable edge instead of about 12.6 us. The runs at 15
+and 16 pF froze at 67.6 and 69.6 us. This is open. No change was made to
+the design, and the datasheet limits the load to 16 pF.
+
 5 Numerical integration and stability
 =====================================
 
