@@ -197,8 +197,8 @@ drift: pex
 
 # Calibrate bench at other loads, board and crystal retuned by bench/xtal.sp.
 # About 25 minutes a run.
-LOADS_TT     := 6,14,18
-LOADS_SS_HOT := 6,14,18
+LOADS_TT     := 4,6,14,18
+LOADS_SS_HOT := 4,6,14,15,16,18
 
 load-range: rtl pex
 	signoff sim signoff/aurvex.toml calibrate -j 3 --corner tt --at load_pf=$(LOADS_TT) \

@@ -6,11 +6,14 @@ Aurvex corner crossings
 =========
 
 The shortest bench of each block was run once at the crossings of the
-specification's ranges, with ``make crossings``, which runs
-``signoff run crossings/aurvex_crossings.toml``. That configuration lies
-outside ``signoff/``, so CI does not run it. The core is simulated from its
-extracted layout, the other blocks from their schematics. The corners are
-given in the table below.
+specification's ranges by ``signoff run crossings/aurvex_crossings.toml``,
+the command of ``make crossings``. That configuration lies outside
+``signoff/``, so CI does not run it. The core is simulated from its
+extraction with parallel fingers merged (``make pex``), as in the benches
+of ``signoff/aurvex.toml``, and the detector, comparator and squarer from
+their schematics. The wake-up bench simulates the search logic as routed by
+the flow, fill included (``make flow``). The corners are given in the table
+below.
 
 .. list-table::
    :header-rows: 1
@@ -47,8 +50,11 @@ each corner, because the supply alone does not decide its worst case.
 2 Results
 =========
 
-The figures of the one run are given below, against the same limits as the
-rows of ``signoff/aurvex.toml``.
+The figures below come from one run of ``signoff run
+crossings/aurvex_crossings.toml -j 2 --out build/limits/crossings`` on
+commit b99b355, which ended in SIGNOFF PASS with 9 of 9 specification
+items met. They are judged against the same limits as the rows of
+``signoff/aurvex.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +70,7 @@ rows of ``signoff/aurvex.toml``.
      - 484
      - 475
      - 480
-     - 486
+     - 487
    * - Negative resistance at 85 C (ohm)
      - 250 min
      - 409
@@ -73,22 +79,22 @@ rows of ``signoff/aurvex.toml``.
      - 408
    * - XIN peak-to-peak, motional arm removed (mV)
      - 10 max
-     - 0.0001
-     - 0.0
-     - 0.0
-     - 0.0061
+     - 0.62
+     - 0.0055
+     - 0.0050
+     - 0.73
    * - Enable to XIN at 0.7 V peak-to-peak (us)
      - 12 max
-     - 7.36
-     - 10.81
-     - 9.10
-     - 7.28
+     - 7.38
+     - 10.71
+     - 9.15
+     - 7.20
    * - Enable to CLK_OUT at crystal frequency (us)
      - 15 max
      - 1.85
-     - 2.43
-     - 1.72
-     - 1.47
+     - 2.28
+     - 1.80
+     - 1.43
    * - Detector threshold at code 32, XIN peak-to-peak (V)
      - 0.47 to 0.67
      - 0.594
@@ -109,10 +115,10 @@ rows of ``signoff/aurvex.toml``.
      - 51.1
    * - VDDL settling after PD falls (ns)
      - 250 max
-     - 15.4
-     - 9.1
-     - 14.7
-     - 7.4
+     - 16.0
+     - 10.5
+     - 16.0
+     - 8.2
    * - Wake-up errors
      - 0
      - 0
@@ -120,32 +126,28 @@ rows of ``signoff/aurvex.toml``.
      - 0
      - 0
 
+Every figure met its limit. The smallest margin is the start-up time at
+ff_hot_low, 10.71 us against 12 us, the corner that also gives the lowest
+negative resistance of the crossings (399 ohm at 85 C). The stability
+figures are larger than in the earlier run because that bench now
+integrates by the trapezoidal method, which does not damp what is left of
+the bias settling (Aurvex design failures and fixes, section 5.2), and they
+stay under 0.8 mV. The wake-up figures now come from the routed logic and
+are 0.6 to 1.4 ns longer than the earlier figures on the synthesised
+netlists.
+
 3 Failures
 ==========
 
-The wake-up bench first stopped with a time step too small at both corners
-with ss devices: at ss_cold_typ at node PD about 5 ns after PD falls, and at
-ss_bcs at the release edge 1.5 us after it. The deck now integrates by
-backward Euler and takes the settling time as the last time VDDL is more
-than 20 mV under VDD (design note 1.12). It was run again at those two
-corners with ``signoff sim crossings/aurvex_crossings.toml wakeup --corner
-ss_cold_typ,ss_bcs`` and met both rows, and those are the figures given.
-The ff_hot_low and ff_wcs figures come from the first deck. All the
-wake-up figures here were taken on the synthesised netlists of the search
-logic; the bench now simulates the routed netlists and was not run again at
-the crossings.
+No run of this record stopped, timed out or gave no figure. The earlier
+record of the crossings, on the synthesised search logic and the unmerged
+extraction, needed the wake-up deck to be changed after it stopped with a
+time step too small at both ss corners (Aurvex design failures and fixes,
+section 1.12), and a second startup run at ff_wcs after the first passed
+its time limit on a crowded machine. Its figures are replaced by those
+above.
 
-The startup run at ff_wcs passed its 30-minute limit in that run, with
-about 16 ngspice runs sharing eight cores, and gave no figure. It was run
-again alone with ``signoff sim crossings/aurvex_crossings.toml startup
---corner ff_wcs`` and met both rows.
-
-Every other figure met its limit. The smallest margin is the start-up time
-at ff_hot_low, 10.8 us against 12 us, the corner that also gives the
-lowest negative resistance of the crossings (399 ohm at 85 C).
-
-The other startup figures were read from each run's waveform file with
-``bench/measure.py startup``, because signoff printed no startup row after
-the ff_wcs run stopped. The run shared the machine with a CI run, about 16
-ngspice runs on eight cores, so its wall times are not a measure of the
-benches.
+The run shared the machine with other simulations and took 1,074 s for its
+specification group on two cores, about 29 CPU-minutes of ngspice in all.
+``make crossings`` runs the same configuration with signoff's default
+cores and output folder.

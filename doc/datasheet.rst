@@ -781,7 +781,10 @@ motional capacitance of the crystal is solved so that its series value with
 the 3.2 pF of crystal and package shunt capacitance and the load stays
 314.6 fF, its value at 10 pF, which holds the load resonance of the 10 pF
 crystal. Lm stays 128.9 uH, so Q and the envelope time constant (5.2 us)
-are those of the specified crystal. The values are given below.
+are those of the specified crystal. The sweep of section 6.1 was taken
+with the earlier factor of 2 pF a side, whose loads lie up to 0.5% above
+these (Aurvex design failures and fixes, section 4.12). The values are
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -820,9 +823,9 @@ are those of the specified crystal. The values are given below.
      - 319.36
 
 Each point is one run of ``signoff sim signoff/aurvex.toml calibrate
---corner C --at load_pf=L``. The points at 6, 14 and 18 pF ran on commit
-4274358 (``make load-range``), those at 4 pF and at 15 and 16 pF at ss_hot
-on commit b99b355, whose benches are the same. The figures were read from
+--corner C --at load_pf=L``, and ``make load-range`` repeats them all. The
+points at 6, 14 and 18 pF ran on commit 4274358, those at 4 pF and at 15
+and 16 pF at ss_hot on commit b99b355, whose benches are the same. The figures were read from
 each run's waveform by ``python3 bench/limits_tables.py load``, which
 applies ``bench/measure.py`` as the calibrate bench does and adds the
 largest drive level over any four cycles between the enable edge and the
@@ -1104,3 +1107,112 @@ at every corner on 24 December 2026, and is given below.
      - 1.1
 
 The noise of the crystal, the core and the supply is not included.
+
+9 Amplitude after the freeze
+============================
+
+The code is frozen at the temperature and supply of the enable edge, and no
+amplitude loop runs afterwards, so the swing drifts when the part warms,
+cools or sees another supply. The drift was taken with the frozen-code
+bench, which runs the whole circuit as the calibrate bench does (analog top,
+board, Q 400 crystal, bias generator) with the code forced by sources in
+place of the search logic. The code is full from the start and is set to
+the frozen code at 10 us. XIN peak-to-peak and the drive level are read
+from 56 to 60 us. Each corner's code is the one that the extracted core
+froze in section 5.1. It was run at its own corner and at the end of the
+temperature and supply range where the swing moves furthest. Every run is
+``signoff sim signoff/aurvex.toml frozen_code --corner C --at code=N`` with
+``temp`` and ``vdd`` given by ``--at`` where they differ from the corner,
+on commit b99b355 with the extracted core (``make drift``). The figures are
+printed by the bench and collected by ``python3 bench/limits_tables.py
+drift``.
+
+At each corner's own code the bench reads 0.564, 0.625, 0.624 and 0.513 V
+at tt, ss_hot, ss_cold and ff_cold, against 0.564, 0.625, 0.623 and 0.513 V
+from the calibrate runs of section 5.1, and the same drive levels within
+0.1 uW. The forced code and the shorter record therefore add no error at
+this precision. The results are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Calibrated at
+     - Code
+     - Run at
+     - XIN peak-to-peak (V)
+     - Drive level (uW)
+     - Change from its own corner (V)
+   * - tt
+     - 20
+     - tt, 1.20 V, 27 C (own corner)
+     - 0.564
+     - 24.7
+     - 0
+   * -
+     -
+     - tt, 1.20 V, -40 C
+     - 0.603
+     - 28.3
+     - +0.039
+   * -
+     -
+     - tt, 1.20 V, 85 C
+     - 0.520
+     - 21.1
+     - -0.044
+   * - ss_hot
+     - 25
+     - ss, 1.08 V, 85 C (own corner)
+     - 0.625
+     - 30.3
+     - 0
+   * -
+     -
+     - ss, 1.08 V, -40 C
+     - 0.685
+     - 36.5
+     - +0.060
+   * - ss_cold
+     - 21
+     - ss, 1.08 V, -40 C (own corner)
+     - 0.624
+     - 30.3
+     - 0
+   * -
+     -
+     - ss, 1.08 V, 85 C
+     - 0.563
+     - 24.7
+     - -0.060
+   * - ff_cold
+     - 16
+     - ff, 1.32 V, -40 C (own corner)
+     - 0.513
+     - 20.6
+     - 0
+   * -
+     -
+     - ff, 1.32 V, 85 C
+     - 0.413
+     - 13.3
+     - -0.100
+   * -
+     -
+     - ff, 1.08 V, 85 C
+     - 0.394 (under 0.4)
+     - 12.1
+     - -0.120
+
+The swing falls as the part warms and rises as it cools, by 0.04 to 0.06 V
+over each half of the temperature range at tt and ss. Every part
+calibrated at tt, ss_hot or ss_cold stays inside 0.4 to 0.7 V, but a part
+calibrated hot at the slow corner ends 15 mV under the 0.7 V ceiling when
+cold (0.685 V). A part calibrated cold at the fast corner ends 13 mV above
+the 0.4 V floor at 85 C and 1.32 V, so a threshold lower by the mismatch of
+section 5.5 can take it under. At 85 C and 1.08 V it reads 0.394 V, under
+the floor. The drive level stays at or under 36.5 uW in every run. The
+passives keep the corner's own models in every run (wcs at ss, bcs at ff).
+
+No amplitude loop or re-search runs after the freeze, so a new enable edge
+(PD high, then low) is the only way for a part to calibrate again at its
+new temperature and supply.

@@ -699,6 +699,21 @@ came 25.1 us after the enable edge instead of about 12.6 us. The runs at 15
 and 16 pF froze at 67.6 and 69.6 us. This is open. No change was made to
 the design, and the datasheet limits the load to 16 pF.
 
+4.15 Swing under 0.4 V after the freeze at the fast corner
+---------------------------------------------------------
+
+Code 16, which the extracted core freezes at ff_cold (ff, 1.32 V, -40 C),
+gives 0.394 V peak-to-peak at ff, 1.08 V and 85 C in the frozen-code bench
+(``signoff sim signoff/aurvex.toml frozen_code --corner ff_cold --at
+code=16 --at temp=85 --at vdd=1.08``, commit b99b355), under the 0.4 V
+floor, and 0.413 V at 1.32 V and 85 C. The code is frozen at the
+temperature and supply of the enable edge, and at the fast corner the
+swing of one code falls by 0.10 V from -40 to 85 C and by a further 0.02 V
+from 1.32 to 1.08 V. This is open. A re-search on demand (Aurvex
+architecture, section 9.5) would let a part that has warmed calibrate
+again without a power-down, and is not built. The datasheet states the
+drift in its section 9.
+
 5 Numerical integration and stability
 =====================================
 
