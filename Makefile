@@ -178,8 +178,8 @@ model-records:
 LIMITS := $(BUILD)/limits
 
 # Each corner's calibrated code (extracted core, clean-clone run of 5d8acd2)
-# at its own corner and at the far end of temperature and supply. About five
-# minutes a run.
+# at its own corner and at the far end of temperature and supply. Six to ten
+# CPU-minutes a run.
 drift: pex
 	signoff sim signoff/aurvex.toml frozen_code --corner tt --at code=20 \
 	  --out $(LIMITS)/drift_tt_ref
@@ -196,7 +196,7 @@ drift: pex
 	python3 bench/limits_tables.py drift $(LIMITS)/drift_*
 
 # Calibrate bench at other loads, board and crystal retuned by bench/xtal.sp.
-# About 25 minutes a run.
+# About 20 CPU-minutes a run.
 LOADS_TT     := 4,6,14,18
 LOADS_SS_HOT := 4,6,14,15,16,18
 

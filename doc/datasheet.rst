@@ -782,7 +782,7 @@ the 3.2 pF of crystal and package shunt capacitance and the load stays
 314.6 fF, its value at 10 pF, which holds the load resonance of the 10 pF
 crystal. Lm stays 128.9 uH, so Q and the envelope time constant (5.2 us)
 are those of the specified crystal. The sweep of section 6.1 was taken
-with the earlier factor of 2 pF a side, whose loads lie up to 0.5% above
+with the earlier factor of 2 pF a side, whose loads lie 0.05 pF above
 these (Aurvex design failures and fixes, section 4.12). The values are
 given below.
 
