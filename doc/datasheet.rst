@@ -825,8 +825,9 @@ given below.
 Each point is one run of ``signoff sim signoff/aurvex.toml calibrate
 --corner C --at load_pf=L``, and ``make load-range`` repeats them all. The
 points at 6, 14 and 18 pF ran on commit 4274358, those at 4 pF and at 15
-and 16 pF at ss_hot on commit b99b355, whose benches are the same. The figures were read from
-each run's waveform by ``python3 bench/limits_tables.py load``, which
+and 16 pF at ss_hot on commit b99b355, whose benches are the same. The
+figures were read from each run's waveform by ``python3
+bench/limits_tables.py load``, which
 applies ``bench/measure.py`` as the calibrate bench does and adds the
 largest drive level over any four cycles between the enable edge and the
 freeze. The 10 pF points are those of section 5.1. The results are given

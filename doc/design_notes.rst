@@ -700,7 +700,7 @@ and 16 pF froze at 67.6 and 69.6 us. This is open. No change was made to
 the design, and the datasheet limits the load to 16 pF.
 
 4.15 Swing under 0.4 V after the freeze at the fast corner
----------------------------------------------------------
+----------------------------------------------------------
 
 Code 16, which the extracted core freezes at ff_cold (ff, 1.32 V, -40 C),
 gives 0.394 V peak-to-peak at ff, 1.08 V and 85 C in the frozen-code bench
