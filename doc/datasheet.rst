@@ -1204,8 +1204,9 @@ this precision. The results are given below.
      - 12.1
      - -0.120
 
-The swing falls as the part warms and rises as it cools, by 0.04 to 0.06 V
-over each half of the temperature range at tt and ss. Every part
+The swing falls as the part warms and rises as it cools. At tt it moves
+by 0.039 V from 27 to -40 C and by 0.044 V from 27 to 85 C, at ss by
+0.060 V over the whole range, and at ff by 0.100 V. Every part
 calibrated at tt, ss_hot or ss_cold stays inside 0.4 to 0.7 V, but a part
 calibrated hot at the slow corner ends 15 mV under the 0.7 V ceiling when
 cold (0.685 V). A part calibrated cold at the fast corner ends 13 mV above
