@@ -855,6 +855,92 @@ estimate from the startup figure, and no such run was made. The RTL
 is unchanged. A new taper needs every calibrate row at every corner rerun,
 and until then the datasheet states the range that the search resolves.
 
+4.14 Load sweep board at the nominal load
+-----------------------------------------
+
+The load sweep kept its own copy of the board, whose factor on 15 and 22 pF
+was solved with 2 pF of pad, package and IP input on each side. With
+exactly 2 pF the product's 15 and 22 pF make 9.95 pF, not 10 pF, so the
+sweep's 10 pF point held 15.08 and 22.12 pF and read 443.56 ohm at tt
+against 444.59 ohm from the negres bench on the product's board. The sweep
+now uses the board of ``bench/xtal.sp``, which takes the load as a
+parameter and puts 2.095 pF on each side, the value at which 15 and 22 pF
+make exactly 10 pF. The factor is applied as the capacitors' m, so the
+default board keeps the exact values. Printed by ngspice with 17 digits,
+C1, C2, Cm, Cpkg and Lm of the default netlist equal those of the old
+``bench/xtal.sp``, and ``signoff sim signoff/aurvex.toml negres --corner
+tt`` prints the same run log before and after (444.588 ohm, 12.5087 mS).
+The sweep at tt moved as given below (``signoff sim signoff/aurvex.toml
+negres_load --corner tt``, old deck at commit 0e34a61, new deck as
+committed in 4274358, extracted core). The sweep in Aurvex datasheet,
+section 6.1, and in the datasheet curves was taken with the old factor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load (pF)
+     - Old factor (ohm)
+     - Shared board (ohm)
+   * - 6
+     - 384.75
+     - 381.57
+   * - 8
+     - 457.82
+     - 457.29
+   * - 10
+     - 443.56
+     - 444.53
+   * - 12
+     - 392.08
+     - 393.48
+   * - 14
+     - 334.54
+     - 335.90
+   * - 16
+     - 282.76
+     - 283.92
+   * - 18
+     - 239.43
+     - 240.39
+
+4.15 Frozen-code deck without the supply vector
+-----------------------------------------------
+
+The first run of the frozen-code deck at tt and code 20 (commit 4274358)
+saved XIN, the code pins and the motional current but not VDD, so the
+measure that reads the supply for the code read-back failed, and signoff
+voided the run although XIN and the drive had been printed. The deck now
+saves VDD, and the run was repeated on commit b99b355.
+
+4.16 Late freeze at 18 pF and ss_hot
+------------------------------------
+
+The calibrate bench at an 18 pF load and ss_hot (``signoff sim
+signoff/aurvex.toml calibrate --corner ss_hot --at load_pf=18``, commit
+4274358) froze code 59 at 77.1 us, over the 70 us limit, with its swing
+(0.625 V) and drive (78.6 uW) inside theirs. The full-code phase lasts
+until the comparator first reads XIN above the threshold. At 18 pF the
+larger capacitance at XIN holds the full-code swing to 0.637 V
+peak-to-peak, just over the 0.634 V threshold at ss_hot, so the first trip
+came 25.1 us after the enable edge instead of about 12.6 us. The runs at 15
+and 16 pF froze at 67.6 and 69.6 us. This is open. No change was made to
+the design, and the datasheet limits the load to 16 pF.
+
+4.17 Swing under 0.4 V after the freeze at the fast corner
+----------------------------------------------------------
+
+Code 16, which the extracted core freezes at ff_cold (ff, 1.32 V, -40 C),
+gives 0.394 V peak-to-peak at ff, 1.08 V and 85 C in the frozen-code bench
+(``signoff sim signoff/aurvex.toml frozen_code --corner ff_cold --at
+code=16 --at temp=85 --at vdd=1.08``, commit b99b355), under the 0.4 V
+floor, and 0.413 V at 1.32 V and 85 C. The code is frozen at the
+temperature and supply of the enable edge, and at the fast corner the
+swing of one code falls by 0.10 V from -40 to 85 C and by a further 0.02 V
+from 1.32 to 1.08 V. This is open. A re-search on demand (Aurvex
+architecture, section 9.5) would let a part that has warmed calibrate
+again without a power-down, and is not built. The datasheet states the
+drift in its section 9.
+
 5 Numerical integration and stability
 =====================================
 
