@@ -773,8 +773,8 @@ bench is driven by the extracted core. The results are given below.
 
 The negative resistance at 25 MHz and full code was swept over the load
 capacitance with the board capacitors scaled in the ratio of 15 pF to
-22 pF, on the extracted core, by ``make datasheet-curves`` on 24 December
-2026. The full table and the method are in the Aurvex datasheet curves,
+22 pF, on the extracted core, by ``make datasheet-curves`` on commit
+14a719a. The full table and the method are in the Aurvex datasheet curves,
 section 1. Selected points in ohms are given below.
 
 .. list-table::
@@ -786,45 +786,45 @@ section 1. Selected points in ohms are given below.
      - ss_cold
      - ff_cold
    * - 6
-     - 385
-     - 397
-     - 383
-     - 360
+     - 382
+     - 395
+     - 379
+     - 356
    * - 8
-     - 458
+     - 457
      - 443
-     - 479
-     - 464
+     - 478
+     - 463
    * - 10
-     - 443
-     - 410
-     - 486
+     - 445
+     - 412
+     - 487
      - 479
    * - 12
-     - 392
-     - 353
-     - 443
-     - 441
+     - 393
+     - 354
+     - 444
+     - 442
    * - 14
-     - 334
-     - 296
-     - 385
-     - 386
+     - 336
+     - 297
+     - 387
+     - 387
    * - 16
-     - 283
-     - 248
-     - 330
+     - 284
+     - 249
      - 331
+     - 333
    * - 18
-     - 239
-     - 208
-     - 281
+     - 240
+     - 209
      - 283
+     - 285
 
 .. image:: img/negres_load.png
    :width: 600
 
-The negative resistance peaks at 8 to 9 pF and falls to 208 ohm at 18 pF at
+The negative resistance peaks at 8 to 9 pF and falls to 209 ohm at 18 pF at
 ss_hot. A crystal for a load above 16 pF has less than five times margin on
 a 50 ohm ESR at the slow and hot corner.
 
@@ -835,8 +835,8 @@ The margin is the negative resistance divided by the crystal's ESR. A
 margin of 5 is essential and 10 is desirable (Crystal oscillator design,
 slide 'Gate Oscillator Negative Resistance, Rules of Thumb'). The margin at
 the nominal 10 pF load on the extracted core, from ``signoff sim
-signoff/core.toml negres`` run by ``make datasheet-curves`` on 24 December
-2026, is given below for selected ESR values. The full table is in the
+signoff/core.toml negres`` run by ``make datasheet-curves`` on commit
+14a719a, is given below for selected ESR values. The full table is in the
 Aurvex datasheet curves, section 2.
 
 .. list-table::
@@ -890,9 +890,8 @@ motional capacitance of the crystal is solved so that its series value with
 the 3.2 pF of crystal and package shunt capacitance and the load stays
 314.6 fF, its value at 10 pF, which holds the load resonance of the 10 pF
 crystal. Lm stays 128.9 uH, so Q and the envelope time constant (5.2 us)
-are those of the specified crystal. The sweep of section 6.1 was taken
-with the earlier factor of 2 pF a side, whose loads lie 0.05 pF above
-these (Aurvex design failures and fixes, section 4.14). The values are
+are those of the specified crystal. The sweep of section 6.1 uses the same
+board (Aurvex design failures and fixes, section 4.14). The values are
 given below.
 
 .. list-table::
@@ -1165,7 +1164,7 @@ holds its frequency within 0.04%.
 The comparator's input offset before trim was taken at tt from ten
 fixed-seed mismatch samples of its schematic, by ``signoff sim
 signoff/aurvex.toml comparator_offset --corner tt --samples 10`` on
-24 December 2026. The per-sample values are in the Aurvex datasheet curves,
+commit 14a719a. The per-sample values are in the Aurvex datasheet curves,
 section 3, and the summary is given below.
 
 .. list-table::
@@ -1190,7 +1189,7 @@ periodic noise analysis. The output noise of both NOR stages over 1 kHz to
 10 GHz is referred to XIN by the gain at 25 MHz and divided by the XIN slew
 at the crossing. The method is in the Aurvex datasheet curves, section 4.
 The estimate was run by ``signoff sim signoff/aurvex.toml squarer_noise``
-at every corner on 24 December 2026, and is given below.
+at every corner on commit 14a719a, and is given below.
 
 .. list-table::
    :header-rows: 1

@@ -11,16 +11,17 @@ with its package and board model, presents to the crystal's motional arm at
 code. As in the negres bench, the motional arm is removed and the crystal's
 3 pF shunt capacitance and 0.2 pF of package stay between the pins. The two board
 capacitors are scaled by one factor from 15 pF at XIN and 22 pF at XOUT, so
-that with 2 pF of pad, package and IP input on each side their series load
-C1 C2 / (C1 + C2) is the load capacitance of the row. At 10 pF the board
-capacitors are 15.1 pF and 22.1 pF, at 6 pF they are 8.4 pF and 12.3 pF,
-and at 18 pF they are 28.5 pF and 41.8 pF. The figures are taken at 25 MHz
+that with 2.095 pF of pad, package and IP input on each side their series
+load C1 C2 / (C1 + C2) is the load capacitance of the row. That side
+capacitance is the one at which 15 pF and 22 pF make exactly 10 pF, so the
+10 pF row is the product's board. At 6 pF the board capacitors are 8.3 pF
+and 12.1 pF, and at 18 pF they are 28.5 pF and 41.7 pF. The figures are taken at 25 MHz
 for every load, because a crystal cut for a given load runs at its nominal
 frequency in that load.
 
 The figures come from the extracted core (capacitance only, the netlist
 with its parallel fingers merged that every whole-circuit bench simulates).
-They were made on 24 December 2026 by ``make datasheet-curves``, which runs ``signoff sim
+They were made on commit 14a719a by ``make datasheet-curves``, which runs ``signoff sim
 signoff/aurvex.toml negres_load -j 2 --corner tt,ss_hot,ss_cold,ff_cold
 --at load_pf=6,7,8,9,10,11,12,13,14,15,16,17,18``. The resulting
 negative resistance in ohms is given in the table below.
@@ -34,70 +35,70 @@ negative resistance in ohms is given in the table below.
      - ss_cold
      - ff_cold
    * - 6
-     - 385
-     - 397
-     - 383
-     - 360
+     - 382
+     - 395
+     - 379
+     - 356
    * - 7
-     - 435
-     - 434
-     - 444
-     - 425
-   * - 8
-     - 458
-     - 443
-     - 479
-     - 464
-   * - 9
-     - 458
      - 433
+     - 433
+     - 442
+     - 422
+   * - 8
+     - 457
+     - 443
+     - 478
+     - 463
+   * - 9
+     - 459
+     - 434
      - 492
      - 481
    * - 10
-     - 443
-     - 410
-     - 486
+     - 445
+     - 412
+     - 487
      - 479
    * - 11
-     - 420
-     - 382
-     - 468
-     - 463
+     - 421
+     - 384
+     - 469
+     - 465
    * - 12
-     - 392
-     - 353
-     - 443
-     - 441
+     - 393
+     - 354
+     - 444
+     - 442
    * - 13
-     - 363
-     - 324
+     - 364
+     - 325
+     - 416
      - 415
-     - 414
    * - 14
-     - 334
-     - 296
-     - 385
-     - 386
+     - 336
+     - 297
+     - 387
+     - 387
    * - 15
-     - 308
-     - 271
-     - 357
+     - 309
+     - 272
      - 358
+     - 359
    * - 16
-     - 283
-     - 248
-     - 330
+     - 284
+     - 249
      - 331
+     - 333
    * - 17
-     - 260
-     - 227
-     - 305
+     - 261
+     - 228
      - 306
+     - 308
    * - 18
-     - 239
-     - 208
-     - 281
+     - 240
+     - 209
      - 283
+     - 285
 
 .. image:: img/negres_load.png
    :width: 600
@@ -115,8 +116,8 @@ w (C1 C2 + C0 (C1 + C2)) / C0, which falls to about 11 mS at 6 pF, so the
 first term takes over. Note that the 250 ohm line is crossed near 16 pF at
 ss_hot and near 17.5 pF at tt, so a crystal with a load above 16 pF has
 less than five times margin on a 50 ohm ESR at the slow and hot corner. The
-10 pF points lie within 2 ohm of the negres bench, whose board capacitors
-are exactly 15 pF and 22 pF.
+10 pF points lie within 1 ohm of the negres bench, which has the same
+board.
 
 2 Negative resistance against ESR
 =================================
@@ -133,7 +134,7 @@ The table below gives the margin at the nominal 10 pF load, from the
 extracted core. Cells below 5 are marked. The extracted figures come from
 ``signoff sim signoff/core.toml negres -j 2 --corner
 tt,ss_hot,ss_cold,ff_cold``, run by the same ``make datasheet-curves`` on
-24 December 2026, with the core extracted from ``build/gds/core.gds``
+commit 14a719a, with the core extracted from ``build/gds/core.gds``
 (capacitance only) and the board capacitors at 15 pF and 22 pF.
 
 .. list-table::
@@ -170,9 +171,9 @@ tt,ss_hot,ss_cold,ff_cold``, run by the same ``make datasheet-curves`` on
      - 8.1
      - 8.0
    * - 70
-     - 6.3
+     - 6.4
      - 5.9
-     - 6.9
+     - 7.0
      - 6.8
    * - 80
      - 5.6
@@ -238,14 +239,14 @@ Magic's netlist of every finger, as ``signoff/core.toml`` signs it off.
      - ss_cold
      - ff_cold
    * - load sweep
-     - 443
-     - 410
-     - 486
+     - 445
+     - 412
+     - 487
      - 479
    * - negres bench
-     - 444
+     - 445
      - 412
-     - 486
+     - 487
      - 479
 
 A crystal of up to 82 ohm ESR therefore keeps the essential margin at every
@@ -258,7 +259,7 @@ margin.
 The comparator's input offset before trim was taken from ten fixed-seed
 mismatch samples at tt with ``signoff sim signoff/aurvex.toml
 comparator_offset --corner tt --samples 10``, run by ``make
-datasheet-curves`` on 24 December 2026. The bench ramps the positive input
+datasheet-curves`` on commit 14a719a. The bench ramps the positive input
 slowly up and down past a 0.45 V reference and takes the mean of the two
 trip points, so that the comparator delay cancels. The detector and
 comparator are simulated from their schematics. The offset of each sample
@@ -333,7 +334,7 @@ flicker noise.
 
 The estimate was run at every corner with ``signoff sim signoff/aurvex.toml
 squarer_noise -j 2 --corner tt,ss_hot,ss_cold,ff_cold``, by ``make
-datasheet-curves`` on 24 December 2026, on the squarer's schematic. The
+datasheet-curves`` on commit 14a719a, on the squarer's schematic. The
 results are given in the table below.
 
 .. list-table::
