@@ -16,7 +16,6 @@ import measure  # noqa: E402
 
 ENABLE_S   = 1e-6
 SETTLE_S   = 100e-6
-WINDOW_S   = 4 * measure.PERIOD
 SWING_V    = (0.4, 0.7)
 DRIVE_UW   = 100
 FREEZE_US  = 70
@@ -84,39 +83,6 @@ def need(figures, name, run):
 
 
 # ---------------------------------------------------------------------------
-# Peak drive before the freeze
-# ---------------------------------------------------------------------------
-
-def peak_drive(time, current, stop):
-    """Largest ESR i_rms^2 over any window of four cycles that ends by stop."""
-    energy = [0.0]
-    for t0, t1, i0, i1 in zip(time, time[1:], current, current[1:]):
-        energy.append(energy[-1] + (t1 - t0) * (i0 * i0 + i1 * i1) / 2)
-
-    def integral(at):
-        low, high = 0, len(time) - 1
-        while high - low > 1:
-            middle = (low + high) // 2
-            if time[middle] <= at:
-                low = middle
-            else:
-                high = middle
-        span = time[high] - time[low]
-        fraction = (at - time[low]) / span if span > 0 else 0.0
-        return energy[low] + fraction * (energy[high] - energy[low])
-
-    best = None
-    start = ENABLE_S
-    while start + WINDOW_S <= stop:
-        power = measure.ESR * (integral(start + WINDOW_S) - integral(start)) / WINDOW_S
-        best = power if best is None else max(best, power)
-        start += measure.PERIOD / 8
-    if best is None:
-        raise measure.MeasureError(f"no four-cycle window between enable and {stop:g}")
-    return best * 1e6
-
-
-# ---------------------------------------------------------------------------
 # Full-code phase
 # ---------------------------------------------------------------------------
 
@@ -175,7 +141,7 @@ def load(folders):
         time = data["time"]
         ready = measure.column(data, "v(ready)")
         freeze = measure.first_crossing(time, ready, vdd / 2, True, ENABLE_S)
-        peak = peak_drive(time, measure.column(data, "i(v.xxtal.vsense)"), freeze)
+        peak = measure.peak_drive(time, measure.column(data, "i(v.xxtal.vsense)"), ENABLE_S, freeze)[0] * 1e6
         codes = measure.column(data, "code")
         if "load_pf" not in params:
             raise TableError(f"{run}: no load_pf in run.sp")

@@ -936,9 +936,9 @@ points at 6, 14 and 18 pF ran on commit 4274358, those at 4 pF and at 15
 and 16 pF at ss_hot on commit b99b355, whose benches are the same. The
 figures were read from each run's waveform by ``python3
 bench/limits_tables.py load``, which
-applies ``bench/measure.py`` as the calibrate bench does and adds the
-largest drive level over any four cycles between the enable edge and the
-freeze. The 10 pF points are those of section 5.1. The results are given
+applies ``bench/measure.py`` as the calibrate bench does, the largest
+drive level over any four cycles between the enable edge and the freeze
+included. The 10 pF points are those of section 5.1. The results are given
 below, with the limits of section 5.1.
 
 .. list-table::
@@ -958,7 +958,7 @@ below, with the limits of section 5.1.
      - 8
      - 0.569
      - 7.6
-     - 31.7
+     - 31.6
      - 68.1
      - 24.988
      - met
@@ -976,7 +976,7 @@ below, with the limits of section 5.1.
      - 20
      - 0.564
      - 24.7
-     - not read
+     - 77.0
      - 64.6
      - 24.980
      - met
@@ -985,7 +985,7 @@ below, with the limits of section 5.1.
      - 31
      - 0.551
      - 40.2
-     - 74.4
+     - 74.3
      - 64.6
      - 24.980
      - met
@@ -1021,7 +1021,7 @@ below, with the limits of section 5.1.
      - 25
      - 0.625
      - 30.2
-     - not read
+     - 73.7
      - 64.6
      - 24.980
      - met
@@ -1030,7 +1030,7 @@ below, with the limits of section 5.1.
      - 40
      - 0.624
      - 51.5
-     - 65.4
+     - 65.3
      - 65.6
      - 24.979
      - met
@@ -1039,7 +1039,7 @@ below, with the limits of section 5.1.
      - 44
      - 0.621
      - 57.2
-     - 70.2
+     - 70.1
      - 67.6
      - 24.979
      - met
