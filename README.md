@@ -209,9 +209,18 @@ make test    # logic and Python tests, signoff run on signoff/core.toml, then on
 make crossings         # corner crossings, outside CI
 make model-records     # model sweeps of threshold spread and WAIT, doc/model_records.rst
 make datasheet-curves  # negative resistance against load, jitter estimate, comparator offset
+make datasheet-waveforms  # calibrate at tt and start-up at every corner, plotted into doc/img
+make datasheet-plots RUN=build/signoff/aurvex  # the same plots from the waveforms of a CI run
+make drift       # swing after the freeze at the other end of temperature and supply
+make load-range  # calibrate at lighter and heavier loads, tt and ss_hot
 ```
 
-`make sim` takes about 20 minutes on one core. The run times of `make
+`make sim` takes about 20 minutes on one core. The datasheet, drift and
+load targets run outside CI, and their figures stand in the datasheet with
+the commits they ran on. With the specified crystal the calibration holds
+its limits from 4 to 16 pF of load, and a part calibrated at the fast, cold
+corner drifts to 0.394 V peak-to-peak at 85 C and 1.08 V, under the 0.4 V
+floor, which `signoff/pending` lists (datasheet, sections 6 and 9). The run times of `make
 test` are given in `doc/bench_times.rst`.
 
 ## 4 Contents
