@@ -12,6 +12,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import datasheet_curves  # noqa: E402
 import measure  # noqa: E402
 
 ENABLE_S   = 1e-6
@@ -21,7 +22,6 @@ DRIVE_UW   = 100
 FREEZE_US  = 70
 CLOCK_MHZ  = (24.9, 25.1)
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 HEADER = re.compile(r"^\* run at (\w+), ([\d.]+) V, (-?[\d.]+) C")
 PARAM  = re.compile(r"^\.param (\w+)=(\S+)$")
 
@@ -62,18 +62,10 @@ def conditions(run):
 
 
 def printed(run):
-    log = run / "run.log"
-    if not log.is_file():
-        raise TableError(f"{run}: no run.log")
-    figures = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise TableError(f"{log}: garbled figure '{line.strip()}'") from None
-    return figures
+    try:
+        return datasheet_curves.read_figures(run / "run.log")
+    except datasheet_curves.MissingFigure as error:
+        raise TableError(str(error)) from None
 
 
 def need(figures, name, run):
