@@ -28,6 +28,14 @@ only while the machine runs at the speed of the first two runs, and the
 whole run stays listed in ``signoff/pending`` as ``run_budget`` until it
 fits with margin. Calibrate, 77 to 87 CPU-minutes, is the next lever.
 
+The run on commit 99340ac, which adds the FSM bench's landing sweep (24 s
+of CPU time in a ``signoff sim`` run) and the peak drive of the search to
+the calibrate bench's measurement, took 35.1 minutes and 202.9 CPU-minutes
+(12,033 s user and 140 s system time). It gave SIGNOFF PASS for the drawn
+core and SIGNOFF OPEN for the oscillator, with only the listed landing
+misses open. A one-minute datasheet sweep on two cores and the Python tests
+shared the machine for part of that run.
+
 The critical path of the run on 1a61cfd is given below, in minutes from the
 start of the run.
 
