@@ -873,7 +873,8 @@ tt`` prints the same run log before and after (444.588 ohm, 12.5087 mS).
 The sweep at tt moved as given below (``signoff sim signoff/aurvex.toml
 negres_load --corner tt``, old deck at commit 0e34a61, new deck as
 committed in 4274358, extracted core). The sweep in Aurvex datasheet,
-section 6.1, and in the datasheet curves was taken with the old factor.
+section 6.1, and in the datasheet curves was then run again on the shared
+board by ``make datasheet-curves`` on commit 14a719a.
 
 .. list-table::
    :header-rows: 1
