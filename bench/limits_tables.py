@@ -131,9 +131,7 @@ def load(folders):
         data = measure.read_wrdata(run / "calibrate.dat")
         figures = measure.report_calibrate(data, vdd, ENABLE_S, SETTLE_S)
         time = data["time"]
-        ready = measure.column(data, "v(ready)")
-        freeze = measure.first_crossing(time, ready, vdd / 2, True, ENABLE_S)
-        peak = measure.peak_drive(time, measure.column(data, "i(v.xxtal.vsense)"), ENABLE_S, freeze)[0] * 1e6
+        peak = figures["peak_drive_uw"]
         codes = measure.column(data, "code")
         if "load_pf" not in params:
             raise TableError(f"{run}: no load_pf in run.sp")

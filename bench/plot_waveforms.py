@@ -26,13 +26,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import datasheet_curves  # noqa: E402
 import measure  # noqa: E402
 import plot_calibrate  # noqa: E402
 
 CORNERS   = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 RECORD    = "run_record.txt"
 ENABLE_US = 1.0
-FIGURE    = re.compile(r"^(\w+) = (\S+)$")
 
 # signoff heads an extracted cell in a run's cells.spice with this line
 EXTRACTED_CORE = re.compile(r"^\* core, extracted by ", re.M)
@@ -111,13 +111,11 @@ def point(run, bench, corner):
 
 def run_figure(folder, name):
     """A figure printed by the deck (run.log) or by its post script (post.log)."""
-    logs = [folder / "run.log", folder / "post.log"]
-    for log in logs:
+    for log in (folder / "run.log", folder / "post.log"):
         if log.is_file():
-            for line in log.read_text().splitlines():
-                match = FIGURE.match(line.strip())
-                if match and match.group(1) == name:
-                    return float(match.group(2))
+            figures = datasheet_curves.read_figures(log)
+            if name in figures:
+                return figures[name]
     raise PlotError(f"{folder}: no {name} in run.log or post.log")
 
 
@@ -174,5 +172,6 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (PlotError, measure.MeasureError, OSError, ValueError) as error:
+    except (PlotError, datasheet_curves.MissingFigure, measure.MeasureError, OSError,
+            ValueError) as error:
         sys.exit(f"plot_waveforms: {error}")
