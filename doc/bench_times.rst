@@ -5,38 +5,31 @@ Aurvex bench run times
 1 Whole run
 ===========
 
-The clean-clone run of ``.ci/run`` on commit 1a61cfd, on eight cores with
-an empty HOME, took 31.1 minutes of wall time and 178.3 CPU-minutes (10,569 s
-user and 126 s system time of the whole run, from ``/usr/bin/time``). It gave
-SIGNOFF PASS for ``signoff/core.toml`` and ``signoff/aurvex.toml``, with 31 of
-31 specification items, 4 of 4 faults of the oscillator and the one fault of
-the drawn core. The budget is 190 CPU-minutes, so that the same run lands
-inside CI's two hours on a two-core machine. Every bench simulated the drawn
-core from its extraction (45 MOSFETs after parallel fingers were merged), the
-search logic as routed in the wake-up and power-down benches, and the other
-analog blocks from their schematics. No other simulation shared the machine.
+The clean-clone run of ``.ci/run`` on commit 11b3beb, on eight cores with
+an empty HOME and no other simulation on the machine, took 30.3 minutes of
+wall time and 176.8 CPU-minutes (10,492 s user and 119 s system time of the
+whole run, from ``/usr/bin/time``). It gave SIGNOFF PASS for
+``signoff/core.toml`` and SIGNOFF OPEN for ``signoff/aurvex.toml``, with 32
+of 33 items met, the FSM bench's landing misses open as listed in
+``signoff/pending``, 4 of 4 faults of the oscillator and the one fault of
+the drawn core caught. Every bench simulated the drawn core from its
+extraction (45 MOSFETs after parallel fingers were merged), the search logic
+as routed in the wake-up and power-down benches, and the other analog
+blocks from their schematics. The budget is 190 CPU-minutes and 30 minutes,
+so that the same run lands inside CI's two hours on a two-core machine. The
+CPU time is inside it and the wall time 0.3 minutes over, so the whole run
+stays listed in ``signoff/pending`` as ``run_budget``.
 
-The same work was run twice more from clean clones. The run on commit
-5d8acd2, which differs from 1a61cfd in the ``bypass`` bench's integration
-method and in documents only, took 28.8 minutes and 168.3 CPU-minutes with
-the same verdicts and the same figures (``bypass`` aside, within 0.01%). The
-run on commit 1b778b1, which changes this document only, took 33.4 minutes
-and 190.1 CPU-minutes (11,271 s user and 138 s system time) with the same
-verdicts, every bench 2 to 14% slower than on 1a61cfd and calibrate at 87.3
-CPU-minutes (19.1 to 24.8 minutes a corner). The budget is therefore met
-only while the machine runs at the speed of the first two runs, and the
-whole run stays listed in ``signoff/pending`` as ``run_budget`` until it
-fits with margin. Calibrate, 77 to 87 CPU-minutes, is the next lever.
+The same work has taken from 168.3 to 202.9 CPU-minutes in earlier
+clean-clone runs: 178.3 on commit 1a61cfd, 168.3 on 5d8acd2 and 190.1 on
+1b778b1 (31.1, 28.8 and 33.4 minutes), with the machine up to 13% slower
+from run to run, and 202.9 (35.1 minutes) on 99340ac, which adds the FSM
+bench's landing sweep and the peak drive of the search to the calibrate
+bench's measurement, while a one-minute datasheet sweep on two cores and the
+Python tests shared the machine for part of it. Calibrate, 77 to 87
+CPU-minutes, is the next lever.
 
-The run on commit 99340ac, which adds the FSM bench's landing sweep (24 s
-of CPU time in a ``signoff sim`` run) and the peak drive of the search to
-the calibrate bench's measurement, took 35.1 minutes and 202.9 CPU-minutes
-(12,033 s user and 140 s system time). It gave SIGNOFF PASS for the drawn
-core and SIGNOFF OPEN for the oscillator, with only the listed landing
-misses open. A one-minute datasheet sweep on two cores and the Python tests
-shared the machine for part of that run.
-
-The critical path of the run on 1a61cfd is given below, in minutes from the
+The critical path of the run on 11b3beb is given below, in minutes from the
 start of the run.
 
 .. list-table::
@@ -45,29 +38,26 @@ start of the run.
    * - Step
      - Start
      - End
-   * - installs, logic tests, layout, Python tests, drawn core's sign-off, extraction
+   * - installs, logic tests, layout, Python tests, drawn core's sign-off, extraction, ``make flow``
      - 0
-     - 0.3
-   * - search logic through the stock flow (``make flow``)
-     - 0.3
-     - 2.3
+     - 2.4
    * - slowest calibrate run (ff_cold)
-     - 2.3
-     - 25.7
-   * - slowest fault rerun (``gate_stopper_width`` at ff_cold, started at 28.4)
-     - 25.7
-     - 31.1
+     - 2.4
+     - 25.3
+   * - slowest fault rerun (``gate_stopper_width`` at ff_cold, started at 27.6)
+     - 25.3
+     - 30.3
 
 The calibrate runs start first, since signoff starts the runs in the order
 of the rows and the locked rows come first. Every other bench of the
-configuration ran beside them on the other four cores and had ended 4.7
-minutes before the last calibrate run, so the faults, which signoff runs
-after the rows, set the rest of the path.
+configuration ran beside them on the other four cores and had ended by 21.2
+minutes, so the faults, which signoff runs after the rows, set the rest of
+the path.
 
 2 Benches against their shares
 ==============================
 
-The table gives each bench's time over all its runs in the run on 1a61cfd,
+The table gives each bench's time over all its runs in the run on 11b3beb,
 against its share of the 190 CPU-minutes. Each time is the wall time of
 single-thread ngspice runs, taken from the run folder as the time between the
 first command file written at the start of the run and the last write of its
@@ -84,78 +74,77 @@ whole run's CPU time.
      - Share (CPU-min)
    * - calibrate
      - tt, ss_hot, ss_cold, ff_cold
-     - 19.9, 18.3, 20.4, 23.4
-     - 82.0
+     - 20.2, 18.2, 20.6, 22.9
+     - 81.8
      - 84
    * - model
      - four corners
-     - 3.7 to 4.3
-     - 15.7
+     - 3.6 to 4.2
+     - 15.4
      - 21, with model_q50k
    * - model_q50k
      - four corners
-     - 1.1 to 1.2
-     - 4.7
+     - 1.3 to 1.4
+     - 5.3
      -
    * - wakeup
      - four corners
-     - 3.2 to 3.6
-     - 13.2
+     - 2.9 to 3.3
+     - 12.2
      - 33, with startup, spurious and powerdown
    * - startup
      - four corners
-     - 2.2 to 2.4
-     - 9.2
+     - 2.1 to 2.4
+     - 8.8
      -
    * - spurious
      - four corners
      - 1.4 to 1.5
-     - 5.7
+     - 5.8
      -
    * - powerdown
      - ff_cold at 85 C
-     - 4.4
-     - 4.4
+     - 4.2
+     - 4.2
      -
    * - bypass
      - four corners
-     - 1.4 to 1.5
-     - 5.8
+     - 1.3 to 1.4
+     - 5.5
      - 7
    * - detector_threshold_single
      - four corners and ten samples at tt
      - 0.6 to 0.8
-     - 9.0
+     - 9.9
      - 10
    * - squarer_duty, comparator_offset
      - ten samples each at tt
-     - 0.4, 0.07
-     - 4.9
+     - 0.5, 0.06
+     - 5.4
      - 5
    * - negres, fsm_bench, fsm_reset, fsm_flow
      - four corners, then one run each
-     - under 0.02, 0.2, under 0.02, 2.2
-     - 2.5
+     - under 0.02, 0.4, under 0.02, 2.0
+     - 2.4
      - 3
    * - faults
      - gate_stopper_width, replica_finger_width, offset_resistor and fsm_early_freeze reruns
-     - 2.0 to 2.8, 1.4, 0.6 to 0.9, 0.2
-     - 18.2
+     - 1.9 to 2.7, 1.2 to 1.3, 0.6 to 0.7, 0.4
+     - 16.9
      - 19
    * - installs, build, tests, drawn core's sign-off
      - one each
      -
-     - 3.1, by difference
+     - 3.2, by difference
      - 8
 
-In this run every bench is inside its share, calibrate by 2.0 CPU-minutes
-and the faults by 0.8. In the run on 1b778b1 calibrate took 87.3 against its
-84 and the faults 18.5. The four fault reruns took 9.6 minutes (``spurious`` with the gate
-stopper too small, which oscillates), 5.6 (``model_q50k``), 2.8
-(``detector_threshold_single``) and 0.2 (``fsm_bench``). The drawn core's own
-run, ``signoff run signoff/core.toml``, took under 20 seconds, its layout
-fault included. In the run on 5d8acd2, still by Gear, ``bypass`` took 6.9
-minutes and calibrate 76.9.
+In this run every bench is inside its share except the squarer and
+comparator mismatch decks, 5.4 against 5 CPU-minutes. The FSM bench grew
+from 0.2 to 0.4 minutes with its landing sweep of 195 cases. The four fault
+reruns took 8.9 minutes (``spurious`` with the gate stopper too small, which
+oscillates), 5.0 (``model_q50k``), 2.6 (``detector_threshold_single``) and
+0.4 (``fsm_bench``). The drawn core's own run, ``signoff run
+signoff/core.toml``, took under 20 seconds, its layout fault included.
 
 3 Earlier runs
 ==============

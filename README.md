@@ -182,8 +182,9 @@ envelope, of which 36 of 195 fall outside the window, so the sign-off of
 `signoff/aurvex.toml` is SIGNOFF OPEN. The WAIT 2 misses are targets 4 and
 36 to 44, outside the calibrated codes 16 to 25 of the four corners (Aurvex
 design failures and fixes, sections 4.12 and 4.13). The second is the CPU
-time of the whole CI run, which met its 190 CPU-minute budget in two
-clean-clone runs and missed it in the others (`doc/bench_times.rst`).
+time of the whole CI run, which met its 190 CPU-minute budget in three
+clean-clone runs and missed it in two, and took 30.3 minutes against 30 in
+the latest, on commit 11b3beb (`doc/bench_times.rst`).
 
 ![Drawn core](doc/img/core_layout.png)
 
