@@ -197,7 +197,9 @@ d_cosim and its Icarus bridge, Icarus Verilog, Yosys with `read_slang`, the
 IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD with the stock
 OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) for the
 search logic, Magic and netgen for sign-off, and Python 3 with pytest,
-matplotlib and klayout.
+matplotlib and klayout. `.ci/run` installs the three Python packages into a
+virtual environment under `build/venv` and puts it first on `PATH`, so a
+system Python that refuses `pip install` (PEP 668) serves as well.
 Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`.
 
