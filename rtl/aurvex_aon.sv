@@ -22,6 +22,7 @@ module aurvex_aon (
   logic       release_clk;
   logic [1:0] release_sync;
   logic       frozen_held;
+  logic       running;
 
   assign awake = ~PD;
 
@@ -54,11 +55,27 @@ module aurvex_aon (
   // Output isolation
   // Kit AND cells with the enable on the lower NMOS, so that an input from
   // the unpowered search logic can not draw crossbar current.
-  for (genvar bit_index = 0; bit_index < 6; bit_index++) begin : code_hold
+  sg13g2_and2_1 code_msb_gate (
+    .X (CODE[5]),
+    .A (SEARCH_CODE[5]),
+    .B (awake)
+  );
+
+  // Code 32 while RESET_N is low
+  // The search sits at full code in reset, and a core left running there
+  // drives the crystal past its rating. The lower bits follow the pin
+  // itself, so full code returns the moment RESET_N rises.
+  sg13g2_and2_1 running_gate (
+    .X (running),
+    .A (RESET_N),
+    .B (awake)
+  );
+
+  for (genvar bit_index = 0; bit_index < 5; bit_index++) begin : code_hold
     sg13g2_and2_1 gate (
       .X (CODE[bit_index]),
       .A (SEARCH_CODE[bit_index]),
-      .B (awake)
+      .B (running)
     );
   end
 

@@ -19,8 +19,9 @@ module aurvex_fsm (
   localparam logic [2:0] BIT0 = 3'd6;
 
   logic        search_clk;
-  logic [1:0]  cmp_sync;
+  logic [2:0]  cmp_sync;
   logic        above;
+  logic        tripped;
   logic [15:0] count;
   logic [15:0] half_count;
   logic        tick;
@@ -48,10 +49,15 @@ module aurvex_fsm (
 
   // Comparator synchroniser
   always_ff @(posedge search_clk or negedge ENABLE)
-    if (!ENABLE) cmp_sync <= 2'b00;
-    else          cmp_sync <= {cmp_sync[0], CMP};
+    if (!ENABLE) cmp_sync <= 3'b000;
+    else          cmp_sync <= {cmp_sync[1:0], CMP};
 
   assign above = cmp_sync[1];
+
+  // First trip, two samples in a row
+  // The comparator reads high for up to a microsecond after the enable edge
+  // while the detector settles, and one sample falls inside that window.
+  assign tripped = cmp_sync[1] & cmp_sync[2];
 
   // Half-unit tick, N / 2 = 2^(WAIT + 1) cycles
   assign half_count = 16'((32'd2 << WAIT) - 32'd1);
@@ -62,7 +68,6 @@ module aurvex_fsm (
   // step, and the envelope can not fall faster than the crystal decays.
   always_comb
     case (phase)
-      3'd0:    length = 3'd3;
       3'd1:    length = 3'd1;
       3'd2:    length = 3'd4;
       3'd3:    length = 3'd3;
@@ -71,10 +76,10 @@ module aurvex_fsm (
       default: length = 3'd1;
     endcase
 
-  // Full code also waits for the comparator, so a slow crystal is never
-  // judged before it has started. Only that phase lets halves reach length.
+  // Full code ends at the first trip, however long the crystal takes, and
+  // each trial ends after its tapered wait.
   assign waited  = halves == length || (tick && halves == length - 3'd1);
-  assign advance = waited && !frozen && (phase != FULL || above);
+  assign advance = !frozen && (phase == FULL ? tripped : waited);
   assign trial   = 6'b100000 >> (phase - 3'd1);
 
   // Search and freeze
