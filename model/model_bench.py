@@ -37,8 +37,9 @@ XIN_REST        = 0.5
 MOTIONAL_L = {"q400": 128.9e-6, "q50k": 15.92e-3}
 
 # Transistor comparison and model runs
-# At tt the model leaves full code at 13.75 us, and by 30 us the transistors'
-# XIN is within 0.5% of its value at 41 us, so the comparison stops there.
+# At tt the model left full code at 13.75 us when full code lasted 1.5 N, and
+# by 30 us the transistors' XIN was within 0.5% of its value at 41 us, so the
+# comparison stops there. Full code now ends at the first trip, 9.75 us.
 COMPARE_STOP   = 30e-6
 MODEL_ENABLE   = 1e-6
 Q400_WAIT      = 2

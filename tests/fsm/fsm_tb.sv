@@ -88,6 +88,12 @@ module fsm_tb;
                     what, code, ready));
   endtask
 
+  task automatic check_reset_held(input string what);
+    check(code == 6'd32 && ready == 1'b0,
+          $sformatf("%s: CODE=%0d READY=%b, expected code 32 and not ready",
+                    what, code, ready));
+  endtask
+
   task automatic check_isolated(input string what);
     check(code == 6'd0 && ready == 1'b0,
           $sformatf("%s: CODE=%0d READY=%b, expected both low in power-down",
@@ -103,9 +109,16 @@ module fsm_tb;
     release dut.alive;
   endtask
 
+  // Cycles from a release to the freeze with the comparator already high.
+  // The first search edge is the third after the release, and full code ends
+  // on the edge after the trip has been seen on two synchronised samples.
+  function automatic int freeze_edges(input int value);
+    return 6 + 13 * unit(value) / 2;
+  endfunction
+
   // Waits for READY after a release and checks time and code
   task automatic check_freeze(input string what, input int edges = -1);
-    int nominal = 8 * unit(wait_code) + 2;
+    int nominal = freeze_edges(wait_code);
     int taken;
     fork
       @(posedge ready);
@@ -151,7 +164,7 @@ module fsm_tb;
     cycles(edge_index - (cycle - release_cycle));
     if (pin == "PD") pd = 1'b1;
     else             reset_n = 1'b0;
-    #1 check(ready == 1'b0 && code == (pin == "PD" ? 6'd0 : 6'd63),
+    #1 check(ready == 1'b0 && code == (pin == "PD" ? 6'd0 : 6'd32),
              $sformatf("%s pulse at cycle %0d: did not reset or isolate", pin,
                        edge_index));
     #(width - 1.0);
@@ -163,7 +176,7 @@ module fsm_tb;
   endtask
 
   // Code changes of a WAIT 2 search, in cycles after the release
-  int  starts[6] = '{26, 34, 66, 90, 106, 122};
+  int  starts[6] = '{6, 14, 46, 70, 86, 102};
   real levels[]  = '{0.19, 0.21, 0.23, 0.41, 0.51, 0.53, 0.65, 0.83, 0.85, 1.15,
                      1.45};
   int  high_cycle;
@@ -184,15 +197,23 @@ module fsm_tb;
     low_phase();
     pd = 1'b0;
     cycles(4);
-    check_restart("RESET_N still low");
+    check_reset_held("RESET_N still low");
+    cycles(5 * unit(2));
+    check_reset_held("RESET_N still low, five units on");
     low_phase();
     reset_n = 1'b1;
     mark_release();
+    #1 check_restart("RESET_N released");
     check_freeze("PD before RESET_N");
+
+    // Full code at the release itself, then the trials
+    check(changes.size() > 0 && changes[0] == 0,
+          $sformatf("RESET_N released: first code change at cycle %0d, expected 0",
+                    changes.size() > 0 ? changes[0] : -1));
     foreach (starts[index])
-      check(changes.size() > index && changes[index] == starts[index],
+      check(changes.size() > index + 1 && changes[index + 1] == starts[index],
             $sformatf("tapered waits: change %0d at cycle %0d, expected %0d",
-                      index, changes.size() > index ? changes[index] : -1,
+                      index, changes.size() > index + 1 ? changes[index + 1] : -1,
                       starts[index]));
     check_held("PD before RESET_N");
 
@@ -230,6 +251,12 @@ module fsm_tb;
     // Longer time base
     enable_search(3, 0.65);
     check_freeze("WAIT 3");
+
+    // PD and RESET_N pulses inside the full-code phase
+    enable_search(2, 0.53);
+    pulse("PD", 4, 1.3 * PERIOD);
+    enable_search(2, 0.53);
+    pulse("RESET_N", 4, 1.3 * PERIOD);
 
     // PD pulse inside every trial, short and long
     foreach (starts[index]) begin
@@ -278,20 +305,38 @@ module fsm_tb;
     #1 check_restart("bypass after a freeze, left");
     check_freeze("bypass after a freeze, search");
 
-    // Slow start, comparator low through the full-code wait
+    // Slow start, comparator low long past 1.5 N
     hold_low = 1'b1;
     enable_search(2, 0.53);
     cycles(2 + 3 * unit(2) / 2 + 2);
-    check_restart("slow start, end of full-code wait");
+    check_restart("slow start, 1.5 N after the release");
     cycles(4 * unit(2));
-    check_restart("slow start, long after the full-code wait");
+    check_restart("slow start, four units later");
     hold_low = 1'b0;
     high_cycle = cycle - release_cycle;
     @(code);
-    check(code == 6'd32 && cycle - release_cycle == high_cycle + 3,
+    check(code == 6'd32 && cycle - release_cycle == high_cycle + 4,
           $sformatf("slow start: trial 32 at cycle %0d, comparator high at %0d",
                     cycle - release_cycle, high_cycle));
     check_freeze("slow start", cycle - release_cycle + 13 * unit(2) / 2);
+
+    // One high sample inside the full-code phase, then a real trip
+    hold_low = 1'b1;
+    enable_search(2, 0.53);
+    cycles(10);
+    low_phase();
+    hold_low = 1'b0;
+    low_phase();
+    hold_low = 1'b1;
+    cycles(8);
+    check_restart("one high sample");
+    hold_low = 1'b0;
+    high_cycle = cycle - release_cycle;
+    @(code);
+    check(code == 6'd32 && cycle - release_cycle == high_cycle + 4,
+          $sformatf("one high sample: trial 32 at cycle %0d, comparator high at %0d",
+                    cycle - release_cycle, high_cycle));
+    check_freeze("after one high sample", cycle - release_cycle + 13 * unit(2) / 2);
 
     // Comparator that never reads high
     hold_low = 1'b1;
@@ -332,7 +377,9 @@ module fsm_tb;
       low_phase();
       reset_n = 1'b0;
       bypass  = 1'b1;
-      #1 check(ready == 1'b1 && code == 6'd63, "RESET_N in bypass: READY low or code moved");
+      #1 check(ready == 1'b1 && code == 6'd32,
+               $sformatf("RESET_N in bypass: CODE=%0d READY=%b, expected 32 and 1", code,
+                         ready));
       cycles(3);
       low_phase();
       if (order == 0) begin
@@ -344,7 +391,7 @@ module fsm_tb;
       end else begin
         bypass = 1'b0;
         cycles(4);
-        check_restart("BYPASS left with RESET_N low");
+        check_reset_held("BYPASS left with RESET_N low");
         low_phase();
         reset_n = 1'b1;
       end
