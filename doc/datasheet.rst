@@ -77,7 +77,7 @@ The IP has the ports listed below. Digital pins swing between VSS and VDD.
      - 2 MHz search clock, free-running
    * - RESET_N
      - input
-     - search reset, asserted low, asynchronous
+     - search reset, asserted low, asynchronous, core at code 32 while low
    * - PD
      - input
      - power-down when high, its falling edge is the enable edge
@@ -95,7 +95,7 @@ The IP has the ports listed below. Digital pins swing between VSS and VDD.
      - code frozen, or bypass, low in power-down
    * - CODE[5:0]
      - output
-     - frozen code, for test, low in power-down
+     - frozen code, for test, low in power-down, 32 while RESET_N is low
 
 3 Operation
 ===========
@@ -103,32 +103,62 @@ The IP has the ports listed below. Digital pins swing between VSS and VDD.
 3.1 Modes
 ---------
 
-The mode is set by PD and BYPASS as given below. RESET_N low holds the
-search in reset in every mode.
+The mode is set by PD, BYPASS and RESET_N as given below. RESET_N low
+holds the search in reset in every mode, and with PD low it also forces
+CODE[4:0] low, so the core runs at code 32.
 
 .. list-table::
    :header-rows: 1
 
    * - PD
      - BYPASS
+     - RESET_N
      - Mode
      - CLK_OUT
      - READY
+     - CODE[5:0]
    * - 1
+     - x
      - x
      - power-down
      - low
      - low
+     - 0
    * - 0
      - 0
+     - 1
      - oscillator, search then frozen code
      - XIN squared
      - high once frozen
+     - 63 from the release, then the search, then the frozen code
    * - 0
+     - 0
+     - 0
+     - oscillator held at code 32, search in reset
+     - XIN squared
+     - low
+     - 32
+   * - 0
+     - 1
      - 1
      - bypass
      - follows the tester clock on XIN
      - high
+     - 63, DAC off
+   * - 0
+     - 1
+     - 0
+     - bypass
+     - follows the tester clock on XIN
+     - high
+     - 32, DAC off
+
+A search held in reset would sit at full code, where the crystal settles
+near 1.2 V peak-to-peak (1.205 V at code 63 from the model's drive table at
+tt) and the drive, which rises with the square of the swing, would pass the
+crystal's 100 uW rating. At code 32 the model's drive table gives 0.786 V.
+When RESET_N rises, full code returns at once and the search starts after
+the release synchroniser.
 
 3.2 Enable and start-up
 -----------------------
@@ -139,8 +169,8 @@ logic's supply VDDL within 250 ns, and the always-on part releases the
 search after VDDL is up and two CLK edges have passed. The release then
 passes a two-flop synchroniser on the free-running CLK. The DAC starts at
 full code (63, 0.63 mA), and XIN must pass 0.7 V peak-to-peak within 12 us
-of the enable edge, before the first trial is judged. Every enable edge
-restarts the whole sequence from full code.
+of the enable edge. Every enable edge restarts the whole sequence from full
+code.
 
 The start-up of XIN at full code is shown below at the four corners, as its
 range over each 40 ns cycle, with the time at which it reaches 0.7 V
@@ -160,11 +190,21 @@ The detector compares the peak of XIN against a replica of its rest level
 plus the drop of IOFS in the offset resistor, and the comparator tells the
 FSM whether XIN lies above the threshold of 0.58 V peak-to-peak at tt. The
 FSM resolves the code MSB first. A trial bit stays set when XIN is below
-the threshold and is cleared when XIN is above it. The crystal envelope
-settles more slowly after a large step, so the waits are tapered by bit in
-units of N = 2^(WAIT+2) CLK cycles, as given below. The full-code phase
-also lasts until the comparator first reports XIN above the threshold, so
-a slow crystal is never judged before it has started.
+the threshold and is cleared when XIN is above it.
+
+The full-code phase ends at the comparator's first trip, once it has been
+read high on two synchronised samples in a row. The comparator reads a
+false high after the enable edge that ends 0.55 to 0.94 us after PD falls,
+while the first synchronised sample can come 1.02 us after PD falls, so one
+sample is not taken as a trip. Full code ends two CLK edges after the
+second sample, 1.5 to 2 us after the comparator first reads high. A slow
+crystal is therefore never judged before it has started, and a crystal
+whose swing never reaches the threshold holds full code with READY low
+until the next enable edge.
+
+The crystal envelope settles more slowly after a large step, so the trials
+that follow are tapered by bit in units of N = 2^(WAIT+2) CLK cycles, as
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -172,9 +212,9 @@ a slow crystal is never judged before it has started.
    * - Phase
      - Wait
      - At N = 16
-   * - full-code start
-     - 1.5 N
-     - 24 cycles, 12 us
+   * - full code
+     - until two high samples in a row
+     - 8.75 us after the enable edge in the model at tt
    * - bit 5, trial code 32
      - 0.5 N
      - 8 cycles
@@ -190,17 +230,25 @@ a slow crystal is never judged before it has started.
    * - bit 0
      - 0.5 N
      - 8 cycles
+   * - all trials
+     - 6.5 N
+     - 104 cycles, 52 us
 
 The calibration at tt is shown below. It comes from the calibrate bench
 (Q 400, WAIT 2, enable edge at 1 us) run at the four corners by ``make
 datasheet-waveforms CALIBRATE_CORNERS=tt,ss_hot,ss_cold,ff_cold`` on commit
 5644121, with the core simulated from its extracted layout (capacitance
-only) and the other blocks from their schematics. XIN passes 0.58 V
-peak-to-peak 8.0 us after the enable edge, but the full-code wait holds
-code 63 until 12.6 us, and XIN grows meanwhile to 1.02 V peak-to-peak. The
-crystal drive peaks there at 77.0 uW, against 24.7 uW after the freeze and
-the crystal's rating of 100 uW (section 5.1). The supply current is drawn
-as its mean over each cycle.
+only) and the other blocks from their schematics. That commit ran the
+earlier search, in which full code lasted at least 1.5 N. XIN passes 0.58 V
+peak-to-peak 8.0 us after the enable edge, but that wait held code 63
+until 12.6 us, and XIN grew meanwhile to 1.02 V peak-to-peak. The crystal
+drive peaks there at 77.0 uW, against 24.7 uW after the freeze and the
+crystal's rating of 100 uW (section 5.1). The supply current is drawn as
+its mean over each cycle. The calibrate bench has not been run on the
+present search. The model at tt (``signoff sim signoff/aurvex.toml model
+--corner tt`` on commit 8bebad7) ends full code 8.75 us after the enable
+edge, against 12.75 us on the earlier search, and freezes the same code 19
+at 60.8 us instead of 64.8 us.
 
 .. image:: img/calibrate_tt.png
    :width: 600
@@ -213,7 +261,7 @@ midway between the settled swings of codes t and t + 1, and the search
 lands when the settled swing of the frozen code lies within -0.085 to
 +0.03 V of the threshold. Codes 1 and 2 do not start the crystal at tt. The
 targets that land and miss at each WAIT are listed below (``signoff sim
-signoff/aurvex.toml fsm_bench --out build/fsm_sim`` on commit 7af2349,
+signoff/aurvex.toml fsm_bench --out build/a_fsm_bench`` on commit 119458b,
 from the model).
 
 .. list-table::
@@ -226,51 +274,58 @@ from the model).
      - Error (V)
    * - 1
      - Q 400
-     - 1, 2, 7 to 9, 12, 14 to 18, 20 to 24, 26 to 35, 47 to 52, 54, 55,
-       57 to 62
-     - 3 to 6, 10, 11, 13, 19, 25, 36 to 46, 53, 56
-     - -0.2236 to +0.0408
+     - 1, 2, 7 to 9, 11, 14 to 24, 26 to 35, 49 to 52, 54, 55, 57 to 62
+     - 3 to 6, 10, 12, 13, 25, 36 to 48, 53, 56
+     - -0.2546 to +0.0408
    * - 2
      - Q 400
-     - 1 to 3, 5 to 35, 45 to 62
-     - 4, 36 to 44
-     - -0.1907 to +0.0179
+     - 1 to 3, 5 to 35, 41 to 62
+     - 4, 36 to 40
+     - -0.1341 to +0.0179
    * - 3
      - Q 400
-     - 1 to 35, 40 to 62
-     - 36 to 39
-     - -0.1235 to -0.0045
+     - 1 to 62
+     - none
+     - -0.0413 to -0.0045
    * - 9
      - Q 50,000
      - 3, 8, 16, 19, 20, 24, 32, 48, 62 (the targets run)
      - none
      - -0.0389 to +0.0052
 
-Targets 32 to 44 freeze at code 31 at WAIT 2, and targets 32 to 39 at
+Targets 30 to 40 freeze at code 31 at WAIT 2, and targets 31 to 33 at
 WAIT 3, because the bit-5 trial is judged 0.5 N after the fall from full
-code, while the envelope still lies above thresholds of up to 0.96 V at
-WAIT 2 and 0.89 V at WAIT 3. At WAIT 1, N is shorter than tau0 of a Q 400
-crystal, and targets 19 and 25 of the calibrated range miss.
+code, while the envelope still lies above thresholds of up to 0.90 V at
+WAIT 2. Targets 36 to 40 lie outside the window. Full code now ends near
+the threshold instead of after 1.5 N at its higher swing, so the envelope
+has less to fall before that trial. At WAIT 1, N is shorter than tau0 of a
+Q 400 crystal, and target 25 of the calibrated range misses.
 
 3.4 Freeze
 ----------
 
-When XIN passes the threshold within the full-code wait, the code freezes
-8 N plus two synchroniser cycles after the enable edge, which is 130 cycles
-or 65 us at N = 16 and a 2 MHz CLK. READY is then asserted, CODE[5:0]
-shows the frozen code, and the search clock is gated off. The calibrated
-XIN swing must lie in 0.4 to 0.7 V peak-to-peak, and the frozen codes lie
-between 16 and 25 at the four corners on the extracted core (section 5.1).
-A crystal of Q 50,000 needs a longer time base (WAIT = 9, N = 2048), with
-the freeze after 8.2 ms.
+The code freezes 6.5 N after full code ends, so the freeze time is the
+first trip plus two synchronised samples plus 6.5 N. At N = 16 and a 2 MHz
+CLK the trials take 104 cycles or 52 us, and with the specified crystal at
+WAIT 2 the model at tt freezes at 60.8 us (section 3.3). The 70 us freeze
+limit holds while the comparator first reads XIN above the threshold
+within about 16 us of the enable edge, which sets the load range of
+section 6.3. READY is then asserted, CODE[5:0] shows the frozen code, and
+the search clock is gated off. The calibrated XIN swing must lie in 0.4 to
+0.7 V peak-to-peak, and the frozen codes lie between 16 and 25 at the four
+corners on the extracted core (section 5.1). A crystal of Q 50,000 needs a
+longer time base (WAIT = 9, N = 2048), and the model at tt freezes it after
+7.71 ms (``signoff sim signoff/aurvex.toml model_q50k --corner tt`` on
+commit 8bebad7). A crystal that never trips holds full code with READY
+low, however long the wait.
 
 The frozen code is resolved to within the landing window for targets 1 to
-3, 5 to 35 and 45 to 62 at WAIT 2, and 1 to 35 and 40 to 62 at WAIT 3, at
-tt with the Q 400 bench crystal (section 3.3). Both ranges hold the
-calibrated codes of every corner. At WAIT 1 the resolved targets are
-broken up and miss codes 19 and 25, so WAIT 1 does not resolve the
-calibrated range of a Q 400 crystal and WAIT 2 or more is needed. The nine
-targets run at WAIT 9 with the Q 50,000 crystal all land.
+3, 5 to 35 and 41 to 62 at WAIT 2, and 1 to 62 at WAIT 3, at tt with the
+Q 400 bench crystal (section 3.3). Both ranges hold the calibrated codes of
+every corner. At WAIT 1 the resolved targets are broken up and miss code
+25, so WAIT 1 does not resolve the calibrated range of a Q 400 crystal and
+WAIT 2 or more is needed. The nine targets run at WAIT 9 with the Q 50,000
+crystal all land.
 
 3.5 Bypass
 ----------
@@ -657,6 +712,13 @@ the code that the model froze, from the same full-code start.
      - 0.624
      - 0.504
 
+These figures come from the earlier search, in which full code lasted at
+least 1.5 N. On the present search the model at tt gives an agreement of
+3.9%, code 19, 1.83 ms and 0.564 V, and freezes at 60.8 us at Q 400 and
+7.71 ms at Q 50,000 (``signoff sim signoff/aurvex.toml model --corner tt``
+and ``model_q50k --corner tt`` on commit 8bebad7). The other corners were
+not run.
+
 The calibrated swing over the spread of mismatch thresholds and over WAIT
 from 1 to 12 is recorded from the model in Model records, sections 1 and 2. At
 Q 50,000 the code stops changing from WAIT 7 on, and shorter time bases
@@ -669,9 +731,18 @@ The search logic is judged at one corner by its own benches. The FSM bench
 runs the product RTL around the detector model, with fast envelopes for its
 sequencing checks (amplitude steps through the threshold in both orders,
 WAIT 1, 2 and 15, PD, RESET_N and BYPASS in mid-search) and the envelope of
-the bench crystal for its landings (section 3.3). Its figures come from
-``signoff sim signoff/aurvex.toml fsm_bench`` on commit 7af2349, the others
-from the CI run on commit 5d8acd2. The flow routes the switched and the
+the bench crystal for its landings (section 3.3). At the crystal's envelope
+it also runs a false high on CMP after the enable edge at six CLK phases, a
+crystal that starts late, one that does not start within 8.2 ms at WAIT 9,
+RESET_N held low for 200 us with PD low, and PD and BYPASS pulses inside
+the full-code phase. Its figures come from ``signoff sim
+signoff/aurvex.toml fsm_bench`` on commit 119458b, the others from the CI
+run on commit 5d8acd2, which ran the earlier search. With CMP held high for
+0.94 us from PD falling, the first synchronised sample came 1.02 to 1.48 us
+and the second 1.52 to 1.98 us after PD fell, so at the worst phase the
+second sample follows the end of the false high by 0.58 us. Full code
+ended four CLK cycles after the comparator's real rise in every phase, and
+also when the false high was stretched to 1.12 us over the first sample. The flow routes the switched and the
 always-on parts as two blocks with the kit's stock OpenROAD flow, fill cells
 only, and times them at the slow and fast Liberty corners. The results are
 given below.
@@ -684,10 +755,10 @@ given below.
      - Result
    * - FSM bench, failed sequencing checks
      - 0
-     - 0 of 1,001
+     - 0 of 1,149
    * - FSM bench, landings outside -0.085 to +0.03 V of the threshold
      - 0
-     - 36 of 195, missed (section 3.3)
+     - 29 of 195, missed (section 3.3)
    * - Unknown outputs after reset, synthesised netlist
      - 0
      - 0
@@ -712,7 +783,12 @@ the flow, fill included, alone, with no drawn block. Its figures come from
 the clean-clone run of ``.ci/run`` on commit 5d8acd2. The bench runs CLK at
 4 MHz over a 1.4 us record (a release after a long power-down, a PD pulse
 shorter than one CLK period and the release after it), so its droop is that
-of twice the product's clock rate. The results are given below.
+of twice the product's clock rate. CMP is tied high. Full code can end no sooner than
+the fourth search-clock edge after a release, and after the second release
+the first search-clock edge would come at 1.5 us, after the record, so code
+63 through the record is still the expected sequence. The tt run on the present search (``signoff sim
+signoff/aurvex.toml wakeup --corner tt`` on commit 8bebad7) gave 0 errors
+and 11.6 ns of settling. The results are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1133,6 +1209,21 @@ run froze code 59 at 77.1 us, 7.1 us over the limit, although its swing and
 drive met theirs. The tt run at 18 pF met every limit. The freeze sets the
 range at both ends, with 0.4 us to spare at 16 pF and ss_hot and 1.9 us at
 4 pF and tt. Loads under 4 pF were not run.
+
+These runs were made on the earlier search, in which full code lasted at
+least 1.5 N (until 12.6 us after the enable edge at WAIT 2) and ended one
+CLK cycle after the trip was read on a single sample. On the present search
+the code freezes at the first trip plus two synchronised samples plus
+6.5 N, so the 70 us limit holds while the comparator first reads XIN above
+the threshold within about 16 us of the enable edge at WAIT 2, and the load
+range follows from that first-trip time. Where the table below gives a
+full-code phase longer than 12.6 us, the trip ended it, and the present
+search freezes one CLK cycle (0.5 us) later. By that count the 16 pF point
+at ss_hot would freeze at about 70.1 us, over the limit, and the 15 pF
+point at about 68.1 us. Where the phase lasted 12.6 us, the trip came
+earlier and the freeze comes earlier. These figures are counted from the
+runs above, not simulated on the present search, so the load range at
+ss_hot is taken as up to 15 pF until ``make load-range`` is run again.
 
 Both ends come from the full-code phase. A heavier load puts more
 capacitance at XIN and lowers the swing that full code can reach. At 18 pF

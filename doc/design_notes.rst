@@ -942,6 +942,68 @@ architecture, section 9.5) would let a part that has warmed calibrate
 again without a power-down, and is not built. The datasheet states the
 drift in its section 9.
 
+4.18 FSM bench on the search from the first trip
+------------------------------------------------
+
+Full code now ends at the comparator's first trip, read on two synchronised
+samples in a row, and RESET_N low with PD low forces CODE[4:0] low (Aurvex
+architecture, sections 4.3 and 9.7). The logic test, the FSM bench and the
+planted early-freeze fault all still encoded the earlier search. The logic
+test failed 60 of 277 checks, mostly freeze times of 8 N plus two cycles
+and full code under RESET_N. The FSM bench failed every landing whose
+full-code phase ended before 1.5 N. The fault's patch carried the old
+two-flop synchroniser as context, so a strict apply refused it. The
+expectations were moved to the new sequence, the patch context to the
+three-flop synchroniser, and the bench now works out the end of full code
+from its own record of the comparator at each search edge.
+
+Two failures came from the detector model rather than the RTL. After the
+enable edge the model's hold node charges faster than its reference, so
+the comparator reads high from the edge for 0.19 to 1.35 us at thresholds
+of targets 10 to 28 at the crystal's envelope. Where that ran into the
+real trip, one of the two samples lay in it, and a check that took the
+last rise of CMP as the trip failed. The bench check now follows the
+samples themselves. In the fast-envelope case that was to show a
+comparator that never reads high (target 63, 400 ns, WAIT 1), the same lag
+on a rise 13 times faster than the crystal's kept CMP high from 0.8 to
+2.7 us, below a threshold that full code never reaches, and full code
+ended on it. That case stays, checked against the new sequence, and a
+case at tau0 whose comparator is checked never to rise now holds full
+code with READY low for 24 N.
+
+The run ``signoff sim signoff/aurvex.toml fsm_bench --out
+build/a_fsm_bench`` on commit 119458b (from the model, drive table of the
+extracted core) gave 0 failures in 1,149 checks and 29 of 195 landings
+outside the window: WAIT 1 targets 3 to 6, 10, 12, 13, 25, 36 to 48, 53
+and 56, WAIT 2 targets 4 and 36 to 40, none at WAIT 3 or 9. A false high
+on CMP for 0.94 us from PD falling, at six phases of PD against CLK, never
+ended full code, and at the worst phase (PD 20 ns before a CLK edge) the
+first sample came 1.02 us and the second 1.52 us after PD fell, 0.58 us
+after the false high had ended. A false high of 1.12 us over the first
+sample did not end it either. The planted early-freeze fault, applied to a
+copy of commit 119458b, gave 269 failed checks in the same bench.
+
+The taper of section 4.13 that landed every target at WAIT 2, 3 and 9
+(trials of 1.5, 1.5, 1.5, 1.5, 0.5 and 0.5 N after full code, 7 N in all)
+was run on a copy of commit 119458b with the bench's READY check set to
+7 N. It gave 16 misses at WAIT 1 (targets 3 to 5, 10 to 13, 19, 20, 27,
+28, 44, 45, 52, 53, 58) and none at WAIT 2, 3 or 9, within -0.0442 to
++0.0251 V at WAIT 2. Its freeze comes 116 cycles after the comparator's
+rise at WAIT 2 (58 us) against 108 cycles (54 us) for the landed taper.
+The RTL is unchanged.
+
+4.19 Load range on the search from the first trip
+-------------------------------------------------
+
+The load range of the calibration (section 4.16, Aurvex datasheet,
+section 6.3) was run on the earlier search, where a trip later than 1.5 N
+ended full code one CLK cycle after it was read on one sample. Two samples
+add one cycle, so the 16 pF run at ss_hot, which froze at 69.6 us, would
+freeze at about 70.1 us, over the 70 us limit. This is a count of CLK
+cycles on the earlier run and no run was made. The datasheet now takes the
+load range at ss_hot as up to 15 pF (68.1 us by the same count) until the
+load runs are repeated on the present search.
+
 5 Numerical integration and stability
 =====================================
 

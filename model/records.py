@@ -43,16 +43,25 @@ def offset_parameters(text, offset):
     return "\n".join(lines) + "\n"
 
 
-def freeze_us(wait):
+# Bits 5 to 0 after full code, 6.5 N
+def trials_us(wait):
+    return 13 * 2 ** (wait + 1) * CLOCK_US
+
+
+# Run length before the settling window
+# 8 N covers the 6.5 N of trials and a first trip within 1.5 N. A later trip
+# (the Q 400 crystal trips about 9 us after enable, 1.5 N is 6 us at WAIT 1)
+# eats into the settling time, which is far longer.
+def search_us(wait):
     return (8 * 2 ** (wait + 2) + 2) * CLOCK_US
 
 
 def calibrate(program, folder, name, params, crystal, wait):
     """Frozen code, freeze time and settled swing, or the reason of a failure."""
     if crystal == "q400":
-        stop_us, span = freeze_us(wait) + Q400_SETTLE, 5e-6
+        stop_us, span = search_us(wait) + Q400_SETTLE, 5e-6
     else:
-        stop_us, span = max(freeze_us(wait), Q50K_START) + Q50K_SETTLE, 1e-3
+        stop_us, span = max(search_us(wait), Q50K_START) + Q50K_SETTLE, 1e-3
     try:
         run = model_bench.run_model(program, folder, name, params, crystal, wait, stop_us,
                                     100 if crystal == "q400" else 1000)
@@ -124,7 +133,7 @@ def main(arguments):
     # WAIT sweep
     wait_rows = []
     for wait in WAITS:
-        row = [str(wait), f"{freeze_us(wait):.0f}"]
+        row = [str(wait), f"{trials_us(wait):.0f}"]
         for crystal in ("q400", "q50k"):
             result = calibrate(program, folder, f"wait_{wait}_{crystal}", params, crystal, wait)
             failures += result[0] is None
@@ -162,12 +171,13 @@ def main(arguments):
         "2 Search time base",
         "------------------",
         "",
-        "WAIT sets N = 2^(WAIT+2) CLK cycles and the freeze comes 8N plus two cycles",
-        "after the enable edge. The search was run at the typical threshold for WAIT 1",
-        "to 12 on both crystals, as listed in the following table.",
+        "WAIT sets N = 2^(WAIT+2) CLK cycles. Full code ends two comparator samples",
+        "after the first trip, and the trials take 6.5 N after that. The search was run",
+        "at the typical threshold for WAIT 1 to 12 on both crystals, as listed in the",
+        "following table, where a freeze is counted from the enable edge.",
         "",
     ]
-    lines += table(["WAIT", "Freeze (us)", "Code Q 400", "Frozen Q 400", "Swing Q 400 (V)",
+    lines += table(["WAIT", "Trials (us)", "Code Q 400", "Frozen Q 400", "Swing Q 400 (V)",
                     "Code Q 50k", "Frozen Q 50k", "Swing Q 50k (V)"], wait_rows)
     lines += [
         "",

@@ -249,9 +249,13 @@ def test_offset_replaces_only_its_line():
     assert "hold_attack_ns       129.8" in changed
 
 
-def test_freeze_time_of_the_tapered_search():
-    # WAIT 2: N = 16 cycles, 130 cycles of 0.5 us
-    assert records.freeze_us(2) == pytest.approx(65.0)
+def test_trial_time_of_the_tapered_search():
+    # WAIT 2: N = 16 cycles, 104 cycles of 0.5 us after full code
+    assert records.trials_us(2) == pytest.approx(52.0)
+
+
+def test_run_length_covers_the_trials_and_a_first_trip_within_one_and_a_half_units():
+    assert records.search_us(2) == pytest.approx(65.0)
 
 
 def test_steady_wait_is_the_first_of_the_last_run_of_codes():

@@ -193,19 +193,27 @@ module fsm_bench #(
     if (full_code_end < 0 && !pd && code === 6'b100000)
       full_code_end = cycle;
 
-  // Last comparator rise of the full-code phase, and the end of an early
-  // high that the phase must not take for a trip
+  // Comparator record of the full-code phase
+  // The last rise, the first fall (the end of the detector's own high after
+  // the enable edge) and the time the envelope crosses the threshold
   realtime release_time;
   realtime early_high_end;
   realtime crossing_time;
-
-  int cmp_rises;
+  int      cmp_rises;
 
   always @(posedge cmp_in)
     if (!pd && !bypass && reset_n) begin
       cmp_rises++;
       if (full_code_end < 0) trip_cycle = cycle;
     end
+
+  always @(negedge cmp_in)
+    if (full_code_end < 0 && !pd && !bypass && reset_n && early_high_end < 0.0)
+      early_high_end = $realtime - release_time;
+
+  always @(amplitude)
+    if (full_code_end < 0 && crossing_time < 0.0 && amplitude > threshold)
+      crossing_time = $realtime - release_time;
 
   // Comparator samples on the search edges, from the third edge after the
   // release. CMP never moves on a clock edge in this bench. Full code must
@@ -221,14 +229,6 @@ module fsm_bench #(
       if (highs_in_row == 2) pair_edge = edges;
     end
   end
-
-  always @(negedge cmp_in)
-    if (full_code_end < 0 && !pd && !bypass && reset_n && early_high_end < 0.0)
-      early_high_end = $realtime - release_time;
-
-  always @(amplitude)
-    if (full_code_end < 0 && crossing_time < 0.0 && amplitude > threshold)
-      crossing_time = $realtime - release_time;
 
   `include "check_tasks.svh"
 
@@ -349,6 +349,7 @@ module fsm_bench #(
     real   error;
     bit    landed;
     string verdict;
+    string fall;
 
     landing_cases++;
     if (ready !== 1'b1 || $isunknown(code)) begin
@@ -369,8 +370,11 @@ module fsm_bench #(
       verdict = {verdict, " (threshold held at the first detector point)"};
     $display("landing WAIT %0d target %2d threshold %.4f V code %2d swing %.4f V error %+.4f V %s",
              value, target, threshold, code, swing[code], error, verdict);
-    $display("  full code to %0d cycles, trip %0d, crossing %.2f us, first fall %.2f us",
-             full_code_end - release_cycle, trip_cycle - release_cycle, crossing_time / 1000.0, early_high_end / 1000.0);
+    fall = "none";
+    if (early_high_end >= 0.0) fall = $sformatf("%.2f us", early_high_end / 1000.0);
+    $display("  full code ended after %0d cycles, last rise of CMP in cycle %0d, threshold crossed at %.2f us, first fall of CMP at %s",
+             full_code_end - release_cycle, trip_cycle - release_cycle, crossing_time / 1000.0,
+             fall);
   endtask
 
   // Landing of a sequencing case, a check of its own outside the sweep

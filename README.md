@@ -7,7 +7,13 @@ amplifier, biased through an rhigh feedback resistor, drives the crystal, and
 a six-bit PMOS current DAC sets its bias current. The drive is set once after
 each enable edge. The DAC starts at full code for a fast start, then a search
 FSM resolves the code MSB first against an AC-coupled peak detector and a
-comparator, and freezes it. No amplitude loop runs afterwards. A
+comparator, and freezes it. Full code lasts until the comparator's first
+trip, read on two synchronised samples in a row, and the trials take 6.5 N
+after it, so the code freezes at the first trip plus two samples plus
+6.5 N. A crystal that never trips holds full code with READY low. While
+RESET_N is low with PD low the core runs at code 32, because full code
+would drive the crystal past its rating, and full code returns the moment
+RESET_N rises. No amplitude loop runs afterwards. A
 self-biased squaring buffer turns XIN into CLK_OUT. Power-down and an ATE
 bypass, which passes a tester clock forced on XIN, are pins. The search FSM
 runs on its own supply behind a PMOS header, which is off in power-down,
@@ -42,13 +48,13 @@ The IP has the following ports. Digital pins swing between VSS and VDD.
 | IREF | analog | DAC reference, 10 uA sunk by the bias generator |
 | IOFS | analog | detector offset current, 10 uA sourced by the bias generator, flows through the offset resistor |
 | CLK | input | 2 MHz FSM clock, free-running |
-| RESET_N | input | FSM reset, asserted low, asynchronous |
+| RESET_N | input | FSM reset, asserted low, asynchronous, core at code 32 while low |
 | PD | input | power-down when high, its falling edge is the enable edge |
 | BYPASS | input | amplifier, DAC and detector off, CLK_OUT follows XIN, FSM held in reset |
 | WAIT[3:0] | input | search time base N = 2^(WAIT+2) CLK cycles, 2 or more for a Q 400 crystal, 1 at the least |
 | CLK_OUT | output | 25 MHz clock |
 | READY | output | code frozen, or bypass, low in power-down |
-| CODE[5:0] | output | frozen code, for test |
+| CODE[5:0] | output | frozen code, for test, 32 while RESET_N is low |
 
 ## 2 Results
 
@@ -104,6 +110,12 @@ tt, ss_hot, ss_cold and ff_cold, in that order. The datasheet
 | VDDL settling after PD falls (ns) | 250 max | routed logic | 11.6 | 17.6 | 16.6 | 7.5 | met |
 | Wake-up errors | 0 | routed logic | 0 | 0 | 0 | 0 | met |
 
+These runs are of the earlier search, in which full code lasted at least
+1.5 N, and the calibrate bench has not been run on the present one. On the
+present search the model at tt freezes the same code 19 at 60.8 us instead
+of 64.8 us (`signoff sim signoff/aurvex.toml model --corner tt` on commit
+8bebad7).
+
 The peak drive during the search is the largest drive level over any four
 crystal cycles from the enable edge to the freeze. Its figures come from
 `make datasheet-waveforms` (the calibrate bench at the four corners through
@@ -140,13 +152,13 @@ at WAIT 1, 2 and 3 and nine targets at WAIT 9 with the Q 50,000 crystal. A
 landing must lie within -0.085 to +0.03 V of the threshold. The flow routes
 the switched and the always-on parts as two blocks with the kit's stock
 OpenROAD flow at its slow and fast Liberty corners. The FSM bench figures
-come from `signoff sim signoff/aurvex.toml fsm_bench` on commit 7af2349, the
+come from `signoff sim signoff/aurvex.toml fsm_bench` on commit 119458b, the
 others from the CI run on 5d8acd2.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| FSM bench failures | 0 | 0 of 1,001 checks | met |
-| FSM bench landings outside the window | 0 | 36 of 195 (WAIT 1: 22, WAIT 2: 10, WAIT 3: 4, WAIT 9: 0) | missed, listed in `signoff/pending` |
+| FSM bench failures | 0 | 0 of 1,149 checks | met |
+| FSM bench landings outside the window | 0 | 29 of 195 (WAIT 1: 23, WAIT 2: 6, WAIT 3: 0, WAIT 9: 0) | missed, listed in `signoff/pending` |
 | Unknown outputs after reset, synthesised netlist | 0 | 0 | met |
 | Routing violations | 0 | 0 | met |
 | Worst setup slack, 5% derate (ns) | 0 min | 299.65 | met |
@@ -178,10 +190,10 @@ on Magic's netlist of every finger they took about twice as long. The
 corner crossings are recorded in `doc/crossings.rst`. `signoff/pending`,
 which CI prints, holds no open specification row or part. It lists two
 project figures. The first is the FSM bench's landings at the crystal's
-envelope, of which 36 of 195 fall outside the window, so the sign-off of
+envelope, of which 29 of 195 fall outside the window, so the sign-off of
 `signoff/aurvex.toml` is SIGNOFF OPEN. The WAIT 2 misses are targets 4 and
-36 to 44, outside the calibrated codes 16 to 25 of the four corners (Aurvex
-design failures and fixes, sections 4.12 and 4.13). The second is the CPU
+36 to 40, outside the calibrated codes 16 to 25 of the four corners (Aurvex
+design failures and fixes, sections 4.12, 4.13 and 4.18). The second is the CPU
 time of the whole CI run, which met its 190 CPU-minute budget in three
 clean-clone runs and missed it in two, and took 30.3 minutes against 30 in
 the latest, on commit 11b3beb (`doc/bench_times.rst`).
@@ -219,7 +231,9 @@ make load-range  # calibrate at lighter and heavier loads, tt and ss_hot
 `make sim` takes about 20 minutes on one core. The datasheet, drift and
 load targets run outside CI, and their figures stand in the datasheet with
 the commits they ran on. With the specified crystal the calibration holds
-its limits from 4 to 16 pF of load, and a part calibrated at the fast, cold
+its limits from 4 to 16 pF of load on the earlier search, in which full
+code lasted at least 1.5 N, and by count of CLK cycles from 4 to 15 pF at
+ss_hot on the present one, and a part calibrated at the fast, cold
 corner drifts to 0.394 V peak-to-peak at 85 C and 1.08 V, under the 0.4 V
 floor, which `signoff/pending` lists (datasheet, sections 6 and 9). The run times of `make
 test` are given in `doc/bench_times.rst`.
