@@ -122,6 +122,10 @@ meas tran release_down when v(xlog.enable)=$&half fall=1 from=600n
 meas tran release_back when v(xlog.enable)=$&half rise=1 from=700n
 
 * full code and READY low once the supply is up, both low in power-down
+* CMP is tied high, but full code ends no sooner than the fourth
+* search-clock edge after a release. The PD pulse cuts the first release
+* before its first search-clock edge, and after the second release that
+* edge would come at 1.5 us, after the record.
 meas tran code_off find code at=40n
 meas tran ready_off find ready_high at=40n
 meas tran code_wake1 find code at=200n
