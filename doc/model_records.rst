@@ -37,25 +37,26 @@ Sample Bench (V) Model (V) Code Q 400 Swing Q 400 (V) Code Q 50k Swing Q 50k (V)
 2 Search time base
 ------------------
 
-WAIT sets N = 2^(WAIT+2) CLK cycles and the freeze comes 8N plus two cycles
-after the enable edge. The search was run at the typical threshold for WAIT 1
-to 12 on both crystals, as listed in the following table.
+WAIT sets N = 2^(WAIT+2) CLK cycles. Full code ends two comparator samples
+after the first trip, and the trials take 6.5 N after that. The search was run
+at the typical threshold for WAIT 1 to 12 on both crystals, as listed in the
+following table, where a freeze is counted from the enable edge.
 
 ==== =========== ========== ============ =============== ========== ============ ===============
-WAIT Freeze (us) Code Q 400 Frozen Q 400 Swing Q 400 (V) Code Q 50k Frozen Q 50k Swing Q 50k (V)
+WAIT Trials (us) Code Q 400 Frozen Q 400 Swing Q 400 (V) Code Q 50k Frozen Q 50k Swing Q 50k (V)
 ==== =========== ========== ============ =============== ========== ============ ===============
-1    33          19         34.3 us      0.564           15         1.084 ms     0.485
-2    65          19         64.8 us      0.564           15         1.110 ms     0.485
-3    129         19         128.8 us     0.564           15         1.162 ms     0.485
-4    257         19         256.8 us     0.564           16         1.266 ms     0.502
-5    513         19         512.8 us     0.564           17         1.474 ms     0.516
-6    1025        19         1024.8 us    0.564           17         1.890 ms     0.516
-7    2049        19         2048.8 us    0.564           19         2.722 ms     0.564
-8    4097        19         4096.8 us    0.564           19         4.386 ms     0.564
-9    8193        19         8192.8 us    0.564           19         8.193 ms     0.564
-10   16385       19         16384.8 us   0.564           19         16.385 ms    0.564
-11   32769       19         32768.8 us   0.564           19         32.769 ms    0.564
-12   65537       19         65536.8 us   0.564           19         65.537 ms    0.564
+1    26          19         34.8 us      0.564           15         1.084 ms     0.485
+2    52          19         60.8 us      0.564           15         1.110 ms     0.485
+3    104         19         112.8 us     0.564           15         1.162 ms     0.485
+4    208         19         216.8 us     0.564           16         1.266 ms     0.502
+5    416         19         424.8 us     0.564           17         1.474 ms     0.516
+6    832         19         840.8 us     0.564           17         1.890 ms     0.516
+7    1664        19         1672.8 us    0.564           19         2.722 ms     0.564
+8    3328        19         3336.8 us    0.564           19         4.386 ms     0.564
+9    6656        19         6664.8 us    0.564           19         7.714 ms     0.564
+10   13312       19         13320.8 us   0.564           19         14.370 ms    0.564
+11   26624       19         26632.8 us   0.564           19         27.682 ms    0.564
+12   53248       19         53256.8 us   0.564           19         54.306 ms    0.564
 ==== =========== ========== ============ =============== ========== ============ ===============
 
 The frozen code stops changing from WAIT 1 on at Q 400 and
