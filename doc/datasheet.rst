@@ -130,7 +130,7 @@ CODE[4:0] low, so the core runs at code 32.
      - oscillator, search then frozen code
      - XIN squared
      - high once frozen
-     - 63 from the release, then the search, then the frozen code
+     - 63 from the enable edge, then the search, then the frozen code
    * - 0
      - 0
      - 0
@@ -154,9 +154,10 @@ CODE[4:0] low, so the core runs at code 32.
      - 32, DAC off
 
 A search held in reset would sit at full code, where the crystal settles
-near 1.2 V peak-to-peak (1.205 V at code 63 from the model's drive table at
-tt) and the drive, which rises with the square of the swing, would pass the
-crystal's 100 uW rating. At code 32 the model's drive table gives 0.786 V.
+near 1.2 V peak-to-peak and the drive, which rises with the square of the
+swing, would pass the crystal's 100 uW rating. The settled swings that the
+FSM bench prints from the model's drive table at tt (section 5.3) are
+1.205 V at code 63 and 0.786 V at code 32.
 When RESET_N rises, full code returns at once and the search starts after
 the release synchroniser.
 

@@ -999,7 +999,10 @@ The load range of the calibration (section 4.16, Aurvex datasheet,
 section 6.3) was run on the earlier search, where a trip later than 1.5 N
 ended full code one CLK cycle after it was read on one sample. Two samples
 add one cycle, so the 16 pF run at ss_hot, which froze at 69.6 us, would
-freeze at about 70.1 us, over the 70 us limit. This is a count of CLK
+freeze at about 70.1 us, over the 70 us limit. The model records show the same
+cycle: at WAIT 1, where the Q 400 model trips after 1.5 N, the freeze moved
+from 34.3 to 34.8 us (``make model-records`` on commits before and after
+the change, Model records, section 2). This is a count of CLK
 cycles on the earlier run and no run was made. The datasheet now takes the
 load range at ss_hot as up to 15 pF (68.1 us by the same count) until the
 load runs are repeated on the present search.
