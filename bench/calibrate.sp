@@ -66,6 +66,10 @@ Cclk  clk_out 0 100f
 .control
 save v(xin) v(clk_out) v(ready) v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xana.ref) i(v.xxtal.vsense) i(vdd)
+* The d_cosim bridges make ngspice lower trtol from 7 to 1 for the whole
+* circuit. At 3 the figures stay within 1% of the run at 1 at every corner
+* with about a fifth fewer time points, and at 5 the drive falls by 1.1%.
+set xtrtol=3
 tran 0.4n 121u 0 0.4n
 
 * frozen code and the replica sink's headroom
