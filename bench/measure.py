@@ -24,6 +24,18 @@ ESR    = 50.0
 
 
 # ---------------------------------------------------------------------------
+# Search timing, CLK at 2 MHz
+# ---------------------------------------------------------------------------
+# The release synchroniser raises the search enable on the second CLK rising
+# edge after PD falls, and the clock gate first passes the third, so the two
+# comparator samples of the first trip come on the third and fourth edges,
+# 1.0 and 1.5 us after PD falls at the earliest.
+
+SECOND_SAMPLE   = 1.5e-6
+FALSE_HIGH_SPAN = 3e-6
+
+
+# ---------------------------------------------------------------------------
 # Input
 # ---------------------------------------------------------------------------
 
@@ -230,13 +242,36 @@ def peak_drive(time, current, start, stop=None, span=4 * PERIOD):
 # Bench reports
 # ---------------------------------------------------------------------------
 
+def false_high_end(time, values, level, start, span=FALSE_HIGH_SPAN):
+    """Time after start at which the comparator output last falls within span,
+    or 0 when it never reads high there. An output still high at the end of
+    span can't be judged."""
+    # The false high comes as two pulses, so its first fall is not its end.
+    stop = start + span
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} outside {time[0]:g} to {time[-1]:g}")
+    _, picked = window(time, values, start, stop)
+    if picked[-1] > level:
+        raise MeasureError(f"comparator still high {span:g} s after {start:g}")
+    falls = crossings(time, values, level, False, start, stop)
+    if not falls:
+        if max(picked) > level:
+            raise MeasureError(f"comparator high at {start:g} with no fall within {span:g} s")
+        return 0.0
+    return falls[-1] - start
+
+
 def report_startup(data, vdd, enable):
     xin = column(data, "v(xin)")
     clk = column(data, "v(clk_out)")
+    comparator = column(data, "v(cmp)")
     time = data["time"]
+    false_high = false_high_end(time, comparator, vdd / 2, enable)
     return {
         "xin_start_us": (first_time_pp_above(time, xin, 0.7, PERIOD, enable) - enable) * 1e6,
         "clk_start_us": (clock_start(time, clk, vdd / 2, PERIOD, 0.05, 10, enable) - enable) * 1e6,
+        "false_high_end_us": false_high * 1e6,
+        "first_trip_margin_us": (SECOND_SAMPLE - false_high) * 1e6,
     }
 
 
@@ -249,8 +284,7 @@ def report_calibrate(data, vdd, enable, settle):
     motional = column(data, "i(v.xxtal.vsense)")
     supply = column(data, "i(vdd)")
     late = stop - 1e-6
-    rises = crossings(time, ready, vdd / 2, True, enable)
-    drive, centre = peak_drive(time, motional, enable, rises[0] if rises else None)
+    drive, centre = peak_drive(time, motional, enable)
     return {
         "xin_pp_v": peak_to_peak(time, xin, late, stop),
         "drive_uw": ESR * rms(time, motional, late, stop) ** 2 * 1e6,
@@ -263,9 +297,37 @@ def report_calibrate(data, vdd, enable, settle):
     }
 
 
+def report_held_reset(data, start, span=1e-6, settle_pct=1.0, held_code=32):
+    time = data["time"]
+    stop = time[-1]
+    xin = column(data, "v(xin)")
+    motional = column(data, "i(v.xxtal.vsense)")
+    _, codes = window(time, column(data, "code"), start, stop)
+    if min(codes) != held_code or max(codes) != held_code:
+        raise MeasureError(f"code {min(codes):g} to {max(codes):g} after {start:g}, not {held_code}")
+
+    # settled when the last span's drive is within settle_pct of the span before
+    late = stop - span
+    drive = ESR * rms(time, motional, late, stop) ** 2
+    before = ESR * rms(time, motional, late - span, late) ** 2
+    change = abs(drive - before) / drive * 100
+    if change > settle_pct:
+        raise MeasureError(f"drive moved {change:.3g}% over the last {span:g} s, not settled")
+
+    peak, centre = peak_drive(time, motional, start)
+    return {
+        "code": held_code,
+        "held_drive_uw": drive * 1e6,
+        "held_drive_change_pct": change,
+        "held_xin_pp_v": peak_to_peak(time, xin, late, stop),
+        "held_peak_drive_uw": peak * 1e6,
+        "held_peak_drive_us": (centre - start) * 1e6,
+    }
+
+
 def main(arguments):
     if not arguments:
-        raise MeasureError("usage: measure.py startup|calibrate [file=PATH] [name=value ...]")
+        raise MeasureError("usage: measure.py startup|calibrate|held_reset [file=PATH] [name=value ...]")
     kind = arguments[0]
     options = {}
     for item in arguments[1:]:
@@ -287,6 +349,8 @@ def main(arguments):
         figures = report_startup(data, numbers["vdd"], numbers["enable"])
     elif kind == "calibrate":
         figures = report_calibrate(data, numbers["vdd"], numbers["enable"], numbers["settle"])
+    elif kind == "held_reset":
+        figures = report_held_reset(data, numbers["start"])
     else:
         raise MeasureError(f"unknown report '{kind}'")
     for name, value in figures.items():

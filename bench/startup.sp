@@ -22,10 +22,10 @@ Xxtal xa xb xtal_q400
 Cclk  clk_out 0 100f
 
 .control
-save v(xin) v(clk_out)
+save v(xin) v(clk_out) v(cmp)
 tran 0.1n 16u 0 0.2n
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(xin) v(clk_out)
+wrdata startup.dat v(xin) v(clk_out) v(cmp)
 .endc
 .end

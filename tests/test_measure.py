@@ -221,7 +221,7 @@ def test_calibrate_without_motional_current_fails():
         measure.report_calibrate(data, 1.2, 0.1e-6, 0.5e-6)
 
 
-def test_calibrate_peak_drive_stops_at_freeze():
+def test_calibrate_peak_drive_runs_past_freeze():
     enable, freeze, stop = 1e-6, 5e-6, 11e-6
     levels = [(0.0, 0.0), (enable, 1e-3), (3e-6, 1.5e-3), (4e-6, 1e-3), (7e-6, 2.5e-3), (8e-6, 1e-3)]
     time, current = uneven_sine_burst(levels, stop)
@@ -235,5 +235,101 @@ def test_calibrate_peak_drive_stops_at_freeze():
         "i(vdd)": [-0.3e-3 for _ in time],
     }
     figures = measure.report_calibrate(data, 1.2, enable, 9e-6)
-    assert figures["peak_drive_uw"] == pytest.approx(drive_of(1.5e-3) * 1e6, rel=1e-3)
-    assert 2.0 + 0.08 - 0.001 <= figures["peak_drive_us"] <= 3.0 - 0.08 + 0.001
+    assert figures["peak_drive_uw"] == pytest.approx(drive_of(2.5e-3) * 1e6, rel=1e-3)
+    assert 6.0 + 0.08 - 0.001 <= figures["peak_drive_us"] <= 7.0 - 0.08 + 0.001
+
+
+# held reset
+
+def held_reset_data(levels, stop, code=32, code_slip=None):
+    time, current = uneven_sine_burst(levels, stop)
+    codes = [code for _ in time]
+    if code_slip is not None:
+        codes = [63 if t >= code_slip else code for t in time]
+    return {
+        "time": time,
+        "v(xin)": [0.3 + 200 * i for i in current],
+        "code": codes,
+        "i(v.xxtal.vsense)": current,
+    }
+
+
+HELD = [(0.0, 0.0), (1e-6, 1e-3), (2e-6, 2.2e-3), (2.5e-6, 1.6e-3)]
+
+
+def test_held_reset_figures():
+    figures = measure.report_held_reset(held_reset_data(HELD, 5e-6), 1e-6)
+    assert figures["code"] == 32
+    assert figures["held_drive_uw"] == pytest.approx(drive_of(1.6e-3) * 1e6, rel=1e-3)
+    assert figures["held_xin_pp_v"] == pytest.approx(400 * 1.6e-3, rel=1e-3)
+    assert figures["held_peak_drive_uw"] == pytest.approx(drive_of(2.2e-3) * 1e6, rel=1e-3)
+    assert 1.0 + 0.08 - 0.001 <= figures["held_peak_drive_us"] <= 1.5 - 0.08 + 0.001
+    assert figures["held_drive_change_pct"] < 0.1
+
+
+def test_held_reset_unsettled_drive_fails():
+    levels = HELD + [(4.2e-6, 1.7e-3)]
+    with pytest.raises(measure.MeasureError):
+        measure.report_held_reset(held_reset_data(levels, 5e-6), 1e-6)
+
+
+def test_held_reset_other_code_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.report_held_reset(held_reset_data(HELD, 5e-6, code_slip=3e-6), 1e-6)
+
+
+# false high after the enable edge
+
+def comparator(high_from, high_to, high=1.2):
+    return lambda t: high if high_from <= t < high_to else 0.0
+
+
+def test_false_high_end():
+    time, values = sampled(comparator(1.1e-6, 1.8e-6), 5e-6)
+    assert measure.false_high_end(time, values, 0.6, 1e-6) == pytest.approx(0.8e-6, abs=0.2e-9)
+
+
+def test_false_high_in_two_pulses_ends_at_the_last_fall():
+    first, second = comparator(1.08e-6, 1.17e-6), comparator(1.44e-6, 1.62e-6)
+    time, values = sampled(lambda t: max(first(t), second(t)), 5e-6)
+    assert measure.false_high_end(time, values, 0.6, 1e-6) == pytest.approx(0.62e-6, abs=0.2e-9)
+
+
+def test_false_high_absent_reads_zero():
+    time, values = sampled(comparator(9e-6, 9e-6), 5e-6)
+    assert measure.false_high_end(time, values, 0.6, 1e-6) == 0.0
+
+
+def test_false_high_past_window_fails():
+    time, values = sampled(comparator(1.1e-6, 4.5e-6), 5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.false_high_end(time, values, 0.6, 1e-6)
+
+
+def test_false_high_window_past_record_fails():
+    time, values = sampled(comparator(1.1e-6, 1.8e-6), 3e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.false_high_end(time, values, 0.6, 1e-6)
+
+
+def test_startup_margin_of_second_sample():
+    enable = 1e-6
+    rate = 1 / 2e-6
+    time, xin = sampled(lambda t: 0.6 + 0.01 * math.exp(rate * t) * math.sin(2 * math.pi * FREQUENCY * t), 12e-6)
+    clock = square(0.5)
+    data = {
+        "time": time,
+        "v(xin)": xin,
+        "v(clk_out)": [clock(t) for t in time],
+        "v(cmp)": [comparator(1.05e-6, 1.9e-6)(t) for t in time],
+    }
+    figures = measure.report_startup(data, 1.2, enable)
+    assert figures["false_high_end_us"] == pytest.approx(0.9, abs=1e-3)
+    assert figures["first_trip_margin_us"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_startup_without_comparator_fails():
+    time, values = sampled(sine(0.4), 4e-6)
+    data = {"time": time, "v(xin)": values, "v(clk_out)": values}
+    with pytest.raises(measure.MeasureError):
+        measure.report_startup(data, 1.2, 0.1e-6)
