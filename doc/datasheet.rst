@@ -77,7 +77,7 @@ The IP has the ports listed below. Digital pins swing between VSS and VDD.
      - 2 MHz search clock, free-running
    * - RESET_N
      - input
-     - search reset, asserted low, asynchronous
+     - search reset, asserted low, asynchronous, core at code 32 while low
    * - PD
      - input
      - power-down when high, its falling edge is the enable edge
@@ -103,32 +103,86 @@ The IP has the ports listed below. Digital pins swing between VSS and VDD.
 3.1 Modes
 ---------
 
-The mode is set by PD and BYPASS as given below. RESET_N low holds the
-search in reset in every mode.
+The mode is set by PD, BYPASS and RESET_N as given below. RESET_N low
+holds the search in reset in every mode.
 
 .. list-table::
    :header-rows: 1
 
    * - PD
      - BYPASS
+     - RESET_N
      - Mode
      - CLK_OUT
      - READY
    * - 1
+     - x
      - x
      - power-down
      - low
      - low
    * - 0
      - 0
+     - 1
      - oscillator, search then frozen code
      - XIN squared
      - high once frozen
    * - 0
+     - 0
+     - 0
+     - oscillator held in reset, core at code 32
+     - XIN squared
+     - low
+   * - 0
      - 1
+     - x
      - bypass
      - follows the tester clock on XIN
      - high
+
+The search waits at full code while it is held in reset, and a core left
+running there would drive the crystal past its 100 uW rating. While
+RESET_N is low with PD low, the always-on part therefore holds CODE[4:0]
+low, and the core runs at code 32. Full code returns as soon as RESET_N
+rises, and the search then starts as it does after an enable edge. The
+settled drive in this state is given below. It comes from the held-reset
+bench (Q 400, 10 pF load, RESET_N and PD low for the whole run, the bias
+generator started 1 us into the run, the code set by the search logic
+itself), with the core simulated from its extracted layout (capacitance
+only) and the other blocks from their schematics. The slow cold corner
+gives the largest drive, so the ``held_reset_drive`` row holds it to
+100 uW at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled drive (uW)
+     - XIN peak-to-peak (V)
+     - Largest drive over four cycles (uW)
+   * - tt
+     - 43.4
+     - 0.749
+     - 43.4
+   * - ss_hot
+     - 41.0
+     - 0.728
+     - 41.0
+   * - ss_cold
+     - 48.7
+     - 0.794
+     - 48.8
+   * - ff_cold
+     - 46.5
+     - 0.776
+     - 46.5
+
+The settled drive is read over the last microsecond of a 30 us record, and
+the bench fails unless it lies within 1% of the microsecond before. The
+largest drive over any four crystal cycles is taken from the start of the
+bias to the end of the record. The crystal settles without overshoot, so the two agree.
+The figures come from ``signoff sim signoff/aurvex.toml held_reset --corner
+C``, one run for each corner C, on commit 2e8ffab.
 
 3.2 Enable and start-up
 -----------------------
@@ -152,6 +206,47 @@ schematics.
 
 .. image:: img/startup_corners.png
    :width: 600
+
+The comparator reads a false high just after the enable edge, while the
+detector's coupling and bias settle, and it comes as two short pulses. To
+keep it from ending the full-code phase, that phase ends only on two
+synchronised comparator samples in a row that read above the threshold.
+The release takes the second CLK rising edge after PD falls at the
+earliest, and the clock gate passes the third, so with CLK at 2 MHz the two
+samples come at least 1.0 and 1.5 us after the enable edge. The end of the
+false high is the last fall of the comparator output within 3 us of the
+enable edge. The margin, the earliest second sample less that end, must be
+at least 0.25 us, half a CLK period (``first_trip_margin``). The figures are given
+below, from the same startup bench at full code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - End of the false high after enable (us)
+     -
+     - 0.620
+     - 0.652
+     - 0.940
+     - 0.546
+   * - Margin of the two-sample rule (us)
+     - 0.25 min
+     - 0.880
+     - 0.848
+     - 0.560
+     - 0.954
+
+The figures come from ``signoff sim signoff/aurvex.toml startup -j 1
+--corner tt,ss_hot,ss_cold,ff_cold`` on commit 2e8ffab, with the core
+simulated from its extracted layout (capacitance only) and the other blocks
+from their schematics. The start-up figures of that run equal those of
+section 5.1. The margin is smallest at ss_cold, where the false high lasts
+longest.
 
 3.3 Search
 ----------
@@ -344,13 +439,19 @@ drivers and benches of that commit (the stability bench by Gear over 6 us,
 the threshold at codes 32, 48 and 63, startup at a 0.1 ns step). Both runs met
 every specification item. The power-down current is taken with the search
 logic as routed by the flow, fill included, in both runs. The peak drive
-during the search was not part of either run. It comes from the calibrate
-bench run at the four corners by ``make datasheet-waveforms
+was not part of either run. Its row is the largest ESR times mean-square
+motional current over any four crystal cycles from the enable edge to the
+end of the calibrate record, 120 us after the enable edge, so that a drive
+after the freeze counts as well, and its time is that of the window's
+centre. The figures given come from the calibrate bench run at the four
+corners by ``make datasheet-waveforms
 CALIBRATE_CORNERS=tt,ss_hot,ss_cold,ff_cold`` on commit 5644121 (extracted
-core), whose other calibrate figures equal those of the clean-clone run. It
-is the largest ESR times mean-square motional current over any four crystal
-cycles from the enable edge to the freeze, and its time is that of the
-window's centre. The results are given below.
+core), whose other calibrate figures equal those of the clean-clone run.
+They were read from the enable edge to the freeze, as the row was defined
+on that commit, and the drive after the freeze settles at 20.6 to 30.3 uW.
+The drive with the search held in reset and the margin of the first trip
+after the enable edge are given in sections 3.1 and 3.2. The results are
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -418,7 +519,7 @@ window's centre. The results are given below.
      - 28.9
      - 28.7
      - 20.6
-   * - Peak crystal drive during the search, Q 400 (uW)
+   * - Peak crystal drive over four cycles after enable, Q 400 (uW)
      - 100 max
      - extracted
      - 77.0
@@ -936,9 +1037,9 @@ points at 6, 14 and 18 pF ran on commit 4274358, those at 4 pF and at 15
 and 16 pF at ss_hot on commit b99b355, whose benches are the same. The
 figures were read from each run's waveform by ``python3
 bench/limits_tables.py load``, which
-applies ``bench/measure.py`` as the calibrate bench does, the largest
-drive level over any four cycles between the enable edge and the freeze
-included. The 10 pF points are those of section 5.1. The results are given
+applied ``bench/measure.py`` as the calibrate bench did on those commits,
+the largest drive level over any four cycles between the enable edge and
+the freeze included. The 10 pF points are those of section 5.1. The results are given
 below, with the limits of section 5.1.
 
 .. list-table::

@@ -430,6 +430,55 @@ four corners (``signoff sim``, extracted core, commit 5644121) read 77.0,
 after the enable edge, in the last cycles before the code-32 trial. The
 drive after the freeze is 20.6 to 30.3 uW.
 
+2.19 Peak drive window ended at the freeze
+------------------------------------------
+
+The peak-drive row read the calibrate record from the enable edge to the
+rising edge of READY, so it could not fail for a drive that comes after the
+freeze or outside the search, such as the held-reset drive of 2.20.
+``bench/measure.py`` now takes every four-cycle window from the enable edge
+to the end of the calibrate record, with the same exact integration of each
+piecewise-linear step. The row's figures in the datasheet are still those
+read up to the freeze on commit 5644121.
+
+2.20 Crystal drive with the search held in reset
+------------------------------------------------
+
+With RESET_N held low and PD low the search sat in reset at code 63 while
+the core ran, so the crystal settled at full code, about 1.2 V
+peak-to-peak and 108 uW at tt, over its 100 uW rating. The always-on part
+now holds CODE[4:0] low in that state, so the core runs at code 32.
+
+The held-reset bench (``bench/held_reset.sp``) runs the whole circuit with
+RESET_N and PD low from the start and the search logic by d_cosim, so that
+the code comes from the logic itself. Its post step fails unless the code
+reads 32 throughout and the drive of the last microsecond lies within 1% of
+the microsecond before. With no enable edge, the bias generator's start at
+1 us kicks the crystal. The same deck with a 50 us record (``signoff sim``,
+extracted core, ff_cold and tt) settled at 46.6 and 43.4 uW. At ff_cold the
+change between microseconds first fell under 1% at 20 us, where the drive
+was still 2.4% under its 50 us value, so the record ends at 30 us. On that
+record (``signoff sim signoff/aurvex.toml held_reset``, commit 2e8ffab) the
+drive settles at 43.4, 41.0, 48.7 and 46.5 uW at tt, ss_hot, ss_cold and
+ff_cold, under half the rating. The row was first meant for ff_cold alone,
+on the view that the fast cold corner gives the largest drive at a fixed
+code, but ss_cold gives 4.8% more at code 32, so the row runs at ss_cold.
+The run at ff_cold took 5.5 CPU-minutes (324 s user and 3 s system time
+from ``/usr/bin/time`` around ``signoff sim``, with other simulations on
+the machine), and the run at ss_cold 4.3 minutes of wall time on one core,
+from its run folder.
+
+2.21 Comparator false high read at its first fall
+-------------------------------------------------
+
+The comparator's false high after the enable edge comes as two pulses at
+every corner, at tt from 0.08 to 0.17 us and from 0.44 to 0.62 us after PD
+falls. The first fall of CMP therefore reads 0.17 us instead of 0.62 us,
+and the margin of the two-sample rule would read 0.39 to 0.67 us too large
+at the four corners. The startup bench's post step takes the last fall of
+CMP within 3 us of the enable edge, reads 0 when CMP never goes high there,
+and fails when CMP is still high at 3 us.
+
 3 Layout
 ========
 

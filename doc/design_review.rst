@@ -14,9 +14,15 @@ kit cells and devices, and added findings 12 to 15. The run cost, the
 search range, the drawn detector and comparator and the modes were reviewed
 a third time, with small ngspice circuits (tanks, the board model), copies
 of the FSM bench and copies of the layout script with the rule script, and
-added findings 16 to 20. Each finding is listed below with the test or run
-that now covers it. Finding 20 is not covered yet, and the second part of
-finding 17 waits for the drawn detector.
+added findings 16 to 20. The stronger core, the search from the threshold
+and the calibrate run were reviewed a fourth time, with the negres deck at
+ss_hot over twelve amplifier sizes and six cascode variants, 3.5 us
+enable-edge runs of the core, detector and comparator at five corners, and a
+copy of the envelope model with the landed and the planned FSM. No whole
+circuit was run in that review, which added findings 21 to 23. Each finding
+is listed below with the test or run that now covers it. Finding 20 is not
+covered yet, the second part of finding 17 waits for the drawn detector,
+and finding 22 waits for the cascoded core, so it is not listed.
 
 2 Findings
 ==========
@@ -215,3 +221,37 @@ coverage.
      - ``fsm_bench`` (``fsm_landing_misses``, open with 36 of 195
        landings outside the window); Aurvex design failures and fixes,
        sections 4.12 and 4.13.
+   * - 21
+     - The full-scale current was to rise as far as a peak-drive row
+       allowed, but the peak-drive row stopped at the freeze and the
+       locked drive row reads only the last microsecond of the record.
+       With RESET_N held low and PD low the search sat in reset at code 63
+       while the core ran, so the crystal settled at full code, about
+       1.2 V peak-to-peak and 108 uW at tt, over its 100 uW rating for as
+       long as the reset was held.
+     - high
+     - While RESET_N is low with PD low the always-on part holds CODE[4:0]
+       low, so the core runs at code 32. The peak drive is taken from the
+       enable edge to the end of the calibrate record. The full-scale
+       current is set by the larger of the search's peak and the
+       held-reset drive.
+     - ``search_peak_drive`` (``calibrate`` at every corner, over the whole
+       record); ``held_reset_drive`` (``held_reset`` at ss_cold, the
+       corner of the largest drive, with the logic itself holding code 32); the held-reset case of
+       ``fsm_bench``.
+   * - 23
+     - The claim that ending the full-code phase at the first trip gives
+       heavier loads freeze margin, and that a crystal that never trips
+       freezes by a timeout, was wrong. The freeze is the first trip plus
+       6.5 N either way, and the FSM has no timeout. The comparator reads
+       a false high after the enable edge that ends 0.55 to 0.94 us after
+       PD falls, so a first trip judged on one synchronised sample keeps
+       80 ns of margin at ss_cold.
+     - medium
+     - The claim is dropped. The full-code phase ends on two synchronised
+       comparator samples in a row, which come at least 1.0 and 1.5 us
+       after PD falls with CLK at 2 MHz. A crystal that never trips holds
+       full code with READY low, as the datasheet states.
+     - ``fsm_bench`` cases for an early trip after enable, a slow start, no
+       start at WAIT 9 and RESET_N held low for 200 us;
+       ``first_trip_margin`` (``startup`` at every corner).

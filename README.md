@@ -76,7 +76,7 @@ tt, ss_hot, ss_cold and ff_cold, in that order. The datasheet
 | | | schematic | 20 | 24 | 20 | 16 | |
 | Drive level, Q 400 (uW) | 100 max | extracted | 24.7 | 30.2 | 30.3 | 20.6 | met |
 | | | schematic | 24.8 | 28.9 | 28.7 | 20.6 | |
-| Peak drive during the search, four cycles, Q 400 (uW) | 100 max | extracted | 77.0 | 73.7 | 87.3 | 87.7 | met |
+| Peak drive over four cycles after enable, Q 400 (uW) | 100 max | extracted | 77.0 | 73.7 | 87.3 | 87.7 | met |
 | Output duty cycle (%) | 45 to 55 | extracted | 51.3 | 51.2 | 51.4 | 51.4 | met |
 | | | schematic | 51.3 | 51.2 | 51.4 | 51.4 | |
 | Code frozen after enable (us) | 70 max | extracted | 64.6 | 64.6 | 64.6 | 64.6 | met |
@@ -104,12 +104,15 @@ tt, ss_hot, ss_cold and ff_cold, in that order. The datasheet
 | VDDL settling after PD falls (ns) | 250 max | routed logic | 11.6 | 17.6 | 16.6 | 7.5 | met |
 | Wake-up errors | 0 | routed logic | 0 | 0 | 0 | 0 | met |
 
-The peak drive during the search is the largest drive level over any four
-crystal cycles from the enable edge to the freeze. Its figures come from
-`make datasheet-waveforms` (the calibrate bench at the four corners through
-`signoff sim`) on commit 5644121, whose other calibrate figures equal those
-of the CI run above. The calibration transient and the start-up are plotted
-in the datasheet.
+The peak drive is the largest drive level over any four crystal cycles
+from the enable edge to the end of the calibrate record. Its figures come
+from `make datasheet-waveforms` (the calibrate bench at the four corners
+through `signoff sim`) on commit 5644121, whose other calibrate figures
+equal those of the CI run above, and were read up to the freeze, as the
+row was then defined. The drive with RESET_N and PD held low, where the
+core runs at code 32, and the margin of the first trip after the enable
+edge are given in the datasheet (sections 3.1 and 3.2). The calibration
+transient and the start-up are plotted in the datasheet.
 
 The wake-up bench simulates the logic supply and the search logic as routed,
 fill included, with no core, so it has one view. Its figures come from the
