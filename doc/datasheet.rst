@@ -180,7 +180,9 @@ gives the largest drive, so the ``held_reset_drive`` row holds it to
 The settled drive is read over the last microsecond of a 30 us record, and
 the bench fails unless it lies within 1% of the microsecond before. The
 largest drive over any four crystal cycles is taken from the start of the
-bias to the end of the record. The crystal settles without overshoot, so the two agree.
+bias to the end of the record. At every corner it lies in the last four
+cycles of the record, because the drive rises to its settled value without
+overshoot, so the two agree.
 The figures come from ``signoff sim signoff/aurvex.toml held_reset --corner
 C``, one run for each corner C, on commit 2e8ffab.
 
