@@ -75,6 +75,8 @@ Cclk  clk_out 0 100f
 * drive was still 2.4% under that at 50 us.
 .control
 save v(xin) v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(v.xxtal.vsense)
+* step tolerance of the calibrate bench
+set xtrtol=3
 tran 0.4n 30u 0 0.4n
 
 let half = v(vdd) / 2
