@@ -81,12 +81,7 @@ def need(figures, name, run):
 def full_code_phase(time, codes, xin):
     """End of the full-code phase after enable, and the largest XIN
     peak-to-peak in any one cycle before it."""
-    begin = next((t for t, code in zip(time, codes) if t >= ENABLE_S and code == 63), None)
-    if begin is None:
-        raise measure.MeasureError("code never reaches full code after enable")
-    end = next((t for t, code in zip(time, codes) if t > begin and code < 63), None)
-    if end is None:
-        raise measure.MeasureError("code never leaves full code")
+    end = measure.full_code_end(time, codes, ENABLE_S)
     cycles = {}
     for t, value in zip(time, xin):
         if ENABLE_S <= t < end:

@@ -275,6 +275,17 @@ def report_startup(data, vdd, enable):
     }
 
 
+def full_code_end(time, codes, enable):
+    """First time after enable at which the code, having reached 63, leaves it."""
+    begin = next((t for t, code in zip(time, codes) if t >= enable and code == 63), None)
+    if begin is None:
+        raise MeasureError("code never reaches full code after enable")
+    end = next((t for t, code in zip(time, codes) if t > begin and code < 63), None)
+    if end is None:
+        raise MeasureError("code never leaves full code")
+    return end
+
+
 def report_calibrate(data, vdd, enable, settle):
     time = data["time"]
     stop = time[-1]
@@ -291,6 +302,7 @@ def report_calibrate(data, vdd, enable, settle):
         "duty_pct": duty_cycle(time, clk, vdd / 2, stop - 4e-6, stop) * 100,
         "clk_mhz": frequency(time, clk, vdd / 2, stop - 10e-6, stop) / 1e6,
         "freeze_us": (first_crossing(time, ready, vdd / 2, True, enable) - enable) * 1e6,
+        "full_code_us": (full_code_end(time, column(data, "code"), enable) - enable) * 1e6,
         "idd_ma": abs(average(time, supply, settle, stop)) * 1e3,
         "peak_drive_uw": drive * 1e6,
         "peak_drive_us": (centre - enable) * 1e6,

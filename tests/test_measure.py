@@ -233,10 +233,20 @@ def test_calibrate_peak_drive_runs_past_freeze():
         "v(ready)": [1.2 if t >= freeze else 0.0 for t in time],
         "i(v.xxtal.vsense)": current,
         "i(vdd)": [-0.3e-3 for _ in time],
+        "code": [63 if t < 3e-6 else 32 for t in time],
     }
     figures = measure.report_calibrate(data, 1.2, enable, 9e-6)
     assert figures["peak_drive_uw"] == pytest.approx(drive_of(2.5e-3) * 1e6, rel=1e-3)
     assert 6.0 + 0.08 - 0.001 <= figures["peak_drive_us"] <= 7.0 - 0.08 + 0.001
+    assert figures["full_code_us"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_full_code_end_needs_full_code():
+    time = [0.0, 1e-6, 2e-6, 3e-6]
+    with pytest.raises(measure.MeasureError):
+        measure.full_code_end(time, [32, 32, 32, 32], 0.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.full_code_end(time, [63, 63, 63, 63], 0.5e-6)
 
 
 # held reset
