@@ -146,7 +146,63 @@ oscillates), 5.0 (``model_q50k``), 2.6 (``detector_threshold_single``) and
 0.4 (``fsm_bench``). The drawn core's own run, ``signoff run
 signoff/core.toml``, took under 20 seconds, its layout fault included.
 
-3 Earlier runs
+3 Step tolerance of the calibrate bench
+======================================
+
+The calibrate deck sets ``xtrtol=3`` in place of the trtol of 1 that its
+d_cosim device forces (Aurvex design failures and fixes, section 2.22). The
+table gives, for the present search, the time points and minutes of the
+deck at trtol 1 (plain ngspice copies of the deck, alone on one core each
+with seven other single-thread simulations on the machine, CPU time from
+``/usr/bin/time``) and at 3 (``signoff sim signoff/aurvex.toml calibrate
+--corner tt,ss_hot,ss_cold,ff_cold -j 4`` on commit b40be6d, wall time from
+the run folder, with about eight simulations on the machine), and the
+largest change of any figure that the bench prints. Every corner froze
+the same code at both tolerances.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Points at 1
+     - Points at 3
+     - Minutes at 1
+     - Minutes at 3
+     - Largest change
+   * - tt
+     - 542,965
+     - 442,517
+     - 18.9
+     - 15.6
+     - drive -0.69%, XIN -0.36%
+   * - ss_hot
+     - 510,147
+     - 423,502
+     - 17.6
+     - 14.2
+     - drive -0.30%, XIN -0.25%
+   * - ss_cold
+     - 550,367
+     - 444,733
+     - 19.4
+     - 15.3
+     - drive -0.84%, XIN -0.36%
+   * - ff_cold
+     - 594,375
+     - 468,708
+     - 21.5
+     - 17.1
+     - drive -0.95%, XIN -0.43%
+
+The peak drive moved by 0.34 to 0.60%, the supply current by 0.04 to
+0.12%, the duty cycle by 0.07% at most and the frequency by 0.01%, and the
+freeze and the end of full code by under 1 ns. The calibrate runs of the
+clean-clone run on cb320e6, on the earlier search at trtol 1, had 547,369,
+512,131, 559,728 and 608,916 points and took 20.2, 18.2, 20.6 and 22.9
+minutes on 11b3beb. The 15-minute aim for a calibrate run is met at ss_hot
+only.
+
+4 Earlier runs
 ==============
 
 The clean-clone run on commit aec3c22 took 71 minutes and about 381

@@ -479,6 +479,32 @@ at the four corners. The startup bench's post step takes the last fall of
 CMP within 3 us of the enable edge, reads 0 when CMP never goes high there,
 and fails when CMP is still high at 3 us.
 
+2.22 Step tolerance of the calibrate bench
+------------------------------------------
+
+The d_cosim device and its bridges make ngspice lower trtol from 7 to 1 for
+the whole calibrate circuit, and the calibrate runs set the critical path of
+CI. ``set xtrtol`` was tried on plain ngspice copies of the calibrate decks
+of the clean-clone run of cb320e6 (the search that held full code for
+1.5 N), and every figure was compared with that run. At 3, tt lost 19% of
+its 547,369 time points with XIN 0.36% and the drive 0.67% lower, and
+ff_cold 22% with 0.40% and 0.89%. At 5 the drive fell by 0.99% at tt and
+1.07% at ff_cold. At ss_cold, though, the code froze at 22 instead of 21
+at 3 and at 2 alike (XIN 0.637 V against 0.623 V), because the bit-0 trial
+of that search read XIN within a few millivolts of the threshold. The
+trapezoidal method at 7 cut tt to 325,892 points but froze code 19 and
+moved the supply current by 4%. Any step error can flip a trial that close
+to the threshold, so the tolerance was judged again on the present search,
+with the deck at trtol 1 and at 3 run at every corner.
+
+On the search from the first trip every corner froze the same code at 3 as
+at 1, and every figure stayed within 1%. The deck therefore sets
+``xtrtol=3``, and Aurvex bench run times, section 3 gives the points,
+times and figures of both runs. The calibrate runs then took 14.2 to 17.1
+minutes a corner, and the 15-minute aim is missed at tt, ss_cold and
+ff_cold. The matrix solver is not a lever either, since KLU took 4% less
+CPU time than Sparse 1.3 over the first 12 us at tt.
+
 3 Layout
 ========
 
