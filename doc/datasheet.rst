@@ -297,7 +297,7 @@ given below.
      - At N = 16
    * - full code
      - until two high samples in a row
-     - 8.75 us after the enable edge in the model at tt
+     - 8.1 to 10.6 us after the enable edge on transistors
    * - bit 5, trial code 32
      - 0.5 N
      - 8 cycles
@@ -318,20 +318,18 @@ given below.
      - 104 cycles, 52 us
 
 The calibration at tt is shown below. It comes from the calibrate bench
-(Q 400, WAIT 2, enable edge at 1 us) run at the four corners by ``make
-datasheet-waveforms CALIBRATE_CORNERS=tt,ss_hot,ss_cold,ff_cold`` on commit
-5644121, with the core simulated from its extracted layout (capacitance
-only) and the other blocks from their schematics. That commit ran the
-earlier search, in which full code lasted at least 1.5 N. XIN passes 0.58 V
-peak-to-peak 8.0 us after the enable edge, but that wait held code 63
-until 12.6 us, and XIN grew meanwhile to 1.02 V peak-to-peak. The crystal
-drive peaks there at 77.0 uW, against 24.7 uW after the freeze and the
-crystal's rating of 100 uW (section 5.1). The supply current is drawn as
-its mean over each cycle. The calibrate bench has not been run on the
-present search. The model at tt (``signoff sim signoff/aurvex.toml model
---corner tt`` on commit 8bebad7) ends full code 8.75 us after the enable
-edge, against 12.75 us on the earlier search, and freezes the same code 19
-at 60.8 us instead of 64.8 us.
+(Q 400, WAIT 2, enable edge at 1 us) run at the four corners by ``signoff
+sim signoff/aurvex.toml calibrate --corner tt,ss_hot,ss_cold,ff_cold`` on
+commit b40be6d, with the core simulated from its extracted layout
+(capacitance only) and the other blocks from their schematics. At tt full
+code ends 10.1 us after the enable edge, two samples after XIN passes the
+threshold, and the crystal drive peaks there at 56.2 uW, against 24.5 uW
+after the freeze and the crystal's rating of 100 uW. Full code ends 8.1 to
+10.6 us after the enable edge at the four corners, and the search peaks at
+53.3 to 61.7 uW (section 5.1). On the earlier search, which held full code
+for at least 1.5 N, XIN grew to 1.02 V peak-to-peak before the first trial
+and the drive peaked at 73.7 to 87.7 uW. The supply current is drawn as its
+mean over each cycle.
 
 .. image:: img/calibrate_tt.png
    :width: 600
@@ -390,7 +388,8 @@ Q 400 crystal, and target 25 of the calibrated range misses.
 The code freezes 6.5 N after full code ends, so the freeze time is the
 first trip plus two synchronised samples plus 6.5 N. At N = 16 and a 2 MHz
 CLK the trials take 104 cycles or 52 us, and with the specified crystal at
-WAIT 2 the model at tt freezes at 60.8 us (section 3.3). The 70 us freeze
+WAIT 2 the code freezes 60.1 to 62.6 us after the enable edge at the four
+corners (section 3.3). The 70 us freeze
 limit holds while the comparator first reads XIN above the threshold
 within about 16 us of the enable edge, which sets the load range of
 section 6.3. READY is then asserted, CODE[5:0] shows the frozen code, and

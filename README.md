@@ -110,27 +110,15 @@ tt, ss_hot, ss_cold and ff_cold, in that order. The datasheet
 | VDDL settling after PD falls (ns) | 250 max | routed logic | 11.6 | 17.6 | 16.6 | 7.5 | met |
 | Wake-up errors | 0 | routed logic | 0 | 0 | 0 | 0 | met |
 
-These runs are of the earlier search, in which full code lasted at least
-1.5 N, and the calibrate bench has not been run on the present one. On the
-present search the model at tt freezes the same code 19 at 60.8 us instead
-of 64.8 us (`signoff sim signoff/aurvex.toml model --corner tt` on commit
-8bebad7).
-
-The peak drive during the search is the largest drive level over any four
-crystal cycles from the enable edge to the freeze. Its figures come from
-`make datasheet-waveforms` (the calibrate bench at the four corners through
-`signoff sim`) on commit 5644121, whose other calibrate figures equal those
-of the CI run above. The calibration transient and the start-up are plotted
-in the datasheet.
 The peak drive is the largest drive level over any four crystal cycles
-from the enable edge to the end of the calibrate record. Its figures come
-from `make datasheet-waveforms` (the calibrate bench at the four corners
-through `signoff sim`) on commit 5644121, whose other calibrate figures
-equal those of the CI run above, and were read up to the freeze, as the
-row was then defined. The drive with RESET_N and PD held low, where the
-core runs at code 32, and the margin of the first trip after the enable
-edge are given in the datasheet (sections 3.1 and 3.2). The calibration
-transient and the start-up are plotted in the datasheet.
+from the enable edge to the end of the calibrate record. On the present
+search it comes at the end of full code, 8.1 to 10.6 us after the enable
+edge, and the code freezes 60.1 to 62.6 us after it. The drive with
+RESET_N and PD held low, where the core runs at code 32, is a row at
+ss_cold and ff_cold, and the margin of the first trip over the
+comparator's false high after the enable edge is a row at every corner
+(datasheet, sections 3.1 and 3.2). The calibration transient and the
+start-up are plotted in the datasheet.
 
 The wake-up bench simulates the logic supply and the search logic as routed,
 fill included, with no core, so it has one view. Its figures come from the
