@@ -175,11 +175,23 @@ module fsm_tb;
     check_freeze($sformatf("%s pulse at cycle %0d", pin, edge_index));
   endtask
 
+  // Releases the comparator and checks the trial of code 32 four edges
+  // later, then the freeze 6.5 N after it
+  task automatic check_trip(input string what);
+    int high_cycle;
+    hold_low = 1'b0;
+    high_cycle = cycle - release_cycle;
+    @(code);
+    check(code == 6'd32 && cycle - release_cycle == high_cycle + 4,
+          $sformatf("%s: trial 32 at cycle %0d, comparator high at %0d",
+                    what, cycle - release_cycle, high_cycle));
+    check_freeze(what, cycle - release_cycle + 13 * unit(2) / 2);
+  endtask
+
   // Code changes of a WAIT 2 search, in cycles after the release
   int  starts[6] = '{6, 14, 46, 70, 86, 102};
   real levels[]  = '{0.19, 0.21, 0.23, 0.41, 0.51, 0.53, 0.65, 0.83, 0.85, 1.15,
                      1.45};
-  int  high_cycle;
 
   // Sequence
   initial begin
@@ -312,13 +324,7 @@ module fsm_tb;
     check_restart("slow start, 1.5 N after the release");
     cycles(4 * unit(2));
     check_restart("slow start, four units later");
-    hold_low = 1'b0;
-    high_cycle = cycle - release_cycle;
-    @(code);
-    check(code == 6'd32 && cycle - release_cycle == high_cycle + 4,
-          $sformatf("slow start: trial 32 at cycle %0d, comparator high at %0d",
-                    cycle - release_cycle, high_cycle));
-    check_freeze("slow start", cycle - release_cycle + 13 * unit(2) / 2);
+    check_trip("slow start");
 
     // One high sample inside the full-code phase, then a real trip
     hold_low = 1'b1;
@@ -330,13 +336,7 @@ module fsm_tb;
     hold_low = 1'b1;
     cycles(8);
     check_restart("one high sample");
-    hold_low = 1'b0;
-    high_cycle = cycle - release_cycle;
-    @(code);
-    check(code == 6'd32 && cycle - release_cycle == high_cycle + 4,
-          $sformatf("one high sample: trial 32 at cycle %0d, comparator high at %0d",
-                    cycle - release_cycle, high_cycle));
-    check_freeze("after one high sample", cycle - release_cycle + 13 * unit(2) / 2);
+    check_trip("one high sample");
 
     // Comparator that never reads high
     hold_low = 1'b1;
