@@ -389,10 +389,10 @@ The code freezes 6.5 N after full code ends, so the freeze time is the
 first trip plus two synchronised samples plus 6.5 N. At N = 16 and a 2 MHz
 CLK the trials take 104 cycles or 52 us, and with the specified crystal at
 WAIT 2 the code freezes 60.1 to 62.6 us after the enable edge at the four
-corners (section 3.3). The 70 us freeze
-limit holds while the comparator first reads XIN above the threshold
-within about 16 us of the enable edge, which sets the load range of
-section 6.3. READY is then asserted, CODE[5:0] shows the frozen code, and
+corners (section 3.3). The 70 us freeze limit
+holds while full code ends within 18 us of the enable edge, which sets the
+load range of section 6.3 (up to 18 pF at tt and 15 pF at ss_hot). READY
+is then asserted, CODE[5:0] shows the frozen code, and
 the search clock is gated off. The calibrated XIN swing must lie in 0.4 to
 0.7 V peak-to-peak, and the frozen codes lie between 16 and 25 at the four
 corners on the extracted core (section 5.1). A crystal of Q 50,000 needs a
@@ -1095,14 +1095,13 @@ given below.
      - 319.36
 
 Each point is one run of ``signoff sim signoff/aurvex.toml calibrate
---corner C --at load_pf=L``, and ``make load-range`` repeats them all. The
-points at 6, 14 and 18 pF ran on commit 4274358, those at 4 pF and at 15
-and 16 pF at ss_hot on commit b99b355, whose benches are the same. The
-figures were read from each run's waveform by ``python3
-bench/limits_tables.py load``, which
-applied ``bench/measure.py`` as the calibrate bench did on those commits,
-the largest drive level over any four cycles between the enable edge and
-the freeze included. The 10 pF points are those of section 5.1. The results are given
+--corner C --at load_pf=L``, made by ``make load-range`` on commit b40be6d
+(the search from the first trip, the deck at ``xtrtol=3``). The 10 pF
+points come from the four-corner calibrate run on the same commit (section
+3.3). The figures were read from each run's waveform by ``python3
+bench/limits_tables.py load``, which applies ``bench/measure.py`` as the
+calibrate bench does, the largest drive level over any four cycles from the
+enable edge to the end of the record included. The results are given
 below, with the limits of section 5.1.
 
 .. list-table::
@@ -1113,123 +1112,126 @@ below, with the limits of section 5.1.
      - Frozen code
      - XIN peak-to-peak (V)
      - Drive level (uW)
-     - Largest drive before the freeze (uW)
+     - Largest drive over four cycles (uW)
      - Code frozen after enable (us)
      - CLK_OUT (MHz)
      - Result
    * - 4
      - tt
      - 8
-     - 0.569
-     - 7.6
-     - 31.6
-     - 68.1
-     - 24.988
+     - 0.568
+     - 7.5
+     - 32.3
+     - 68.6
+     - 24.985
      - met
    * - 6
      - tt
      - 11
-     - 0.563
-     - 12.0
-     - 67.9
-     - 64.6
-     - 24.984
+     - 0.561
+     - 11.9
+     - 42.1
+     - 61.6
+     - 24.980
      - met
    * - 10
      - tt
      - 20
-     - 0.564
-     - 24.7
-     - 77.0
-     - 64.6
-     - 24.980
+     - 0.562
+     - 24.5
+     - 56.2
+     - 62.1
+     - 24.978
      - met
    * - 14
      - tt
      - 31
-     - 0.551
-     - 40.2
-     - 74.3
-     - 64.6
-     - 24.980
+     - 0.549
+     - 40.0
+     - 63.9
+     - 63.1
+     - 24.977
      - met
    * - 18
      - tt
-     - 48
-     - 0.567
-     - 64.8
-     - 77.6
-     - 68.6
-     - 24.980
+     - 49
+     - 0.572
+     - 66.0
+     - 77.5
+     - 69.6
+     - 24.977
      - met
    * - 4
      - ss_hot
      - 9
-     - 0.590
-     - 8.1
-     - 31.4
-     - 67.1
-     - 24.988
+     - 0.589
+     - 8.0
+     - 31.9
+     - 67.6
+     - 24.985
      - met
    * - 6
      - ss_hot
      - 14
-     - 0.631
-     - 14.9
+     - 0.628
+     - 14.8
+     - 42.9
      - 62.1
-     - 64.6
-     - 24.983
+     - 24.979
      - met
    * - 10
      - ss_hot
      - 25
-     - 0.625
+     - 0.623
      - 30.2
-     - 73.7
-     - 64.6
-     - 24.980
+     - 58.8
+     - 62.6
+     - 24.977
      - met
    * - 14
      - ss_hot
      - 40
-     - 0.624
-     - 51.5
-     - 65.3
-     - 65.6
-     - 24.979
+     - 0.622
+     - 51.3
+     - 68.2
+     - 66.1
+     - 24.977
      - met
    * - 15
      - ss_hot
-     - 44
-     - 0.621
-     - 57.2
-     - 70.1
-     - 67.6
-     - 24.979
+     - 45
+     - 0.628
+     - 58.4
+     - 72.2
+     - 68.1
+     - 24.977
      - met
    * - 16
      - ss_hot
-     - 48
-     - 0.618
-     - 62.9
-     - 75.3
-     - 69.6
-     - 24.979
-     - met
+     - 49
+     - 0.624
+     - 64.3
+     - 74.9
+     - 70.1
+     - 24.977
+     - missed, freeze 0.1 us late
    * - 18
      - ss_hot
-     - 59
-     - 0.625
-     - 78.6
-     - 81.9
-     - 77.1
-     - 24.979
-     - missed, freeze 7.1 us late
+     - 60
+     - 0.629
+     - 79.9
+     - 82.7
+     - 78.1
+     - 24.977
+     - missed, freeze 8.1 us late
 
-The range follows from the full-code phase, which lasts until the
-comparator first reads XIN above the threshold (section 3.3). Its length,
-the largest XIN peak-to-peak in one cycle during it and the time at which
-XIN passes 0.7 V peak-to-peak are given below from the same runs.
+The code freezes 6.5 N after full code ends, 52 us at WAIT 2, and full
+code lasts until the comparator has read XIN above the threshold on two
+samples in a row (section 3.3). The freeze limit of 70 us therefore holds
+while full code ends within 18 us of the enable edge. The
+length of the full-code phase, the largest XIN peak-to-peak in one cycle
+during it and the time at which XIN passes 0.7 V peak-to-peak are given
+below from the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -1241,87 +1243,85 @@ XIN passes 0.7 V peak-to-peak are given below from the same runs.
      - XIN at 0.7 V peak-to-peak (us)
    * - 4
      - tt
-     - 16.10
-     - 0.831
-     - 15.27
+     - 16.60
+     - 0.899
+     - 15.29
    * - 6
      - tt
-     - 12.60
-     - 1.327
+     - 9.60
+     - 1.002
      - 8.00
+   * - 10
+     - tt
+     - 10.10
+     - 0.837
+     - 8.79
    * - 14
      - tt
-     - 12.60
-     - 0.748
-     - 11.29
+     - 11.10
+     - 0.689
+     - 11.13
    * - 18
      - tt
-     - 16.60
-     - 0.605
+     - 17.60
+     - 0.619
      - not reached
    * - 4
      - ss_hot
-     - 15.10
-     - 0.859
-     - 14.00
+     - 15.60
+     - 0.917
+     - 14.02
    * - 6
      - ss_hot
-     - 12.60
-     - 1.272
-     - 8.31
+     - 10.10
+     - 1.028
+     - 8.32
+   * - 10
+     - ss_hot
+     - 10.60
+     - 0.863
+     - 8.92
    * - 14
      - ss_hot
-     - 13.60
-     - 0.699
-     - 13.62
+     - 14.10
+     - 0.715
+     - 13.67
    * - 15
      - ss_hot
-     - 15.60
-     - 0.686
-     - 15.64
+     - 16.10
+     - 0.696
+     - 16.12
    * - 16
      - ss_hot
-     - 17.60
-     - 0.665
+     - 18.10
+     - 0.672
      - not reached
    * - 18
      - ss_hot
-     - 25.10
-     - 0.637
+     - 26.10
+     - 0.639
      - not reached
 
 With the specified crystal the calibration keeps the swing inside 0.4 to
-0.7 V, the drive at or under 100 uW and the freeze within 70 us at both
-corners from 4 pF, the lightest load run, up to 16 pF. At 18 pF the ss_hot
-run froze code 59 at 77.1 us, 7.1 us over the limit, although its swing and
-drive met theirs. The tt run at 18 pF met every limit. The freeze sets the
-range at both ends, with 0.4 us to spare at 16 pF and ss_hot and 1.9 us at
-4 pF and tt. Loads under 4 pF were not run.
-
-These runs were made on the earlier search, in which full code lasted at
-least 1.5 N (until 12.6 us after the enable edge at WAIT 2) and ended one
-CLK cycle after the trip was read on a single sample. On the present search
-the code freezes at the first trip plus two synchronised samples plus
-6.5 N, so the 70 us limit holds while the comparator first reads XIN above
-the threshold within about 16 us of the enable edge at WAIT 2, and the load
-range follows from that first-trip time. Where the table below gives a
-full-code phase longer than 12.6 us, the trip ended it, and the present
-search freezes one CLK cycle (0.5 us) later. By that count the 16 pF point
-at ss_hot would freeze at about 70.1 us, over the limit, and the 15 pF
-point at about 68.1 us. Where the phase lasted 12.6 us, the trip came
-earlier and the freeze comes earlier. These figures are counted from the
-runs above, not simulated on the present search, so the load range at
-ss_hot is taken as up to 15 pF until ``make load-range`` is run again.
+0.7 V, the drive at or under 100 uW and the freeze within 70 us from 4 pF,
+the lightest load run, up to 18 pF at tt and up to 15 pF at ss_hot. At
+ss_hot the 16 pF run froze at 70.1 us and the 18 pF run at 78.1 us, while
+their swing and drive met their limits. The freeze sets the range at both
+ends, with 0.4 us to spare at 18 pF and tt, 1.9 us at 15 pF and ss_hot and
+1.4 us at 4 pF and tt. Loads under 4 pF were not run. On the earlier
+search, which ended full code one CLK cycle after the trip was read on a
+single sample, the 16 pF run at ss_hot froze at 69.6 us. The second sample
+costs that cycle (Aurvex design failures and fixes, section 4.19).
 
 Both ends come from the full-code phase. A heavier load puts more
 capacitance at XIN and lowers the swing that full code can reach. At 18 pF
-and ss_hot XIN reaches 0.637 V peak-to-peak at full code, against a
-threshold of 0.634 V at that corner (section 5.1), so the comparator trips
-25.1 us after the enable edge and the search starts 12.5 us late. A load at
-which the full-code swing stays under the threshold would hold full code
-and never freeze. No such load was run. The negative resistance falls
-toward light loads (section 6.1), and at 4 pF XIN grows more slowly, so
-full code is held for 15 to 16 us.
+and ss_hot XIN reaches 0.639 V peak-to-peak at full code, against a
+threshold of 0.634 V at that corner (section 5.1), so full code ends only
+26.1 us after the enable edge. A load at which the full-code swing stays
+under the threshold would hold full code with READY low and never freeze.
+No such load was run. The negative resistance falls toward light loads
+(section 6.1), and at 4 pF XIN grows more slowly, so full code is held for
+15.6 to 16.6 us.
 
 The start-up time of section 3.2 (XIN at 0.7 V peak-to-peak within 12 us)
 is specified at 10 pF. It is missed at 4 pF at both corners, from 14 pF at
@@ -1331,11 +1331,11 @@ reads below the threshold, the MSB is kept and the frozen code lies above
 32.
 
 The drive level after calibration grows with the square of the capacitance
-at XIN (I_m = w V1 (C1 + C0 (1 + C1/C2))), from 8.1 uW at 4 pF to 78.6 uW
-at 18 pF at ss_hot. The largest drive before the freeze is 81.9 uW, at 18 pF
-and ss_hot, so the drive limit is not reached up to 18 pF. CLK_OUT reads
-24.979 to 24.988 MHz against 24.980 MHz at 10 pF, so the retuned crystal
-holds its frequency within 0.04%.
+at XIN (I_m = w V1 (C1 + C0 (1 + C1/C2))), from 8.0 uW at 4 pF to 79.9 uW
+at 18 pF at ss_hot. The largest drive over four cycles is 82.7 uW, at
+18 pF and ss_hot, so the drive limit is not reached up to 18 pF. CLK_OUT
+reads 24.977 to 24.985 MHz against 24.978 MHz at 10 pF, so the retuned
+crystal holds its frequency within 0.04%.
 
 7 Comparator offset
 ===================
