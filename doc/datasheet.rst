@@ -165,9 +165,9 @@ enable edge. The settled drive in this state is given below. It comes from the h
 bench (Q 400, 10 pF load, RESET_N and PD low for the whole run, the bias
 generator started 1 us into the run, the code set by the search logic
 itself), with the core simulated from its extracted layout (capacitance
-only) and the other blocks from their schematics. The slow cold corner
-gives the largest drive, so the ``held_reset_drive`` row holds it to
-100 uW at ss_cold.
+only) and the other blocks from their schematics. The cold corners give
+the largest drive at a fixed code, so the ``held_reset_drive`` row holds it
+to 100 uW at ss_cold and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +200,14 @@ bias to the end of the record. At every corner it lies in the last four
 cycles of the record, because the drive rises to its settled value without
 overshoot, so the two agree.
 The figures come from ``signoff sim signoff/aurvex.toml held_reset --corner
-C``, one run for each corner C, on commit 2e8ffab.
+C``, one run for each corner C, on commit 2e8ffab. With the calibrate
+bench's step tolerance (commit 2f96313) ss_cold reads 48.4 uW and ff_cold
+46.2 uW.
+
+The full-scale current of the DAC is bounded by the larger of the search's
+peak drive and this held-reset drive. The larger is the search's peak at
+every corner, 61.7 uW at ss_cold against 48.4 uW held in reset (section
+5.1), so a stronger full code must keep that peak at or under 100 uW.
 
 3.2 Enable and start-up
 -----------------------
