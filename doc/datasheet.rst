@@ -201,8 +201,9 @@ cycles of the record, because the drive rises to its settled value without
 overshoot, so the two agree.
 The figures come from ``signoff sim signoff/aurvex.toml held_reset --corner
 C``, one run for each corner C, on commit 2e8ffab. With the calibrate
-bench's step tolerance (commit 2f96313) ss_cold reads 48.4 uW and ff_cold
-46.2 uW.
+bench's step tolerance, which the bench now sets (``signoff sim
+signoff/aurvex.toml held_reset --corner ss_cold,ff_cold`` on commit
+301cf59), ss_cold reads 48.4 uW and ff_cold 46.2 uW.
 
 The full-scale current of the DAC is bounded by the larger of the search's
 peak drive and this held-reset drive. The larger is the search's peak at
@@ -1102,10 +1103,10 @@ given below.
      - 319.36
 
 Each point is one run of ``signoff sim signoff/aurvex.toml calibrate
---corner C --at load_pf=L``, made by ``make load-range`` on commit b40be6d
-(the search from the first trip, the deck at ``xtrtol=3``). The 10 pF
-points come from the four-corner calibrate run on the same commit (section
-3.3). The figures were read from each run's waveform by ``python3
+--corner C --at load_pf=L``, as ``make load-range`` makes them, on commit
+b40be6d at tt and aa0e67b at ss_hot (the search from the first trip, the
+same calibrate deck at ``xtrtol=3``). The 10 pF points come from the
+four-corner calibrate run on b40be6d (section 3.3). The figures were read from each run's waveform by ``python3
 bench/limits_tables.py load``, which applies ``bench/measure.py`` as the
 calibrate bench does, the largest drive level over any four cycles from the
 enable edge to the end of the record included. The results are given

@@ -1078,8 +1078,8 @@ freeze at about 70.1 us, over the 70 us limit. The model records show the same
 cycle: at WAIT 1, where the Q 400 model trips after 1.5 N, the freeze moved
 from 34.3 to 34.8 us (``make model-records`` on commits before and after
 the change, Model records, section 2). This is a count of CLK
-cycles on the earlier run. ``make load-range`` was then run on the present
-search (commit b40be6d), and the 16 pF run at ss_hot froze at 70.1 us and
+cycles on the earlier run. The load runs were then made on the present
+search (commits b40be6d and aa0e67b), and the 16 pF run at ss_hot froze at 70.1 us and
 the 15 pF run at 68.1 us, as counted. The load range at ss_hot is therefore
 up to 15 pF, and at tt up to 18 pF (69.6 us), in the datasheet's
 section 6.3. The cycle is the price of the second sample, which keeps
