@@ -236,9 +236,9 @@ coverage.
        current is set by the larger of the search's peak and the
        held-reset drive.
      - ``search_peak_drive`` (``calibrate`` at every corner, over the whole
-       record); ``held_reset_drive`` (``held_reset`` at ss_cold, the
-       corner of the largest drive, with the logic itself holding code 32); the held-reset case of
-       ``fsm_bench``.
+       record); ``held_reset_drive`` (``held_reset`` at ss_cold and
+       ff_cold, the corners of the largest drive, with the logic itself
+       holding code 32); the held-reset case of ``fsm_bench``.
    * - 23
      - The claim that ending the full-code phase at the first trip gives
        heavier loads freeze margin, and that a crystal that never trips
