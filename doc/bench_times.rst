@@ -5,31 +5,28 @@ Aurvex bench run times
 1 Whole run
 ===========
 
-The clean-clone run of ``.ci/run`` on commit 11b3beb, on eight cores with
-an empty HOME and no other simulation on the machine, took 30.3 minutes of
-wall time and 176.8 CPU-minutes (10,492 s user and 119 s system time of the
+The clean-clone run of ``.ci/run`` on commit 06eba6a, on eight cores with
+an empty HOME and no other simulation on the machine, took 24.7 minutes of
+wall time and 156.5 CPU-minutes (9,283 s user and 108 s system time of the
 whole run, from ``/usr/bin/time``). It gave SIGNOFF PASS for
-``signoff/core.toml`` and SIGNOFF OPEN for ``signoff/aurvex.toml``, with 32
-of 33 items met, the FSM bench's landing misses open as listed in
+``signoff/core.toml`` and SIGNOFF OPEN for ``signoff/aurvex.toml``, with 34
+of 35 items met, the FSM bench's landing misses open as listed in
 ``signoff/pending``, 4 of 4 faults of the oscillator and the one fault of
 the drawn core caught. Every bench simulated the drawn core from its
 extraction (45 MOSFETs after parallel fingers were merged), the search logic
 as routed in the wake-up and power-down benches, and the other analog
 blocks from their schematics. The budget is 190 CPU-minutes and 30 minutes,
-so that the same run lands inside CI's two hours on a two-core machine. The
-CPU time is inside it and the wall time 0.3 minutes over, so the whole run
-stays listed in ``signoff/pending`` as ``run_budget``.
+so that the same run lands inside CI's two hours on a two-core machine, and
+the run is inside both.
 
-The same work has taken from 168.3 to 202.9 CPU-minutes in earlier
-clean-clone runs: 178.3 on commit 1a61cfd, 168.3 on 5d8acd2 and 190.1 on
-1b778b1 (31.1, 28.8 and 33.4 minutes), with the machine up to 13% slower
-from run to run, and 202.9 (35.1 minutes) on 99340ac, which adds the FSM
-bench's landing sweep and the peak drive of the search to the calibrate
-bench's measurement, while a one-minute datasheet sweep on two cores and the
-Python tests shared the machine for part of it. Calibrate, 77 to 87
-CPU-minutes, is the next lever.
+The calibrate bench at a step tolerance of 3 (section 3) took 58.0
+CPU-minutes against 81.8 in the run on 11b3beb, and its slowest corner
+16.1 minutes against 22.9. The held-reset bench, new in this run, took
+7.8. Earlier clean-clone runs of the work before these changes
+took 168.3 to 202.9 CPU-minutes and 28.8 to 35.1 minutes, with the machine
+up to 13% slower from run to run (section 4).
 
-The critical path of the run on 11b3beb is given below, in minutes from the
+The critical path of the run on 06eba6a is given below, in minutes from the
 start of the run.
 
 .. list-table::
@@ -40,24 +37,24 @@ start of the run.
      - End
    * - installs, logic tests, layout, Python tests, drawn core's sign-off, extraction, ``make flow``
      - 0
-     - 2.4
+     - 2.3
    * - slowest calibrate run (ff_cold)
-     - 2.4
-     - 25.3
-   * - slowest fault rerun (``gate_stopper_width`` at ff_cold, started at 27.6)
-     - 25.3
-     - 30.3
+     - 2.3
+     - 18.4
+   * - slowest fault rerun (``gate_stopper_width`` at ff_cold, started at 21.7)
+     - 19.4
+     - 24.6
 
 The calibrate runs start first, since signoff starts the runs in the order
 of the rows and the locked rows come first. Every other bench of the
-configuration ran beside them on the other four cores and had ended by 21.2
-minutes, so the faults, which signoff runs after the rows, set the rest of
-the path.
+configuration ran beside them on the other four cores and had ended by
+18.8 minutes. The faults, which signoff runs after the rows, started at
+19.4 minutes and set the rest of the path.
 
 2 Benches against their shares
 ==============================
 
-The table gives each bench's time over all its runs in the run on 11b3beb,
+The table gives each bench's time over all its runs in the run on 06eba6a,
 against its share of the 190 CPU-minutes. Each time is the wall time of
 single-thread ngspice runs, taken from the run folder as the time between the
 first command file written at the start of the run and the last write of its
@@ -74,76 +71,81 @@ whole run's CPU time.
      - Share (CPU-min)
    * - calibrate
      - tt, ss_hot, ss_cold, ff_cold
-     - 20.2, 18.2, 20.6, 22.9
-     - 81.8
-     - 84
+     - 14.4, 13.2, 14.3, 16.1
+     - 58.0
+     - 73
+   * - held_reset
+     - ss_cold, ff_cold
+     - 3.4, 4.5
+     - 7.8
+     - 10
    * - model
      - four corners
-     - 3.6 to 4.2
-     - 15.4
+     - 3.4 to 3.8
+     - 14.3
      - 21, with model_q50k
    * - model_q50k
      - four corners
-     - 1.3 to 1.4
-     - 5.3
+     - 1.1 to 1.2
+     - 4.6
      -
    * - wakeup
      - four corners
-     - 2.9 to 3.3
-     - 12.2
+     - 2.6 to 2.9
+     - 11.1
      - 33, with startup, spurious and powerdown
    * - startup
      - four corners
-     - 2.1 to 2.4
-     - 8.8
+     - 2.0 to 2.2
+     - 8.2
      -
    * - spurious
      - four corners
-     - 1.4 to 1.5
-     - 5.8
+     - 1.3
+     - 5.2
      -
    * - powerdown
      - ff_cold at 85 C
-     - 4.2
-     - 4.2
+     - 3.9
+     - 3.9
      -
    * - bypass
      - four corners
-     - 1.3 to 1.4
-     - 5.5
+     - 1.2 to 1.3
+     - 5.0
      - 7
    * - detector_threshold_single
      - four corners and ten samples at tt
-     - 0.6 to 0.8
-     - 9.9
+     - 0.6 to 0.7
+     - 10.0
      - 10
    * - squarer_duty, comparator_offset
      - ten samples each at tt
-     - 0.5, 0.06
+     - 0.4 to 0.5, 0.06
      - 5.4
-     - 5
+     - 6
    * - negres, fsm_bench, fsm_reset, fsm_flow
      - four corners, then one run each
-     - under 0.02, 0.4, under 0.02, 2.0
-     - 2.4
+     - under 0.02, 0.3, under 0.02, 1.9
+     - 2.2
      - 3
    * - faults
      - gate_stopper_width, replica_finger_width, offset_resistor and fsm_early_freeze reruns
-     - 1.9 to 2.7, 1.2 to 1.3, 0.6 to 0.7, 0.4
-     - 16.9
+     - 2.0 to 2.9, 1.3 to 1.4, 0.6 to 0.7, 0.4
+     - 17.7
      - 19
    * - installs, build, tests, drawn core's sign-off
      - one each
      -
-     - 3.2, by difference
+     - 3.1, by difference
      - 8
 
-In this run every bench is inside its share except the squarer and
-comparator mismatch decks, 5.4 against 5 CPU-minutes. The FSM bench grew
-from 0.2 to 0.4 minutes with its landing sweep of 195 cases. The four fault
-reruns took 8.9 minutes (``spurious`` with the gate stopper too small, which
-oscillates), 5.0 (``model_q50k``), 2.6 (``detector_threshold_single``) and
-0.4 (``fsm_bench``). The drawn core's own run, ``signoff run
+Every bench is inside its share. The calibrate share falls from 84 to 73
+CPU-minutes, which gives the held-reset bench its 10 and the squarer and
+comparator mismatch decks one more. The four fault reruns took 9.3 minutes
+(``spurious`` with the gate stopper too small, which oscillates), 5.3
+(``model_q50k``), 2.7 (``detector_threshold_single``) and 0.4
+(``fsm_bench``). The drawn core's own run, ``signoff run
 signoff/core.toml``, took under 20 seconds, its layout fault included.
 
 3 Step tolerance of the calibrate bench
@@ -204,6 +206,14 @@ only.
 
 4 Earlier runs
 ==============
+
+Before the search from the first trip and the calibrate bench's step
+tolerance, the same work took 168.3 CPU-minutes and 28.8 minutes on commit
+5d8acd2, 178.3 and 31.1 on 1a61cfd, 190.1 and 33.4 on 1b778b1, 202.9 and
+35.1 on 99340ac (with a datasheet sweep and the Python tests on the
+machine for part of it), 176.8 and 30.3 on 11b3beb and 179.2 and 30.5 on
+cb320e6, so the budget was met on some runs and missed on others. Calibrate
+took 77 to 87 CPU-minutes of each.
 
 The clean-clone run on commit aec3c22 took 71 minutes and about 381
 CPU-minutes, with calibrate at 132 (28.5 to 37.2 minutes a corner), the

@@ -224,10 +224,10 @@ code.
 
 The start-up of XIN at full code is shown below at the four corners, as its
 range over each 40 ns cycle, with the time at which it reaches 0.7 V
-peak-to-peak marked. The curves come from ``signoff sim signoff/aurvex.toml
-startup -j 2 --corner tt,ss_hot,ss_cold,ff_cold``, run by ``make
-datasheet-waveforms`` on commit 5644121 with the core simulated from its
-extracted layout (capacitance only) and the other blocks from their
+peak-to-peak marked. The curves come from the startup runs of the
+clean-clone run of ``.ci/run`` on commit 06eba6a, plotted by ``make
+datasheet-plots RUN=build/signoff/aurvex``, with the core simulated from
+its extracted layout (capacitance only) and the other blocks from their
 schematics.
 
 .. image:: img/startup_corners.png
@@ -326,10 +326,11 @@ given below.
      - 104 cycles, 52 us
 
 The calibration at tt is shown below. It comes from the calibrate bench
-(Q 400, WAIT 2, enable edge at 1 us) run at the four corners by ``signoff
-sim signoff/aurvex.toml calibrate --corner tt,ss_hot,ss_cold,ff_cold`` on
-commit b40be6d, with the core simulated from its extracted layout
-(capacitance only) and the other blocks from their schematics. At tt full
+(Q 400, WAIT 2, enable edge at 1 us) in the clean-clone run of ``.ci/run``
+on commit 06eba6a, plotted by ``make datasheet-plots
+RUN=build/signoff/aurvex``, with the core simulated from its extracted
+layout (capacitance only) and the other blocks from their schematics. The
+same deck run by ``signoff sim`` on commit b40be6d gave the same figures. At tt full
 code ends 10.1 us after the enable edge, two samples after XIN passes the
 threshold, and the crystal drive peaks there at 56.2 uW, against 24.5 uW
 after the freeze and the crystal's rating of 100 uW. Full code ends 8.1 to
@@ -478,30 +479,27 @@ pad in each pin. Every result is given at the corners listed below.
 ---------------------------
 
 The extracted figures come from the clean-clone run of ``.ci/run`` on
-commit 5d8acd2 (SIGNOFF PASS for both configurations), in which every bench
-simulates the drawn core from its extraction (capacitance only, with its
-parallel fingers merged by ``make pex``) and the other analog blocks from
-their schematics; the extracted negative resistance comes from ``signoff
-run signoff/core.toml`` in the same run, on Magic's netlist of every finger.
-The schematic figures come from the clean-clone run on commit 9a17530, in
-which every analog block was simulated from its schematic, with the bit
-drivers and benches of that commit (the stability bench by Gear over 6 us,
-the threshold at codes 32, 48 and 63, startup at a 0.1 ns step). Both runs met
-every specification item. The power-down current is taken with the search
+commit 06eba6a (SIGNOFF PASS for the drawn core, SIGNOFF OPEN for the
+oscillator with 34 of 35 items met and the FSM bench's landing misses
+open), in which every bench simulates the drawn core from its extraction
+(capacitance only, with its parallel fingers merged by ``make pex``) and
+the other analog blocks from their schematics, and the calibrate bench
+runs at a step tolerance of 3; the extracted negative resistance comes from
+``signoff run signoff/core.toml`` in the same run, on Magic's netlist of
+every finger. The schematic figures come from the clean-clone run on
+commit 9a17530, in which every analog block was simulated from its
+schematic, with the search, the bit drivers and the benches of that commit
+(full code held for at least 1.5 N, the calibrate bench at trtol 1, the
+stability bench by Gear over 6 us, the threshold at codes 32, 48 and 63,
+startup at a 0.1 ns step). The power-down current is taken with the search
 logic as routed by the flow, fill included, in both runs. The peak drive
-was not part of either run. Its row is the largest ESR times mean-square
-motional current over any four crystal cycles from the enable edge to the
-end of the calibrate record, 120 us after the enable edge, so that a drive
-after the freeze counts as well, and its time is that of the window's
-centre. The figures given come from the calibrate bench run at the four
-corners by ``make datasheet-waveforms
-CALIBRATE_CORNERS=tt,ss_hot,ss_cold,ff_cold`` on commit 5644121 (extracted
-core), whose other calibrate figures equal those of the clean-clone run.
-They were read from the enable edge to the freeze, as the row was defined
-on that commit, and the drive after the freeze settles at 20.6 to 30.3 uW.
-The drive with the search held in reset and the margin of the first trip
-after the enable edge are given in sections 3.1 and 3.2. The results are
-given below.
+is the largest ESR times mean-square motional current over any four
+crystal cycles from the enable edge to the end of the calibrate record,
+120 us after the enable edge, so that a drive after the freeze counts as
+well, and its time is that of the window's centre. It comes at the end of
+full code at every corner. The drive with the search held in reset and the
+margin of the first trip after the enable edge are explained in sections
+3.1 and 3.2. The results are given below.
 
 .. list-table::
    :header-rows: 1
@@ -530,10 +528,10 @@ given below.
    * - XIN peak-to-peak 120 us after enable, Q 400 (V)
      - 0.4 to 0.7
      - extracted
-     - 0.564
-     - 0.625
+     - 0.562
      - 0.623
-     - 0.513
+     - 0.621
+     - 0.511
    * - 
      -
      - schematic
@@ -558,10 +556,10 @@ given below.
    * - Crystal drive level, Q 400 (uW)
      - 100 max
      - extracted
-     - 24.7
+     - 24.5
      - 30.2
-     - 30.3
-     - 20.6
+     - 30.1
+     - 20.4
    * - 
      -
      - schematic
@@ -572,17 +570,31 @@ given below.
    * - Peak crystal drive over four cycles after enable, Q 400 (uW)
      - 100 max
      - extracted
-     - 77.0
-     - 73.7
-     - 87.3
-     - 87.7
+     - 56.2
+     - 58.8
+     - 61.7
+     - 53.3
    * - Peak crystal drive, time after enable (us)
      -
      - extracted
-     - 12.6
-     - 12.6
-     - 12.6
-     - 12.6
+     - 10.1
+     - 10.6
+     - 9.1
+     - 8.2
+   * - End of full code after enable, Q 400 (us)
+     -
+     - extracted
+     - 10.1
+     - 10.6
+     - 9.1
+     - 8.1
+   * - Drive with RESET_N and PD low, code 32, Q 400 (uW)
+     - 100 max, cold corners
+     - extracted
+     -
+     -
+     - 48.4
+     - 46.2
    * - Output duty cycle (%)
      - 45 to 55
      - extracted
@@ -600,10 +612,10 @@ given below.
    * - Code frozen after enable, Q 400 (us)
      - 70 max
      - extracted
-     - 64.6
-     - 64.6
-     - 64.6
-     - 64.6
+     - 62.1
+     - 62.6
+     - 61.1
+     - 60.1
    * - 
      -
      - schematic
@@ -614,10 +626,10 @@ given below.
    * - CLK_OUT frequency after calibration (MHz)
      - 24.9 to 25.1
      - extracted
+     - 24.978
+     - 24.978
      - 24.980
-     - 24.980
-     - 24.982
-     - 24.982
+     - 24.979
    * - 
      -
      - schematic
@@ -681,13 +693,20 @@ given below.
      - 1.77
      - 2.05
      - 0.94
+   * - First-trip margin over the comparator false high (us)
+     - 0.25 min
+     - extracted
+     - 0.88
+     - 0.85
+     - 0.56
+     - 0.95
    * - Power-down current at 1.32 V and 85 C, routed logic (uA)
      - 1 max, ff_cold only
      - extracted
      -
      -
      -
-     - 0.306
+     - 0.312
    * - 
      -
      - schematic
@@ -769,7 +788,7 @@ after the enable edge.
 The real-number model takes its drive table, detector curve and enable
 kick from block runs on the transistors at the same corner and runs the
 product's search logic in closed loop. Its figures below come from the
-model and model_q50k benches of the CI run on commit 5d8acd2. The
+model and model_q50k benches of the CI run on commit 06eba6a. The
 agreement compares the settled XIN of the model with a 30 us transistor run
 of the analog top (extracted core, other blocks from their schematics) at
 the code that the model froze, from the same full-code start.
@@ -785,10 +804,10 @@ the code that the model froze, from the same full-code start.
      - ff_cold
    * - Settled XIN, model against transistors, Q 400 (%)
      - 10 max
-     - 4.3
-     - 4.7
+     - 3.9
+     - 4.6
      - 0.6
-     - 2.8
+     - 2.6
    * - Code frozen by the model, Q 400, WAIT 2
      -
      - 19
@@ -808,12 +827,10 @@ the code that the model froze, from the same full-code start.
      - 0.624
      - 0.504
 
-These figures come from the earlier search, in which full code lasted at
-least 1.5 N. On the present search the model at tt gives an agreement of
-3.9%, code 19, 1.83 ms and 0.564 V, and freezes at 60.8 us at Q 400 and
-7.71 ms at Q 50,000 (``signoff sim signoff/aurvex.toml model --corner tt``
-and ``model_q50k --corner tt`` on commit 8bebad7). The other corners were
-not run.
+The model ends full code 8.75 to 10.25 us after the enable edge and
+freezes at 59.8 to 61.3 us at Q 400 in the same run, and at tt it freezes
+the Q 50,000 crystal after 7.71 ms (``signoff sim signoff/aurvex.toml
+model_q50k --corner tt`` on commit 8bebad7).
 
 The calibrated swing over the spread of mismatch thresholds and over WAIT
 from 1 to 12 is recorded from the model in Model records, sections 1 and 2. At
@@ -831,9 +848,7 @@ the bench crystal for its landings (section 3.3). At the crystal's envelope
 it also runs a false high on CMP after the enable edge at six CLK phases, a
 crystal that starts late, one that does not start within 8.2 ms at WAIT 9,
 RESET_N held low for 200 us with PD low, and PD and BYPASS pulses inside
-the full-code phase. Its figures come from ``signoff sim
-signoff/aurvex.toml fsm_bench`` on commit 119458b, the others from the CI
-run on commit 5d8acd2, which ran the earlier search. With CMP held high for
+the full-code phase. The figures come from the CI run on commit 06eba6a. With CMP held high for
 0.94 us from PD falling, the first synchronised sample came 1.02 to 1.48 us
 and the second 1.52 to 1.98 us after PD fell, so at the worst phase the
 second sample follows the end of the false high by 0.58 us. Full code
@@ -863,10 +878,10 @@ given below.
      - 0
    * - Worst setup slack, slow and fast corners, 5% derate (ns)
      - 0 min
-     - 299.65
+     - 299.66
    * - Worst hold slack, slow and fast corners, 5% derate (ns)
      - 0 min
-     - 0.114
+     - 0.116
    * - Derate applied (%)
      - 5 min
      - 5.0
@@ -876,7 +891,7 @@ given below.
 
 The wake-up bench holds the logic supply and the search logic as routed by
 the flow, fill included, alone, with no drawn block. Its figures come from
-the clean-clone run of ``.ci/run`` on commit 5d8acd2. The bench runs CLK at
+the clean-clone run of ``.ci/run`` on commit 06eba6a. The bench runs CLK at
 4 MHz over a 1.4 us record (a release after a long power-down, a PD pulse
 shorter than one CLK period and the release after it), so its droop is that
 of twice the product's clock rate. CMP is tied high. Full code can end no sooner than
@@ -918,7 +933,7 @@ and 11.6 ns of settling. The results are given below.
 ------------
 
 The mismatch rows are judged at tt on ten fixed-seed samples of the CI run
-on commit 5d8acd2, as the mean plus and minus three sigma. The threshold
+on commit 06eba6a, as the mean plus and minus three sigma. The threshold
 bench is driven by the extracted core. The results are given below.
 
 .. list-table::

@@ -59,15 +59,19 @@ The IP has the following ports. Digital pins swing between VSS and VDD.
 ## 2 Results
 
 The extracted rows come from the clean-clone run of `.ci/run` on commit
-5d8acd2 (SIGNOFF PASS for both configurations, 31 of 31 specification items
-and every planted fault caught), in which every bench of `signoff/aurvex.toml` simulates the drawn core
-from its extraction (capacitance only, parallel fingers merged by
-`make pex`) and the other analog blocks from their schematics. The
-schematic rows come from the clean-clone run on commit 9a17530, in which
-every analog block was simulated from its schematic, with the core's bit
-drivers and the benches as they were then (the stability bench by Gear over
-6 us, the threshold at codes 32, 48 and 63, startup at a 0.1 ns step, the
-NAND in every bit driver). The four corners are
+06eba6a (SIGNOFF PASS for `signoff/core.toml`, SIGNOFF OPEN for
+`signoff/aurvex.toml` with 34 of 35 items met, the FSM bench's landing
+misses open, and every planted fault caught), in which every bench of
+`signoff/aurvex.toml` simulates the drawn core from its extraction
+(capacitance only, parallel fingers merged by `make pex`) and the other
+analog blocks from their schematics. The calibrate bench ran at a step
+tolerance of 3 (`doc/bench_times.rst`, section 3). The schematic rows come
+from the clean-clone run on commit 9a17530, in which every analog block was
+simulated from its schematic, with the search, the core's bit drivers and
+the benches as they were then (full code held for at least 1.5 N, the
+calibrate bench at trtol 1, the stability bench by Gear over 6 us, the
+threshold at codes 32, 48 and 63, startup at a 0.1 ns step, the NAND in
+every bit driver). The four corners are
 tt, ss_hot, ss_cold and ff_cold, in that order. The datasheet
 (`doc/datasheet.rst`) gives the same results with the curves.
 
@@ -76,28 +80,30 @@ tt, ss_hot, ss_cold and ff_cold, in that order. The datasheet
 | Negative resistance, full code (ohm) | 250 min | extracted | 444 | 412 | 486 | 479 | met |
 | | | schematic | 449 | 416 | 490 | 484 | |
 | Negative resistance, stretch (ohm) | 500 min | extracted | 444 | 412 | 486 | 479 | missed, stretch |
-| XIN peak-to-peak 120 us after enable, Q 400 (V) | 0.4 to 0.7 | extracted | 0.564 | 0.625 | 0.623 | 0.513 | met |
+| XIN peak-to-peak 120 us after enable, Q 400 (V) | 0.4 to 0.7 | extracted | 0.562 | 0.623 | 0.621 | 0.511 | met |
 | | | schematic | 0.567 | 0.612 | 0.608 | 0.516 | |
 | Frozen code | | extracted | 20 | 25 | 21 | 16 | |
 | | | schematic | 20 | 24 | 20 | 16 | |
-| Drive level, Q 400 (uW) | 100 max | extracted | 24.7 | 30.2 | 30.3 | 20.6 | met |
+| Drive level, Q 400 (uW) | 100 max | extracted | 24.5 | 30.2 | 30.1 | 20.4 | met |
 | | | schematic | 24.8 | 28.9 | 28.7 | 20.6 | |
-| Peak drive over four cycles after enable, Q 400 (uW) | 100 max | extracted | 77.0 | 73.7 | 87.3 | 87.7 | met |
+| Peak drive over four cycles after enable, Q 400 (uW) | 100 max | extracted | 56.2 | 58.8 | 61.7 | 53.3 | met |
+| Drive with RESET_N and PD low, code 32, Q 400 (uW) | 100 max | extracted | | | 48.4 | 46.2 | met |
 | Output duty cycle (%) | 45 to 55 | extracted | 51.3 | 51.2 | 51.4 | 51.4 | met |
 | | | schematic | 51.3 | 51.2 | 51.4 | 51.4 | |
-| Code frozen after enable (us) | 70 max | extracted | 64.6 | 64.6 | 64.6 | 64.6 | met |
+| Code frozen after enable (us) | 70 max | extracted | 62.1 | 62.6 | 61.1 | 60.1 | met |
 | | | schematic | 64.6 | 64.6 | 64.6 | 64.6 | |
 | Supply current after calibration (mA) | 0.9 max, tt | extracted | 0.275 | | | | met |
 | | | schematic | 0.275 | | | | |
-| CLK_OUT frequency (MHz) | 24.9 to 25.1 | extracted | 24.980 | 24.980 | 24.982 | 24.982 | met |
+| CLK_OUT frequency (MHz) | 24.9 to 25.1 | extracted | 24.978 | 24.978 | 24.980 | 24.979 | met |
 | | | schematic | 24.983 | 24.982 | 24.984 | 24.984 | |
 | XIN peak-to-peak, motional arm removed (mV) | 10 max | extracted | 0.17 | 0.38 | 1.63 | 0.04 | met |
 | | | schematic | 0.0002 | 0.0008 | 0.0081 | 0.0 | |
 | Enable to XIN at 0.7 V peak-to-peak (us) | 12 max | extracted | 8.78 | 8.62 | 7.38 | 7.20 | met |
 | | | schematic | 8.36 | 8.64 | 7.36 | 6.99 | |
 | Enable to CLK_OUT at crystal frequency (us) | 15 max | extracted | 1.53 | 1.75 | 2.07 | 0.99 | met |
+| First-trip margin over the comparator's false high (us) | 0.25 min | extracted | 0.88 | 0.85 | 0.56 | 0.95 | met |
 | | | schematic | 1.48 | 1.77 | 2.05 | 0.94 | |
-| Power-down current, 1.32 V, 85 C, routed logic (uA) | 1 max | extracted | | | | 0.306 | met |
+| Power-down current, 1.32 V, 85 C, routed logic (uA) | 1 max | extracted | | | | 0.312 | met |
 | | | schematic | | | | 0.333 | |
 | Bypass duty cycle (%) | 45 to 55 | extracted | 49.6 | 49.6 | 49.3 | 49.7 | met |
 | | | schematic | 49.6 | 49.6 | 49.3 | 49.7 | |
@@ -122,7 +128,7 @@ start-up are plotted in the datasheet.
 
 The wake-up bench simulates the logic supply and the search logic as routed,
 fill included, with no core, so it has one view. Its figures come from the
-same run on 5d8acd2, over a 1.4 us record with CLK at 4 MHz (Aurvex design
+same run on 06eba6a, over a 1.4 us record with CLK at 4 MHz (Aurvex design
 failures and fixes, section 2.16). The stability row reads XIN from 3 to 4 us
 under the trapezoidal method, which does not damp a growing package mode as
 the earlier Gear bench did (section 5.2).
@@ -135,7 +141,7 @@ transistor run of the analog top at the code that the model froze.
 
 | Row | Limit | View | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Settled XIN, model against transistors, Q 400 (%) | 10 max | model and extracted core | 4.3 | 4.7 | 0.6 | 2.8 | met |
+| Settled XIN, model against transistors, Q 400 (%) | 10 max | model and extracted core | 3.9 | 4.6 | 0.6 | 2.6 | met |
 | Code frozen by the model, Q 400, WAIT 2 | | model | 19 | 24 | 21 | 15 | |
 | XIN to 90% of settled swing at full code, Q 50,000 (ms) | 2 max, stretch | model | 1.83 | 1.86 | 1.53 | 1.80 | met, stretch |
 | Calibrated XIN, Q 50,000, WAIT 9 (V) | 0.4 to 0.7 | model | 0.564 | 0.635 | 0.624 | 0.504 | met |
@@ -148,9 +154,8 @@ drive table of the extracted core at tt, for every target code from 1 to 62
 at WAIT 1, 2 and 3 and nine targets at WAIT 9 with the Q 50,000 crystal. A
 landing must lie within -0.085 to +0.03 V of the threshold. The flow routes
 the switched and the always-on parts as two blocks with the kit's stock
-OpenROAD flow at its slow and fast Liberty corners. The FSM bench figures
-come from `signoff sim signoff/aurvex.toml fsm_bench` on commit 119458b, the
-others from the CI run on 5d8acd2.
+OpenROAD flow at its slow and fast Liberty corners. The figures come from
+the CI run on 06eba6a.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -158,12 +163,12 @@ others from the CI run on 5d8acd2.
 | FSM bench landings outside the window | 0 | 29 of 195 (WAIT 1: 23, WAIT 2: 6, WAIT 3: 0, WAIT 9: 0) | missed, listed in `signoff/pending` |
 | Unknown outputs after reset, synthesised netlist | 0 | 0 | met |
 | Routing violations | 0 | 0 | met |
-| Worst setup slack, 5% derate (ns) | 0 min | 299.65 | met |
-| Worst hold slack, 5% derate (ns) | 0 min | 0.114 | met |
+| Worst setup slack, 5% derate (ns) | 0 min | 299.66 | met |
+| Worst hold slack, 5% derate (ns) | 0 min | 0.116 | met |
 | Derate applied (%) | 5 min | 5.0 | met |
 
 The mismatch rows are judged at tt on ten fixed-seed samples in the same CI
-run (5d8acd2). Each range is the mean plus and minus three sigma.
+run (06eba6a). Each range is the mean plus and minus three sigma.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -185,15 +190,18 @@ fingers merged into one instance each and the shorted dummies left out
 (`layout/merge_parallel.py`), which signoff matches against the schematic;
 on Magic's netlist of every finger they took about twice as long. The
 corner crossings are recorded in `doc/crossings.rst`. `signoff/pending`,
-which CI prints, holds no open specification row or part. It lists two
+which CI prints, holds no open specification row or part. It lists three
 project figures. The first is the FSM bench's landings at the crystal's
 envelope, of which 29 of 195 fall outside the window, so the sign-off of
 `signoff/aurvex.toml` is SIGNOFF OPEN. The WAIT 2 misses are targets 4 and
 36 to 40, outside the calibrated codes 16 to 25 of the four corners (Aurvex
-design failures and fixes, sections 4.12, 4.13 and 4.18). The second is the CPU
-time of the whole CI run, which met its 190 CPU-minute budget in three
-clean-clone runs and missed it in two, and took 30.3 minutes against 30 in
-the latest, on commit 11b3beb (`doc/bench_times.rst`).
+design failures and fixes, sections 4.12, 4.13 and 4.18). The second is the
+swing after the freeze of a part calibrated at the fast, cold corner and
+then heated (datasheet, section 9). The third is the time of one calibrate
+run, 13.2 to 16.1 minutes a corner in the CI run on 06eba6a against an aim
+of 15, at the loosest step tolerance that holds its figures within 1%. The
+whole CI run took 24.7 minutes and 156.5 CPU-minutes on 06eba6a, inside
+its budget of 30 minutes and 190 CPU-minutes (`doc/bench_times.rst`).
 
 ![Drawn core](doc/img/core_layout.png)
 
