@@ -773,11 +773,12 @@ margin of the first trip after the enable edge are explained in sections
 
 The negative resistance meets the 250 ohm row at every corner and misses
 the 500 ohm stretch row, by 88 ohm at ss_hot on the extracted core. The
-calibrated codes lie between 16 and 25. Against the schematic the extracted
-core moves the calibrated XIN swing by 15 mV at most (ss_hot and ss_cold,
-where the search froze one code higher) and the start-up time by 0.42 us at
-most (tt). The crystal drive peaks at the end of the full-code wait, at
-87.7 uW at ff_cold, 12% under the crystal's rating. The stability bench
+calibrated codes lie between 16 and 25. Against the schematic, run on the
+earlier search, the extracted core moves the calibrated XIN swing by 13 mV
+at most (ss_cold, and at ss_hot and ss_cold the search froze one code
+higher) and the start-up
+time by 0.42 us at most (tt). The crystal drive peaks at the end of full
+code, at 61.7 uW at ss_cold, 38% under the crystal's rating. The stability bench
 integrates by the trapezoidal method, which does not damp a growing package
 mode, and reads 1.63 mV at most, what is left of the bias settling 2 us
 after the enable edge.
