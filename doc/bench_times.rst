@@ -19,6 +19,13 @@ blocks from their schematics. The budget is 190 CPU-minutes and 30 minutes,
 so that the same run lands inside CI's two hours on a two-core machine, and
 the run is inside both.
 
+A second clean-clone run, on commit a62a136 (documents only changed) with
+the system's Python 3.13, which is externally managed, first on ``PATH``,
+took 25.1 minutes and 159.8 CPU-minutes (9,474 s user and 113 s system
+time), with every figure equal to the first run's, calibrate at 14.1 to
+16.7 minutes a corner and the same verdicts. The run budget is therefore
+met in both.
+
 The calibrate bench at a step tolerance of 3 (section 3) took 58.0
 CPU-minutes against 81.8 in the run on 11b3beb, and its slowest corner
 16.1 minutes against 22.9. The held-reset bench, new in this run, took

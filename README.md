@@ -200,8 +200,9 @@ swing after the freeze of a part calibrated at the fast, cold corner and
 then heated (datasheet, section 9). The third is the time of one calibrate
 run, 13.2 to 16.1 minutes a corner in the CI run on 06eba6a against an aim
 of 15, at the loosest step tolerance that holds its figures within 1%. The
-whole CI run took 24.7 minutes and 156.5 CPU-minutes on 06eba6a, inside
-its budget of 30 minutes and 190 CPU-minutes (`doc/bench_times.rst`).
+whole CI run took 24.7 minutes and 156.5 CPU-minutes on 06eba6a and 25.1
+minutes and 159.8 CPU-minutes on a62a136, inside its budget of 30 minutes
+and 190 CPU-minutes (`doc/bench_times.rst`).
 
 ![Drawn core](doc/img/core_layout.png)
 
