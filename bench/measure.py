@@ -209,6 +209,11 @@ def square_integral_at(time, values, total, index, t):
     return total[index] + v0 * v0 * part + v0 * slope * part * part + slope * slope * part ** 3 / 3
 
 
+def drive_level(time, current, start, stop):
+    """ESR times the mean-square motional current from start to stop."""
+    return ESR * rms(time, current, start, stop) ** 2
+
+
 def peak_drive(time, current, start, stop=None, span=4 * PERIOD):
     """Largest ESR times mean-square motional current over any window of span
     lying within start to stop, and the centre of that window. With stop None,
@@ -248,8 +253,6 @@ def false_high_end(time, values, level, start, span=FALSE_HIGH_SPAN):
     span can't be judged."""
     # The false high comes as two pulses, so its first fall is not its end.
     stop = start + span
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"window {start:g} to {stop:g} outside {time[0]:g} to {time[-1]:g}")
     _, picked = window(time, values, start, stop)
     if picked[-1] > level:
         raise MeasureError(f"comparator still high {span:g} s after {start:g}")
@@ -298,7 +301,7 @@ def report_calibrate(data, vdd, enable, settle):
     drive, centre = peak_drive(time, motional, enable)
     return {
         "xin_pp_v": peak_to_peak(time, xin, late, stop),
-        "drive_uw": ESR * rms(time, motional, late, stop) ** 2 * 1e6,
+        "drive_uw": drive_level(time, motional, late, stop) * 1e6,
         "duty_pct": duty_cycle(time, clk, vdd / 2, stop - 4e-6, stop) * 100,
         "clk_mhz": frequency(time, clk, vdd / 2, stop - 10e-6, stop) / 1e6,
         "freeze_us": (first_crossing(time, ready, vdd / 2, True, enable) - enable) * 1e6,
@@ -320,8 +323,8 @@ def report_held_reset(data, start, span=1e-6, settle_pct=1.0, held_code=32):
 
     # settled when the last span's drive is within settle_pct of the span before
     late = stop - span
-    drive = ESR * rms(time, motional, late, stop) ** 2
-    before = ESR * rms(time, motional, late - span, late) ** 2
+    drive = drive_level(time, motional, late, stop)
+    before = drive_level(time, motional, late - span, late)
     change = abs(drive - before) / drive * 100
     if change > settle_pct:
         raise MeasureError(f"drive moved {change:.3g}% over the last {span:g} s, not settled")
