@@ -46,10 +46,27 @@ xoff gate code  vdd    vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xnor PD BYPASS en VDD VSS core_nor2
 
 * amplifier
-* gm/ID of 15 to 17 at 0.63 mA (weak to moderate inversion) gives 10 to 11 mS
-* at ss, 1.08 V, 85 C, twice the 5.5 mS floor. Short L keeps Cgs near 0.5 pF.
-xamp    XOUT gate VSS VSS sg13_lv_nmos w=320u l=0.3u ng=32
-xstop   XIN  gate VSS     rppd  w=4u l=2u b=0
+* Main device 960 um at 0.3 um, gm/ID near 20 at 0.63 mA at ff, 1.08 V,
+* 85 C. The cascode moves the main device's Cgd off XIN-XOUT and lifts the
+* output conductance, which width alone never did.
+xamp    drain gate  VSS   VSS sg13_lv_nmos w=960u l=0.3u  ng=96
+xcas    XOUT  vcas  drain VSS sg13_lv_nmos w=480u l=0.13u ng=48
+xstop   XIN   gate  VSS       rppd  w=4u l=2u b=0
+
+* cascode bias
+* One DAC unit into a replica of the cascode finger on 0.2 V of rppd, so the
+* main device keeps 0.17 to 0.22 V of drain whatever its threshold.
+xpcas   vcas  mirror VDD VDD sg13_lv_pmos w=8u  l=1u    ng=1
+xrcas   vcas  vcas  rsrc  VSS sg13_lv_nmos w=10u l=0.13u ng=1
+xrsrc   rsrc  VSS   VSS       rppd  w=1u l=20u b=3
+xcvcas  vcas  VDD   cap_cmim w=40u l=40u
+
+* XOUT lift
+* XOUT rests at the main VGS, only 0.19 V at ff, 1.08 V, 85 C. About 4 uA
+* drawn from XIN through the feedback resistor lifts it 0.15 to 0.3 V.
+xplift  lift  mirror VDD VDD sg13_lv_pmos w=8u  l=1u    ng=1
+xnlift  lift  lift  VSS   VSS sg13_lv_nmos w=4u  l=1u    ng=1
+xsink   XIN   lift  VSS   VSS sg13_lv_nmos w=1.5u l=1u   ng=1
 
 * Bias settles in about 0.5 us after enable at the rhigh corners with 17 pF on
 * XIN, and X^2/R across the crystal stays near 6 ohm.
