@@ -44,6 +44,18 @@ cdrive  gdrv  gxin  1
 cshort  gxout gsh   1
 vsense  gsh   0  dc 0
 
+* ---------------------------------------------------------------------------
+* Output conductance at rest
+* ---------------------------------------------------------------------------
+* A third core with XIN held at AC ground and XOUT driven, so the XOUT
+* current is g_o of the amplifier and the DAC plus 1/R of the feedback
+* resistor.
+iref3   iref3 0  dc 10u
+xgo     oxin oxout iref3 pd byp code5 code4 code3 code2 code1 code0 vdd 0 core
+cground oxin  0  1
+vout    odrv  0  dc 0 ac 1
+cout    odrv  oxout 1
+
 .control
 ac dec 100 1meg 5g
 let zre = real(v(xb) - v(xa))
@@ -55,6 +67,14 @@ if zre25 < 0
   echo "nr_ohm = $&nr"
 else
   echo "ERROR: Re(Z) at 25 MHz is not negative ($&zre25 ohm)"
+end
+let go = -real(i(vout))
+meas ac go1 find go at=1e6
+if go1 > 0
+  let go_us = go1 * 1e6
+  echo "go_us = $&go_us"
+else
+  echo "ERROR: no output conductance measured"
 end
 if gm25 > 0
   let gm_ms = gm25 * 1000
