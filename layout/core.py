@@ -68,6 +68,7 @@ class Core:
         self.channels = []      # dict(nets={net: y}, stubs=[(x, net)])
         self.jumpers = []       # (net, y, x of its stack)
         self.spines = {}
+        self.rows = []          # (y0, height, x_end, kinds)
         self.y = 0.0
         self.x0 = 0.0
 
@@ -169,6 +170,7 @@ class Core:
                 self.stub(gx, gy, gate_channel, item["gate"])
         if well:
             self.box("NWell", self.x0 - 0.6, y0 - 0.6, x_end + 0.6, y0 + height + 0.6)
+        self.rows.append((y0, height, x_end, {item["kind"] for item in items}))
         return y0, x_end
 
     def place(self, item, x, y0, sd_channel):
@@ -350,9 +352,13 @@ def with_ties(devices, kind):
 
 
 def logic_devices():
-    """Bit drivers first, bit 5 at the left, so that they lie under the
-    array, then enable, switch and clamp."""
-    nmos_list = []
+    """XIN sink and clamp at the left end, next to the XIN spine, then the bit
+    drivers, bit 5 first, so that they lie under the array, then enable,
+    switch and bias."""
+    nmos_list = [
+        nmos("sink", "XIN", "lift", "VSS", 1.5, 1),
+        nmos("clamp", "XIN", "PD", "VSS", 2, 0.13),
+    ]
     pmos_list = []
     for bit in range(5, -1, -1):
         code, codeb, gate = f"CODE{bit}", f"codeb{bit}", f"gate{bit}"
@@ -369,12 +375,15 @@ def logic_devices():
         nmos("nor_a", "en", "PD", "VSS", 0.5, 0.13),
         nmos("nor_b", "en", "BYPASS", "VSS", 0.5, 0.13),
         nmos("iref", "mirror", "en", "IREF", 4, 0.13),
-        nmos("clamp", "XIN", "PD", "VSS", 2, 0.13),
+        nmos("nlift", "lift", "lift", "VSS", 4, 1),
+        nmos("rcas", "vcas", "vcas", "rsrc", 10, 0.13),
     ]
     pmos_list += [
         pmos("nor_a", "nor_mid", "PD", "VDD", 2, 0.13),
         pmos("nor_b", "en", "BYPASS", "nor_mid", 2, 0.13),
         pmos("mrpu", "mirror", "en", "VDD", 1, 0.13),
+        pmos("plift", "lift", "mirror", "VDD", 8, 1),
+        pmos("pcas", "vcas", "mirror", "VDD", 8, 1),
     ]
     return nmos_list, pmos_list
 
@@ -416,6 +425,7 @@ def dac_unit(owner, name):
 # ---------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------
+AMP_ROWS = 3
 PORTS = ["XIN", "XOUT", "IREF", "PD", "BYPASS", "CODE5", "CODE4", "CODE3",
          "CODE2", "CODE1", "CODE0", "VDD", "VSS"]
 
@@ -423,19 +433,30 @@ PORTS = ["XIN", "XOUT", "IREF", "PD", "BYPASS", "CODE5", "CODE4", "CODE3",
 def build(path):
     core = Core()
 
-    # feedback resistor and gate stopper
+    # feedback resistor, gate stopper and cascode bias resistor
     core.row([
         {"kind": "res", "pcell": "rppd", "params": {"w": "4u", "l": "2u", "b": 0},
          "terms": ["XIN", "gate"], "strips": ["XIN", "VSS"], "gate": "gate", "w": 0},
         {"kind": "res", "pcell": "rhigh", "params": {"w": "1u", "l": "10u", "b": 3},
          "terms": ["XOUT", "XIN"], "strips": ["XOUT", "XIN", "VSS"], "w": 0},
+        {"kind": "res", "pcell": "rppd", "params": {"w": "1u", "l": "20u", "b": 3},
+         "terms": ["rsrc", "VSS"], "strips": ["rsrc", "VSS"], "w": 0},
     ])
 
-    # amplifier, four groups of eight 10 um fingers
-    amp = [tie("ptap", 10)]
-    for group in range(4):
-        amp += [nmos(f"amp{group}", "XOUT", "gate", "VSS", 80, 0.3, ng=8), tie("ptap", 10)]
-    core.row(amp)
+    # amplifier, three rows of four main and two cascode groups
+    # Each cascode group sits between the two main groups that feed it, so
+    # the drain track of a row reaches only its own six groups.
+    for row in range(AMP_ROWS):
+        amp = [tie("ptap", 10)]
+        for half in range(2):
+            group = 2 * row + half
+            amp += [
+                nmos(f"amp{2 * group}", "drain", "gate", "VSS", 80, 0.3, ng=8),
+                nmos(f"cas{group}", "XOUT", "vcas", "drain", 80, 0.13, ng=8),
+                nmos(f"amp{2 * group + 1}", "drain", "gate", "VSS", 80, 0.3, ng=8),
+                tie("ptap", 10),
+            ]
+        core.row(amp)
 
     nmos_list, pmos_list = logic_devices()
     core.row(with_ties(nmos_list, "ptap"))
@@ -451,7 +472,7 @@ def build(path):
         array_rows.append(core.row(units, well=True))
 
     caps(core, array_rows)
-    core.finish(PORTS, ["mirror", "gate5", "gate4", "VDD"])
+    core.finish(PORTS, ["mirror", "gate5", "gate4", "vcas", "VDD"])
 
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     core.layout.write(path)
@@ -462,22 +483,24 @@ def build(path):
 # ---------------------------------------------------------------------------
 # Decoupling capacitors
 # ---------------------------------------------------------------------------
-# The three cmim sit in a column over the DAC array. Their Metal5 bottom
+# The four cmim sit in a column at the right, the cascode bias cap over the
+# logic rows and the other three over the DAC array. Their Metal5 bottom
 # plates are joined and tied to VDD, and each top plate leaves on TopMetal1
-# to a stack beside the array. The Metal3 jumpers from the stacks to the
-# spines cross the array at mid-device height, where no track lies.
-CAPS = [("mirror", 36), ("gate5", 36), ("gate4", 26)]
+# to a stack beside the column. The Metal3 jumpers from the stacks to the
+# spines cross the rows at mid-device height, where no track lies.
+CAPS = [("vcas", 40), ("mirror", 36), ("gate5", 36), ("gate4", 26)]
+CAP_GAP = 3.0
 
 
 def caps(core, array_rows):
-    right = max(x_end for _, x_end in array_rows) + 5.0
-    bands = [y0 + 4.0 for y0, _ in array_rows]
-    y = array_rows[0][0] + 2.0
+    right = max(x_end for _, _, x_end, _ in core.rows) + 5.0
+    bands = sorted(y0 + height / 2 for y0, height, _, kinds in core.rows if "res" not in kinds)
+    y = array_rows[0][0] + 2.0 - CAPS[0][1] - CAP_GAP
     plates = []
     for net, side in CAPS:
         core.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, right - side, y)
         plates.append((right - side, y, right, y + side))
-        y += side + 3.0
+        y += side + CAP_GAP
     core.box("Metal5", right - 1.0, plates[0][1] - 0.6, right + 0.6, plates[-1][3] + 0.6)
     stack_x = right + 3.5
     used = []
@@ -487,13 +510,13 @@ def caps(core, array_rows):
         core.box("TopMetal1", plate[2] - 4.0, band - 1.0, stack_x + 0.82, band + 1.0)
         core.pcell("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1",
                                  "vn_columns": 2, "vn_rows": 2,
-                                 "vt1_columns": 1, "vt1_rows": 1}, stack_x, band)
-        core.jumpers.append((net, band, stack_x))
+                                 "vt1_columns": 1, "vt1_rows": 1}, stack_x, grid(band))
+        core.jumpers.append((net, grid(band), stack_x))
     band = next(b for b in bands if b not in used and plates[0][1] < b < plates[-1][3])
     core.box("Metal5", right - 1.0, band - 0.5, right + 1.6, band + 0.5)
     core.pcell("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5",
-                             "vn_columns": 2, "vn_rows": 2}, right + 1.4, band)
-    core.jumpers.append(("VDD", band, right + 1.4))
+                             "vn_columns": 2, "vn_rows": 2}, right + 1.4, grid(band))
+    core.jumpers.append(("VDD", grid(band), right + 1.4))
 
 
 if __name__ == "__main__":
