@@ -88,11 +88,20 @@ $(FLOW_SPICE) &: $(FSM_PARTS) $(FSM_SPICE) $(wildcard flow/*)
 # ---------------------------------------------------------------------------
 
 PYTHON_EXE ?= python3
-CORE_GDS   := $(BUILD)/gds/core.gds
+DRAWN      := core
+GDS        := $(BUILD)/gds
+CORE_GDS   := $(GDS)/core.gds
+ANTENNA    := $(BUILD)/antenna
 
-# Always redrawn, in half a second, so a patched core.py is never missed
+# Every block in DRAWN is drawn by layout/<block>.py and checked by the kit's
+# antenna deck. Always redrawn, in half a second, so a patched script is never
+# missed.
 layout:
-	$(PYTHON_EXE) layout/core.py $(CORE_GDS)
+	for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/$$cell.py $(GDS)/$$cell.gds; \
+	  $(PYTHON_EXE) layout/antenna.py $(GDS)/$$cell.gds --topcell $$cell \
+	    --run-dir $(ANTENNA)/$$cell; \
+	done
 
 layout-png: layout
 	python3 layout/plot.py $(CORE_GDS) doc/img/core_layout.png
