@@ -1453,3 +1453,48 @@ current. Under the trapezoidal method the other corners read 49.55, 49.34
 and 49.66% at ss_hot, ss_cold and ff_cold (42,878 to 51,007 accepted
 points, 72 to 81 s), the figures of the Gear bench in the clean-clone run
 of that commit.
+
+5.6 Gate stopper fault on the cascoded core
+-------------------------------------------
+
+On the cascoded core the planted stopper fault of 5.3 no longer makes XIN
+oscillate, so the fault check of the stability row can not fail. The table
+gives the ``spurious`` figures (``signoff sim signoff/aurvex.toml spurious``,
+drawn core from its extraction, commit edff1c0) for the design's stopper,
+the fault's 16 um stopper and a 40 um one (15 ohm at tt), each with
+``make pex`` run in a copy of the project with the stopper line edited in
+``spice/core.sp`` and ``layout/core.py``. Every run held its step at the
+0.05 ns cap (80,017 to 80,022 time points), as a quiet run does. ff_cold
+was not run for the design or the 40 um stopper, nor ss_hot for the latter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - w=4u, design (mV)
+     - w=16u, fault (mV)
+     - w=40u (mV)
+   * - tt
+     - 0.0035
+     - 0.0035
+     - 0.0035
+   * - ss_hot
+     - 0.0156
+     - 0.0156
+     - not run
+   * - ss_cold
+     - 0.1838
+     - 0.1846
+     - 0.1868
+   * - ff_cold
+     - not run
+     - 0.0009
+     - not run
+
+Before the cascode the 40 um stopper oscillated at about 400 mV
+peak-to-peak at tt (5.3). The cause is not established. The cascode takes
+the main device's drain off XOUT, which changes the path through which the
+package mode closes, but no AC search of the modes was made on the new core.
+Fix: open. The fault patch states that it is not caught, and the stability
+row needs another planted fault, or a new look at the modes, before the
+fault check of ``signoff/aurvex.toml`` can pass.
