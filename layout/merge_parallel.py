@@ -3,7 +3,7 @@
 
     python3 layout/merge_parallel.py MAGIC.spice OUT.spice
 
-Magic writes the drawn core as 195 devices: every amplifier and DAC finger on
+Magic writes the drawn core as 286 devices: every amplifier and DAC finger on
 its own, and the 36 DAC dummies. In the whole-circuit benches each of them is a
 PSP model evaluated at every time step, which made the runs take about twice as
 long as on the schematic. This script writes the same circuit with
