@@ -64,8 +64,8 @@ Xxtal xa xb xtal_q400 load_pf={load_pf}
 Cclk  clk_out 0 100f
 
 .control
-save v(xin) v(clk_out) v(ready) v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xana.ref) i(v.xxtal.vsense) i(vdd)
+save v(xin) v(xout) v(clk_out) v(ready) v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1)
++ v(code0) v(xana.ref) i(v.xxtal.vsense) i(vdd)
 * The d_cosim bridges make ngspice lower trtol from 7 to 1 for the whole
 * circuit. At 3 the figures stay within 1% of the run at 1 at every corner
 * with about a fifth fewer time points, and at 5 the drive falls by 1.1%.
@@ -83,6 +83,6 @@ meas tran replica_sink_vds find v(xana.ref) at=120u
 
 set wr_singlescale
 set wr_vecnames
-wrdata calibrate.dat v(xin) v(clk_out) v(ready) code i(v.xxtal.vsense) i(vdd)
+wrdata calibrate.dat v(xin) v(xout) v(clk_out) v(ready) code i(v.xxtal.vsense) i(vdd)
 .endc
 .end

@@ -289,10 +289,17 @@ def full_code_end(time, codes, enable):
     return end
 
 
+def dac_headroom(time, xout, vdd, start, stop):
+    """Supply less the top of XOUT over a window, what the DAC units have left."""
+    _, picked = window(time, xout, start, stop)
+    return vdd - max(picked)
+
+
 def report_calibrate(data, vdd, enable, settle):
     time = data["time"]
     stop = time[-1]
     xin = column(data, "v(xin)")
+    xout = column(data, "v(xout)")
     clk = column(data, "v(clk_out)")
     ready = column(data, "v(ready)")
     motional = column(data, "i(v.xxtal.vsense)")
@@ -309,6 +316,8 @@ def report_calibrate(data, vdd, enable, settle):
         "idd_ma": abs(average(time, supply, settle, stop)) * 1e3,
         "peak_drive_uw": drive * 1e6,
         "peak_drive_us": (centre - enable) * 1e6,
+        "dac_headroom_v": dac_headroom(time, xout, vdd, late, stop),
+        "dac_headroom_search_v": dac_headroom(time, xout, vdd, enable, stop),
     }
 
 

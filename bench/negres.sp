@@ -57,6 +57,16 @@ vout    odrv  0  dc 0 ac 1
 cout    odrv  oxout 1
 
 .control
+op
+let xin_rest   = v(xin)
+let xout_rest  = v(xout)
+let drain_rest = v(xcore.drain)
+let vcas_rest  = v(xcore.vcas)
+echo "xin_rest_v = $&xin_rest"
+echo "xout_rest_v = $&xout_rest"
+echo "drain_rest_v = $&drain_rest"
+echo "vcas_rest_v = $&vcas_rest"
+
 ac dec 100 1meg 5g
 let zre = real(v(xb) - v(xa))
 let gm  = -real(i(vsense))

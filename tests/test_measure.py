@@ -234,11 +234,31 @@ def test_calibrate_peak_drive_runs_past_freeze():
         "i(v.xxtal.vsense)": current,
         "i(vdd)": [-0.3e-3 for _ in time],
         "code": [63 if t < 3e-6 else 32 for t in time],
+        "v(xout)": [0.5 - 150 * i for i in current],
     }
     figures = measure.report_calibrate(data, 1.2, enable, 9e-6)
     assert figures["peak_drive_uw"] == pytest.approx(drive_of(2.5e-3) * 1e6, rel=1e-3)
     assert 6.0 + 0.08 - 0.001 <= figures["peak_drive_us"] <= 7.0 - 0.08 + 0.001
     assert figures["full_code_us"] == pytest.approx(2.0, abs=0.01)
+    # XOUT tops at 0.65 V after the freeze and at 0.875 V in the burst
+    assert figures["dac_headroom_v"] == pytest.approx(1.2 - 0.65, abs=2e-3)
+    assert figures["dac_headroom_search_v"] == pytest.approx(1.2 - 0.875, abs=2e-3)
+
+
+@pytest.mark.parametrize("early, late", [(0.3, 0.1), (0.1, 0.3)])
+def test_dac_headroom_takes_the_highest_xout(early, late):
+    time, values = sampled(lambda t: 0.5 + (early if t < 0.5e-6 else late)
+                           * math.sin(2 * math.pi * FREQUENCY * t), 1e-6)
+    assert measure.dac_headroom(time, values, 1.08, 0.0, 1e-6) == pytest.approx(
+        1.08 - 0.5 - max(early, late), abs=2e-3)
+    assert measure.dac_headroom(time, values, 1.08, 0.6e-6, 1e-6) == pytest.approx(
+        1.08 - 0.5 - late, abs=2e-3)
+
+
+def test_dac_headroom_outside_record_fails():
+    time, values = sampled(sine(0.2), 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.dac_headroom(time, values, 1.2, 0.5e-6, 2e-6)
 
 
 def test_full_code_end_needs_full_code():
