@@ -143,6 +143,123 @@ With both changes the bench met its rows at the four corners, 6.9 to 16.4 ns
 (``signoff sim signoff/aurvex.toml wakeup --corner
 tt,ss_hot,ss_cold,ff_cold``, kit-cell logic).
 
+1.13 Cascoded amplifier for 500 ohm
+-----------------------------------
+
+The extracted core of 1.2 and 1.9 gave 444, 412, 486 and 479 ohm at tt,
+ss_hot, ss_cold and ff_cold and 403 ohm at the ff, 1.08 V, 85 C crossing,
+against the 500 ohm stretch row. Its output conductance at XOUT was 0.79 to
+0.84 mS, 0.05 to 0.07 of gm, because the amplifier ran at a VDS of one VGS,
+and its gate-drain capacitance sat across XIN and XOUT beside C0. Wider or
+longer devices did not help (1.2).
+
+The amplifier is now a cascode. The main device (960 um at 0.3 um, 96
+fingers) takes its drain from a cascode of 480 um at 0.13 um. The cascode
+gate is derived from a replica: one DAC unit (10 uA) into a 10 um finger of
+the cascode's own size on 0.2 V of rppd (w=1u, l=20u, three bends), so the
+main device keeps 0.17 to 0.23 V of drain at every corner whatever its
+threshold. A 2.4 pF cmim holds the cascode gate. Because the feedback
+resistor carries no DC, XOUT would rest at the main VGS, only 0.19 V at
+the crossing, which can not hold two devices in saturation. A small NMOS
+mirror from a second DAC unit therefore draws about 4 uA from XIN, and that
+current through the feedback resistor lifts XOUT 0.13 to 0.30 V above XIN
+over the corners and crossings.
+
+The sizes were found on plain ``signoff sim`` runs of a scratch copy of the
+``negres`` deck with the sizes as parameters, schematic core, at the four
+corners and the crossing. With an ideal cascode bias and about 3 uA of
+lift, the main device at 480, 640, 960 and 1280 um gave 511, 528, 546 and
+555 ohm at the crossing, so 960 um was taken as the last step that still
+bought 18 ohm, with Cgs adding to C1 beyond it. The cascode width (320 to
+640 um) moved the figure by 3 ohm at most, and 480 um keeps its VGS near
+the main device's. The cascode gate's capacitor mattered most. The
+cascode's gate-drain capacitance couples XOUT into the gate. With a 640 um
+main device, 0.6 and 2.4 pF gave 477 and 504 ohm at the crossing, and 5.4
+pF added 9 ohm more, so 2.4 pF was taken for its area. Replica drops that
+left the main device 0.11, 0.15 and 0.19 V of drain at the crossing gave
+446, 477 and 482 ohm (0.6 pF on the gate), so about 0.2 V was taken.
+Without the lift the best ideal cascode gate gave 501 ohm at the crossing,
+and 2 and 4 uA of lift gave 525 and 531 ohm. More lift only narrows the
+DAC's headroom at 1.08 V, where ss_cold already rests at 0.64 V.
+
+The table gives the figures of the drawn core at rest and full code, from
+its extraction (``signoff sim signoff/core.toml negres`` at the four
+corners and ``signoff sim crossings/aurvex_crossings.toml negres --corner
+ff_hot_low`` at 85 C, commit cd3e4fd). The closed form is that of Aurvex
+architecture, section 4.1, with g_o at XOUT, C1 of 17 pF, C2 of 24 pF and
+C0 of 3.2 pF. It reads 2 to 6% above the bench, because the bench also sees
+the main device's Cgs, the pads and the wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gm (mS)
+     - g_o (uS)
+     - Closed form (ohm)
+     - Bench (ohm)
+     - XIN (V)
+     - XOUT (V)
+     - Drain (V)
+     - Cascode gate (V)
+   * - tt
+     - 14.68
+     - 164
+     - 612
+     - 585
+     - 0.281
+     - 0.481
+     - 0.197
+     - 0.621
+   * - ss_hot
+     - 12.65
+     - 188
+     - 559
+     - 539
+     - 0.285
+     - 0.498
+     - 0.215
+     - 0.659
+   * - ss_cold
+     - 17.89
+     - 251
+     - 653
+     - 638
+     - 0.380
+     - 0.643
+     - 0.216
+     - 0.730
+   * - ff_cold
+     - 18.03
+     - 152
+     - 673
+     - 637
+     - 0.283
+     - 0.463
+     - 0.179
+     - 0.593
+   * - ff, 1.08 V, 85 C
+     - 12.51
+     - 196
+     - 554
+     - 521
+     - 0.185
+     - 0.323
+     - 0.170
+     - 0.508
+
+g_o, which includes the feedback resistor and the DAC, fell from 0.79 to
+0.84 mS to 0.15 to 0.25 mS, 0.008 to 0.016 of gm. The other crossings of
+the same run gave 534 ohm (ss, typical passives, 85 C), 526 ohm (ss with
+bcs passives, 85 C) and 543 ohm (ff with wcs passives, 1.32 V, 85 C), and
+629 to 652 ohm at -40 C. The stretch row is met at every corner, by 39 ohm
+at ss_hot and by 21 ohm at the crossing.
+
+The frozen codes rose by three to five (24, 30, 25 and 19 against 20, 25,
+21 and 16), so a code now buys less swing. The cause was not isolated. The
+full-scale current was not raised, since the negative resistance no longer
+needs it.
+
 2 Logic and benches
 ===================
 
@@ -1458,14 +1575,15 @@ of that commit.
 -------------------------------------------
 
 On the cascoded core the planted stopper fault of 5.3 no longer makes XIN
-oscillate, so the fault check of the stability row can not fail. The table
-gives the ``spurious`` figures (``signoff sim signoff/aurvex.toml spurious``,
-drawn core from its extraction, commit edff1c0) for the design's stopper,
-the fault's 16 um stopper and a 40 um one (15 ohm at tt), each with
-``make pex`` run in a copy of the project with the stopper line edited in
-``spice/core.sp`` and ``layout/core.py``. Every run held its step at the
-0.05 ns cap (80,017 to 80,022 time points), as a quiet run does. ff_cold
-was not run for the design or the 40 um stopper, nor ss_hot for the latter.
+oscillate, so the fault check of the stability row could not fail. The
+table gives the ``spurious`` figures (``signoff sim signoff/aurvex.toml
+spurious``, drawn core from its extraction, commit edff1c0) for the
+design's stopper, the fault's 16 um stopper and a 40 um one (15 ohm at tt),
+each with ``make pex`` run in a copy of the project with the stopper line
+edited in ``spice/core.sp`` and ``layout/core.py``. Every run held its step
+at the 0.05 ns cap (80,017 to 80,022 time points), as a quiet run does.
+ff_cold was not run for the design or the 40 um stopper, nor ss_hot for the
+latter.
 
 .. list-table::
    :header-rows: 1
@@ -1491,10 +1609,23 @@ was not run for the design or the 40 um stopper, nor ss_hot for the latter.
      - 0.0009
      - not run
 
-Before the cascode the 40 um stopper oscillated at about 400 mV
-peak-to-peak at tt (5.3). The cause is not established. The cascode takes
-the main device's drain off XOUT, which changes the path through which the
-package mode closes, but no AC search of the modes was made on the new core.
-Fix: open. The fault patch states that it is not caught, and the stability
-row needs another planted fault, or a new look at the modes, before the
-fault check of ``signoff/aurvex.toml`` can pass.
+The package modes were then searched as in 5.3, with a 1 mA test current
+into XIN from 0.2 to 6.2 GHz in 1 MHz steps on plain ngspice copies of the
+``spurious`` decks of commit 5bb79da (drawn core from its extraction, PD
+low, bias on, full code). With the design's stopper the only peak is near
+3.46 GHz, with a net Q of 57, 66, 64 and 46 at tt, ss_hot, ss_cold and
+ff_cold (96 to 104 before the cascode). With the fault's stopper the
+impedance shows only broad humps near 1.5 to 1.9 GHz (Q 3 to 5) and near
+3.44 GHz (Q 10 to 15, none at ff_cold). Even a stopper of about 1.5 ohm
+(w=200u l=1u) leaves both modes damped at tt, at a Q of 12 near 1.44 GHz
+and 685 near 3.42 GHz. The real part of the impedance is positive at every
+peak. The mode near 1.7 GHz closed through the main device's gate-drain
+capacitance between XOUT and the gate. The cascode puts that drain on its
+own source, about 1/gm from AC ground, so the path that gave the mode its
+negative resistance is gone.
+
+Fix: the stopper is kept, since it costs nothing and damps the 3.46 GHz
+mode further. Its planted fault can no longer fail the stability row, so it
+stays in the project as a listed miss in ``signoff/pending`` and the fault
+check no longer runs it. The core's planted circuit fault is now a slip in
+the cascode's bias (1.13), which fails the negative resistance row.

@@ -55,7 +55,7 @@ xstop   XIN   gate  VSS       rppd  w=4u l=2u b=0
 
 * cascode bias
 * One DAC unit into a replica of the cascode finger on 0.2 V of rppd, so the
-* main device keeps 0.17 to 0.22 V of drain whatever its threshold.
+* main device keeps 0.17 to 0.23 V of drain whatever its threshold.
 xpcas   vcas  mirror VDD VDD sg13_lv_pmos w=8u  l=1u    ng=1
 xrcas   vcas  vcas  rsrc  VSS sg13_lv_nmos w=10u l=0.13u ng=1
 xrsrc   rsrc  VSS   VSS       rppd  w=1u l=20u b=3
@@ -63,7 +63,7 @@ xcvcas  vcas  VDD   cap_cmim w=40u l=40u
 
 * XOUT lift
 * XOUT rests at the main VGS, only 0.19 V at ff, 1.08 V, 85 C. About 4 uA
-* drawn from XIN through the feedback resistor lifts it 0.15 to 0.3 V.
+* drawn from XIN through the feedback resistor lifts it 0.13 to 0.3 V.
 xplift  lift  mirror VDD VDD sg13_lv_pmos w=8u  l=1u    ng=1
 xnlift  lift  lift  VSS   VSS sg13_lv_nmos w=4u  l=1u    ng=1
 xsink   XIN   lift  VSS   VSS sg13_lv_nmos w=1.5u l=1u   ng=1
