@@ -622,6 +622,25 @@ minutes a corner, and the 15-minute aim is missed at tt, ss_cold and
 ff_cold. The matrix solver is not a lever either, since KLU took 4% less
 CPU time than Sparse 1.3 over the first 12 us at tt.
 
+2.23 Calibrate at ff_cold on the schematic cascode
+--------------------------------------------------
+
+The calibrate run of the schematic core at ff_cold (``signoff sim
+signoff/aurvex.toml calibrate --schematic``, commit aaf375b) stopped at
+13.60 us with a time step too small. The stop came at a CLK edge during the
+bit-4 trial, at code 16, while XOUT sat at the bottom of its swing, 2 mV
+below VSS, with both amplifier devices in triode. Plain ngspice copies of
+that run to 13.7 us stopped at the same point with the deck as it is, and
+ran through with ``xtrtol`` at 1, or with abstol 1e-11 and vntol 1e-5. With
+gmin at 1e-11 the full record stopped later, at 15.85 us. The extracted
+core, which every bench simulates, ran the whole record at all four corners
+(``signoff sim signoff/aurvex.toml calibrate``, commit 5bb79da).
+
+Fix: none. The deck is unchanged, and no schematic figure of the cascoded
+core is given at ff_cold. The stop is a hazard of the integration at a
+tolerance of 3, so a later change to the core can bring it back on the
+extracted netlist, where the whole run would then fail and show it.
+
 3 Layout
 ========
 
