@@ -21,8 +21,8 @@ enable-edge runs of the core, detector and comparator at five corners, and a
 copy of the envelope model with the landed and the planned FSM. No whole
 circuit was run in that review, which added findings 21 to 23. Each finding
 is listed below with the test or run that now covers it. Finding 20 is not
-covered yet, the second part of finding 17 waits for the drawn detector,
-and finding 22 waits for the cascoded core, so it is not listed.
+covered yet, and the second part of finding 17 waits for the drawn
+detector.
 
 2 Findings
 ==========
@@ -239,6 +239,26 @@ coverage.
        record); ``held_reset_drive`` (``held_reset`` at ss_cold and
        ff_cold, the corners of the largest drive, with the logic itself
        holding code 32); the held-reset case of ``fsm_bench``.
+   * - 22
+     - Width and channel length do not reach 500 ohm. On the negres deck
+       at ss_hot, amplifiers 640 to 2134 um wide and 0.3 to 1 um long give
+       377 to 428 ohm against 416 ohm. g_o stays at 0.05 to 0.07 of gm,
+       and the extra Cgd sits across XIN and XOUT like C0. A cascode gives
+       488 to 536 ohm, but XOUT rests at the main VGS, 0.33 to 0.41 V at
+       the corners and 0.20 to 0.24 V at the ff, 1.08 V, 85 C crossing, so
+       a fixed 0.6 V cascode bias leaves 14 mV there.
+     - medium
+     - A cascoded amplifier on a 960 um main device at 0.3 um with a
+       480 um cascode. The cascode gate comes from a replica of the
+       cascode finger on 0.2 V of rppd, so the main device keeps 0.17 to
+       0.23 V of drain, and about 4 uA drawn from XIN through the feedback
+       resistor lifts XOUT 0.13 to 0.30 V above XIN. g_o falls to 0.008 to
+       0.016 of gm. Full-scale current unchanged.
+     - ``negative_resistance_stretch`` at every corner and ``negres`` at
+       the crossings (the bench prints the rest levels and g_o);
+       ``dac_headroom`` and the rest of ``calibrate`` at every corner;
+       ``calibrate`` at the ff, 1.08 V, 85 C crossing, outside CI; the
+       ``cascode_bias_resistor`` fault on ``negative_resistance``.
    * - 23
      - The claim that ending the full-code phase at the first trip gives
        heavier loads freeze margin, and that a crystal that never trips
