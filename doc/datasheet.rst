@@ -7,9 +7,9 @@ Aurvex 25 MHz crystal oscillator
 
 Aurvex is a 25 MHz Pierce crystal oscillator IP on IHP SG13G2 for the
 reference clock of an Ethernet or optical-link PHY. It runs on the 1.2 V
-MOS devices from 1.08 to 1.32 V over -40 to 85 C. A common-source NMOS
-amplifier, biased through an rhigh feedback resistor, drives the crystal,
-and a six-bit binary-weighted PMOS current DAC sets its bias current and
+MOS devices from 1.08 to 1.32 V over -40 to 85 C. A cascoded common-source
+NMOS amplifier, biased through an rhigh feedback resistor, drives the
+crystal, and a six-bit binary-weighted PMOS current DAC sets its bias current and
 with it the transconductance. The drive is set once after each enable edge.
 The DAC starts at full code for a fast start, then a search FSM resolves
 the code MSB first against an AC-coupled peak detector and a comparator,
@@ -27,8 +27,8 @@ budgets after calibration.
      - Contents
      - Current at tt
    * - core
-     - NMOS common-source amplifier, rppd gate stopper of about 150 ohm, rhigh feedback resistor, six-bit PMOS current DAC with its IREF mirror and bit drivers
-     - 0.20 mA
+     - NMOS common-source amplifier with an NMOS cascode and the cascode's replica bias, rppd gate stopper of about 150 ohm, rhigh feedback resistor with a 4 uA sink that lifts XOUT above XIN, six-bit PMOS current DAC with its IREF mirror and bit drivers
+     - 0.26 mA
    * - detector
      - cmim coupling from XIN, NMOS source-follower peak detector with cmim hold capacitor, replica follower behind an rhigh-cmim low-pass, IOFS in an rppd offset resistor
      - 0.04 mA
@@ -42,7 +42,7 @@ budgets after calibration.
      - search FSM on a switched supply VDDL behind a PMOS header, always-on release and output isolation
      - a few uA
 
-The core is drawn and measures 51.2 by 220.3 um (11,292 um2). It has zero
+The core is drawn and measures 66.7 by 280.2 um (18,701 um2). It has zero
 DRC errors and an LVS match in ``signoff run signoff/core.toml``. The other
 blocks are schematics.
 

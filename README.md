@@ -2,7 +2,7 @@
 
 Aurvex is a 25 MHz Pierce crystal oscillator IP on IHP SG13G2 for the
 reference clock of an Ethernet or optical-link PHY. It runs on the 1.2 V MOS
-devices from 1.08 to 1.32 V over -40 to 85 C. A common-source NMOS
+devices from 1.08 to 1.32 V over -40 to 85 C. A cascoded common-source NMOS
 amplifier, biased through an rhigh feedback resistor, drives the crystal, and
 a six-bit PMOS current DAC sets its bias current. The drive is set once after
 each enable edge. The DAC starts at full code for a fast start, then a search
@@ -18,12 +18,13 @@ self-biased squaring buffer turns XIN into CLK_OUT. Power-down and an ATE
 bypass, which passes a tester clock forced on XIN, are pins. The search FSM
 runs on its own supply behind a PMOS header, which is off in power-down,
 and a small always-on part releases it and holds its outputs low. The core
-(amplifier, DAC, bias lines, feedback resistor and gate stopper) is drawn.
+(amplifier and cascode with their bias, DAC, bias lines, feedback resistor
+and gate stopper) is drawn.
 
 ```
-  XIN o--+-- gate stopper -- NMOS amplifier --+--o XOUT
-         |        rhigh feedback XOUT to XIN  |
-         |        6-bit PMOS DAC from IREF ---+
+  XIN o--+-- gate stopper -- NMOS amplifier, cascode --+--o XOUT
+         |        rhigh feedback XOUT to XIN           |
+         |        6-bit PMOS DAC from IREF ------------+
          |                  ^ CODE[5:0]
          +-- cmim -- peak follower, hold ---+
          |   replica follower, IOFS offset -+-- comparator --+
