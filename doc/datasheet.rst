@@ -176,21 +176,26 @@ to 100 uW at ss_cold and ff_cold.
      - Settled drive (uW)
      - XIN peak-to-peak (V)
      - Largest drive over four cycles (uW)
+     - Settled drive, earlier core (uW)
    * - tt
-     - 43.4
-     - 0.749
+     - 38.6
+     - 0.665
+     - 38.7
      - 43.4
    * - ss_hot
-     - 41.0
-     - 0.728
+     - 37.6
+     - 0.657
+     - 37.6
      - 41.0
    * - ss_cold
+     - 44.5
+     - 0.716
+     - 44.5
      - 48.7
-     - 0.794
-     - 48.8
    * - ff_cold
-     - 46.5
-     - 0.776
+     - 40.4
+     - 0.676
+     - 40.4
      - 46.5
 
 The settled drive is read over the last microsecond of a 30 us record, and
@@ -198,17 +203,17 @@ the bench fails unless it lies within 1% of the microsecond before. The
 largest drive over any four crystal cycles is taken from the start of the
 bias to the end of the record. At every corner it lies in the last four
 cycles of the record, because the drive rises to its settled value without
-overshoot, so the two agree.
-The figures come from ``signoff sim signoff/aurvex.toml held_reset --corner
-C``, one run for each corner C, on commit 2e8ffab. With the calibrate
-bench's step tolerance, which the bench now sets (``signoff sim
-signoff/aurvex.toml held_reset --corner ss_cold,ff_cold`` on commit
-301cf59), ss_cold reads 48.4 uW and ff_cold 46.2 uW.
+overshoot, so the two agree. The figures of the cascoded core come from
+``signoff sim signoff/aurvex.toml held_reset --corner
+tt,ss_hot,ss_cold,ff_cold`` on commit 6ef8415, at the calibrate bench's
+step tolerance. Those of the earlier core, without the cascode, come from
+one run for each corner on commit 2e8ffab at trtol 1.
 
 The full-scale current of the DAC is bounded by the larger of the search's
 peak drive and this held-reset drive. The larger is the search's peak at
-every corner, 61.7 uW at ss_cold against 48.4 uW held in reset (section
-5.1), so a stronger full code must keep that peak at or under 100 uW.
+every corner (section 5.1), so a stronger full code must keep that peak at
+or under 100 uW. The cascoded core keeps the full-scale current of the
+earlier core.
 
 3.2 Enable and start-up
 -----------------------
@@ -960,10 +965,10 @@ bench is driven by the extracted core. The results are given below.
 ------------------------------------------------
 
 The negative resistance at 25 MHz and full code was swept over the load
-capacitance with the board capacitors scaled in the ratio of 15 pF to
-22 pF, on the extracted core, by ``make datasheet-curves`` on commit
-14a719a. The full table and the method are in the Aurvex datasheet curves,
-section 1. Selected points in ohms are given below.
+capacitance with the board capacitors scaled in the ratio of 15 pF to 22
+pF, on the extracted core, by ``make datasheet-curves`` on commit 774871d,
+on the cascoded core. The full table and the method are in the Aurvex
+datasheet curves, section 1. Selected points in ohms are given below.
 
 .. list-table::
    :header-rows: 1
@@ -974,47 +979,49 @@ section 1. Selected points in ohms are given below.
      - ss_cold
      - ff_cold
    * - 6
-     - 382
-     - 395
-     - 379
-     - 356
+     - 547
+     - 566
+     - 517
+     - 504
    * - 8
-     - 457
-     - 443
-     - 478
-     - 463
+     - 626
+     - 604
+     - 640
+     - 634
    * - 10
-     - 445
-     - 412
-     - 487
-     - 479
+     - 585
+     - 539
+     - 638
+     - 637
    * - 12
-     - 393
-     - 354
-     - 444
-     - 442
+     - 502
+     - 450
+     - 572
+     - 573
    * - 14
-     - 336
-     - 297
-     - 387
-     - 387
+     - 420
+     - 371
+     - 491
+     - 492
    * - 16
-     - 284
-     - 249
-     - 331
-     - 333
+     - 350
+     - 306
+     - 415
+     - 417
    * - 18
-     - 240
-     - 209
-     - 283
-     - 285
+     - 294
+     - 256
+     - 352
+     - 353
 
 .. image:: img/negres_load.png
    :width: 600
 
-The negative resistance peaks at 8 to 9 pF and falls to 209 ohm at 18 pF at
-ss_hot. A crystal for a load above 16 pF has less than five times margin on
-a 50 ohm ESR at the slow and hot corner.
+The negative resistance peaks at 7 to 9 pF and falls to 256 ohm at 18 pF at
+ss_hot, so a crystal for any load from 6 to 18 pF keeps five times margin
+on a 50 ohm ESR at every corner. On the earlier core without the cascode
+(commit 14a719a) ss_hot fell to 209 ohm at 18 pF and lost that margin
+above 16 pF.
 
 6.2 Negative resistance against ESR
 -----------------------------------
@@ -1024,8 +1031,8 @@ margin of 5 is essential and 10 is desirable (Crystal oscillator design,
 slide 'Gate Oscillator Negative Resistance, Rules of Thumb'). The margin at
 the nominal 10 pF load on the extracted core, from ``signoff sim
 signoff/core.toml negres`` run by ``make datasheet-curves`` on commit
-14a719a, is given below for selected ESR values. The full table is in the
-Aurvex datasheet curves, section 2.
+774871d, on the cascoded core, is given below for selected ESR values. The
+full table is in the Aurvex datasheet curves, section 2.
 
 .. list-table::
    :header-rows: 1
@@ -1036,34 +1043,34 @@ Aurvex datasheet curves, section 2.
      - ss_cold
      - ff_cold
    * - 20
-     - 22.2
-     - 20.6
-     - 24.3
-     - 24.0
+     - 29.2
+     - 26.9
+     - 31.9
+     - 31.8
    * - 50
-     - 8.9
-     - 8.2
-     - 9.7
-     - 9.6
+     - 11.7
+     - 10.8
+     - 12.8
+     - 12.7
    * - 80
-     - 5.6
-     - 5.1
-     - 6.1
-     - 6.0
+     - 7.3
+     - 6.7
+     - 8.0
+     - 8.0
    * - 90
-     - 4.9 (below 5)
-     - 4.6 (below 5)
-     - 5.4
-     - 5.3
+     - 6.5
+     - 6.0
+     - 7.1
+     - 7.1
    * - 100
-     - 4.4 (below 5)
-     - 4.1 (below 5)
-     - 4.9 (below 5)
-     - 4.8 (below 5)
+     - 5.8
+     - 5.4
+     - 6.4
+     - 6.4
 
-A crystal of up to 82 ohm ESR keeps a margin of 5 at every corner, and one
-of up to 41 ohm keeps a margin of 10. At the specification's 50 ohm the
-margin is 8.2 or more.
+A crystal of up to 108 ohm ESR keeps a margin of 5 at every corner, and
+one of up to 54 ohm keeps a margin of 10. At the specification's 50 ohm the
+margin is 10.8 or more (8.2 on the earlier core).
 
 6.3 Load range of the calibration
 ---------------------------------

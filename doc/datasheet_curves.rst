@@ -19,12 +19,12 @@ and 12.1 pF, and at 18 pF they are 28.5 pF and 41.7 pF. The figures are taken at
 for every load, because a crystal cut for a given load runs at its nominal
 frequency in that load.
 
-The figures come from the extracted core (capacitance only, the netlist
-with its parallel fingers merged that every whole-circuit bench simulates).
-They were made on commit 14a719a by ``make datasheet-curves``, which runs ``signoff sim
-signoff/aurvex.toml negres_load -j 2 --corner tt,ss_hot,ss_cold,ff_cold
---at load_pf=6,7,8,9,10,11,12,13,14,15,16,17,18``. The resulting
-negative resistance in ohms is given in the table below.
+The figures come from the extracted core (capacitance only, the netlist with its
+parallel fingers merged that every whole-circuit bench simulates). They were
+made on commit 774871d, on the cascoded core, by ``make datasheet-curves``,
+which runs ``signoff sim signoff/aurvex.toml negres_load -j 2 --corner
+tt,ss_hot,ss_cold,ff_cold --at load_pf=6,7,8,9,10,11,12,13,14,15,16,17,18``. The
+resulting negative resistance in ohms is given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -35,70 +35,70 @@ negative resistance in ohms is given in the table below.
      - ss_cold
      - ff_cold
    * - 6
-     - 382
-     - 395
-     - 379
-     - 356
+     - 547
+     - 566
+     - 517
+     - 504
    * - 7
-     - 433
-     - 433
-     - 442
-     - 422
+     - 606
+     - 605
+     - 596
+     - 587
    * - 8
-     - 457
-     - 443
-     - 478
-     - 463
+     - 626
+     - 604
+     - 640
+     - 634
    * - 9
-     - 459
-     - 434
-     - 492
-     - 481
+     - 615
+     - 578
+     - 651
+     - 648
    * - 10
-     - 445
-     - 412
-     - 487
-     - 479
+     - 585
+     - 539
+     - 638
+     - 637
    * - 11
-     - 421
-     - 384
-     - 469
-     - 465
+     - 545
+     - 495
+     - 609
+     - 609
    * - 12
-     - 393
-     - 354
-     - 444
-     - 442
+     - 502
+     - 450
+     - 572
+     - 573
    * - 13
-     - 364
-     - 325
-     - 416
-     - 415
+     - 460
+     - 409
+     - 532
+     - 533
    * - 14
-     - 336
-     - 297
-     - 387
-     - 387
+     - 420
+     - 371
+     - 491
+     - 492
    * - 15
-     - 309
-     - 272
-     - 358
-     - 359
+     - 383
+     - 337
+     - 452
+     - 453
    * - 16
-     - 284
-     - 249
-     - 331
-     - 333
-   * - 17
-     - 261
-     - 228
+     - 350
      - 306
-     - 308
+     - 415
+     - 417
+   * - 17
+     - 320
+     - 279
+     - 382
+     - 384
    * - 18
-     - 240
-     - 209
-     - 283
-     - 285
+     - 294
+     - 256
+     - 352
+     - 353
 
 .. image:: img/negres_load.png
    :width: 600
@@ -107,17 +107,16 @@ The plot is drawn by ``bench/datasheet_curves.py`` from the same runs. The
 dashed line marks 250 ohm, five times the specification's 50 ohm maximum
 ESR.
 
-The negative resistance peaks at 8 to 9 pF. In the closed form
+The negative resistance peaks at 7 to 9 pF. In the closed form
 gm C1 C2 / ((gm C0)^2 + w^2 (C1 C2 + C0 (C1 + C2))^2), the second term of
 the denominator grows with the load, and the negative resistance falls
 roughly with the square of the load above the peak. Below the peak the
-full-code transconductance of 11 to 15 mS exceeds the optimum
+full-code transconductance of 12.7 to 18 mS exceeds the optimum
 w (C1 C2 + C0 (C1 + C2)) / C0, which falls to about 11 mS at 6 pF, so the
-first term takes over. Note that the 250 ohm line is crossed near 16 pF at
-ss_hot and near 17.5 pF at tt, so a crystal with a load above 16 pF has
-less than five times margin on a 50 ohm ESR at the slow and hot corner. The
-10 pF points lie within 1 ohm of the negres bench, which has the same
-board.
+first term takes over. The 250 ohm line is not crossed up to 18 pF, where
+ss_hot reads 256 ohm, so a crystal for any load from 6 to 18 pF has at
+least five times margin on a 50 ohm ESR at every corner. The 10 pF points
+equal the negres bench to the ohm, which has the same board.
 
 2 Negative resistance against ESR
 =================================
@@ -131,10 +130,10 @@ and 10 is desirable, at the worst corner (Crystal oscillator design, slide
 specification asks for five times its 50 ohm maximum ESR.
 
 The table below gives the margin at the nominal 10 pF load, from the
-extracted core. Cells below 5 are marked. The extracted figures come from
+extracted core. No cell falls below 5. The extracted figures come from
 ``signoff sim signoff/core.toml negres -j 2 --corner
 tt,ss_hot,ss_cold,ff_cold``, run by the same ``make datasheet-curves`` on
-commit 14a719a, with the core extracted from ``build/gds/core.gds``
+commit 774871d, with the core extracted from ``build/gds/core.gds``
 (capacitance only) and the board capacitors at 15 pF and 22 pF.
 
 .. list-table::
@@ -146,50 +145,50 @@ commit 14a719a, with the core extracted from ``build/gds/core.gds``
      - ss_cold
      - ff_cold
    * - 20
-     - 22.2
-     - 20.6
-     - 24.3
-     - 24.0
+     - 29.2
+     - 26.9
+     - 31.9
+     - 31.8
    * - 30
-     - 14.8
-     - 13.7
-     - 16.2
-     - 16.0
+     - 19.5
+     - 18.0
+     - 21.3
+     - 21.2
    * - 40
-     - 11.1
-     - 10.3
-     - 12.2
-     - 12.0
+     - 14.6
+     - 13.5
+     - 16.0
+     - 15.9
    * - 50
-     - 8.9
-     - 8.2
-     - 9.7
-     - 9.6
+     - 11.7
+     - 10.8
+     - 12.8
+     - 12.7
    * - 60
-     - 7.4
-     - 6.9
-     - 8.1
-     - 8.0
+     - 9.7
+     - 9.0
+     - 10.6
+     - 10.6
    * - 70
-     - 6.4
-     - 5.9
-     - 7.0
-     - 6.8
+     - 8.4
+     - 7.7
+     - 9.1
+     - 9.1
    * - 80
-     - 5.6
-     - 5.1
-     - 6.1
-     - 6.0
+     - 7.3
+     - 6.7
+     - 8.0
+     - 8.0
    * - 90
-     - 4.9 (below 5)
-     - 4.6 (below 5)
-     - 5.4
-     - 5.3
+     - 6.5
+     - 6.0
+     - 7.1
+     - 7.1
    * - 100
-     - 4.4 (below 5)
-     - 4.1 (below 5)
-     - 4.9 (below 5)
-     - 4.8 (below 5)
+     - 5.8
+     - 5.4
+     - 6.4
+     - 6.4
 
 The largest ESR at which a given margin still holds is the negative
 resistance divided by the margin. It is given below in ohms at the nominal
@@ -205,25 +204,25 @@ drawn core, both on the extracted core.
      - ss_cold
      - ff_cold
    * - 5, load sweep
-     - 89
-     - 82
-     - 97
-     - 96
+     - 117
+     - 108
+     - 128
+     - 127
    * - 5, negres bench
-     - 89
-     - 82
-     - 97
-     - 96
+     - 117
+     - 108
+     - 128
+     - 127
    * - 10, load sweep
-     - 44
-     - 41
-     - 49
-     - 48
+     - 58
+     - 54
+     - 64
+     - 64
    * - 10, negres bench
-     - 44
-     - 41
-     - 49
-     - 48
+     - 58
+     - 54
+     - 64
+     - 64
 
 The negative resistance at the nominal load behind both tables is given
 below in ohms. The load-sweep figures are the 10 pF points of section 1,
@@ -239,19 +238,20 @@ Magic's netlist of every finger, as ``signoff/core.toml`` signs it off.
      - ss_cold
      - ff_cold
    * - load sweep
-     - 445
-     - 412
-     - 487
-     - 479
+     - 585
+     - 539
+     - 638
+     - 637
    * - negres bench
-     - 445
-     - 412
-     - 487
-     - 479
+     - 585
+     - 539
+     - 638
+     - 637
 
-A crystal of up to 82 ohm ESR therefore keeps the essential margin at every
-corner on the extracted core, and one of up to 41 ohm keeps the desirable
-margin.
+A crystal of up to 108 ohm ESR therefore keeps the essential margin at
+every corner on the extracted core, and one of up to 54 ohm keeps the
+desirable margin. The earlier core without the cascode (commit 14a719a)
+gave 82 and 41 ohm.
 
 3 Comparator input offset
 =========================
