@@ -22,16 +22,16 @@ Q 400 and WAIT 9 at Q 50,000. The results are listed in the following table.
 ====== ========= ========= ========== =============== ========== ===============
 Sample Bench (V) Model (V) Code Q 400 Swing Q 400 (V) Code Q 50k Swing Q 50k (V)
 ====== ========= ========= ========== =============== ========== ===============
-1      0.577     0.575     19         0.564           19         0.564
-2      0.581     0.580     19         0.564           19         0.564
-3      0.586     0.585     19         0.564           19         0.564
-4      0.580     0.579     19         0.564           19         0.564
-5      0.576     0.575     19         0.564           19         0.564
-6      0.584     0.583     19         0.564           19         0.564
-7      0.601     0.600     20         0.585           20         0.585
-8      0.577     0.576     19         0.564           19         0.564
-9      0.587     0.585     19         0.564           19         0.564
-10     0.597     0.596     20         0.585           20         0.585
+1      0.577     0.575     21         0.569           21         0.569
+2      0.581     0.580     21         0.569           21         0.569
+3      0.586     0.585     22         0.584           22         0.584
+4      0.580     0.579     21         0.569           21         0.569
+5      0.576     0.575     21         0.569           21         0.569
+6      0.584     0.583     22         0.584           22         0.584
+7      0.601     0.600     23         0.598           23         0.598
+8      0.577     0.576     21         0.569           21         0.569
+9      0.587     0.585     22         0.584           22         0.584
+10     0.597     0.596     23         0.598           23         0.598
 ====== ========= ========= ========== =============== ========== ===============
 
 2 Search time base
@@ -45,22 +45,22 @@ following table, where a freeze is counted from the enable edge.
 ==== =========== ========== ============ =============== ========== ============ ===============
 WAIT Trials (us) Code Q 400 Frozen Q 400 Swing Q 400 (V) Code Q 50k Frozen Q 50k Swing Q 50k (V)
 ==== =========== ========== ============ =============== ========== ============ ===============
-1    26          19         34.8 us      0.564           15         1.084 ms     0.485
-2    52          19         60.8 us      0.564           15         1.110 ms     0.485
-3    104         19         112.8 us     0.564           15         1.162 ms     0.485
-4    208         19         216.8 us     0.564           16         1.266 ms     0.502
-5    416         19         424.8 us     0.564           17         1.474 ms     0.516
-6    832         19         840.8 us     0.564           17         1.890 ms     0.516
-7    1664        19         1672.8 us    0.564           19         2.722 ms     0.564
-8    3328        19         3336.8 us    0.564           19         4.386 ms     0.564
-9    6656        19         6664.8 us    0.564           19         7.714 ms     0.564
-10   13312       19         13320.8 us   0.564           19         14.370 ms    0.564
-11   26624       19         26632.8 us   0.564           19         27.682 ms    0.564
-12   53248       19         53256.8 us   0.564           19         54.306 ms    0.564
+1    26          22         32.8 us      0.584           15         0.815 ms     0.461
+2    52          22         58.8 us      0.584           15         0.841 ms     0.461
+3    104         21         110.8 us     0.569           24         0.893 ms     0.610
+4    208         21         214.8 us     0.569           24         0.997 ms     0.610
+5    416         21         422.8 us     0.569           24         1.205 ms     0.610
+6    832         21         838.8 us     0.569           24         1.621 ms     0.610
+7    1664        21         1670.8 us    0.569           22         2.453 ms     0.584
+8    3328        21         3334.8 us    0.569           22         4.117 ms     0.584
+9    6656        21         6662.8 us    0.569           22         7.445 ms     0.584
+10   13312       21         13318.8 us   0.569           21         14.101 ms    0.569
+11   26624       21         26630.8 us   0.569           21         27.413 ms    0.569
+12   53248       21         53254.8 us   0.569           21         54.037 ms    0.569
 ==== =========== ========== ============ =============== ========== ============ ===============
 
-The frozen code stops changing from WAIT 1 on at Q 400 and
-from WAIT 7 on at Q 50,000, so a larger WAIT only delays
+The frozen code stops changing from WAIT 3 on at Q 400 and
+from WAIT 10 on at Q 50,000, so a larger WAIT only delays
 the freeze.
 
 0 of 44 runs failed.
