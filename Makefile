@@ -218,21 +218,21 @@ model-records:
 
 LIMITS := $(BUILD)/limits
 
-# Each corner's calibrated code (extracted core, clean-clone run of 5d8acd2)
-# at its own corner and at the far end of temperature and supply. Six to ten
-# CPU-minutes a run.
+# Each corner's calibrated code (extracted cascoded core, clean-clone run of
+# 48c2544) at its own corner and at the far end of temperature and supply.
+# Six to ten CPU-minutes a run.
 drift: pex
-	signoff sim signoff/aurvex.toml frozen_code --corner tt --at code=20 \
+	signoff sim signoff/aurvex.toml frozen_code --corner tt --at code=24 \
 	  --out $(LIMITS)/drift_tt_ref
-	signoff sim signoff/aurvex.toml frozen_code -j 2 --corner tt --at code=20 \
+	signoff sim signoff/aurvex.toml frozen_code -j 2 --corner tt --at code=24 \
 	  --at temp=-40,85 --out $(LIMITS)/drift_tt
 	signoff sim signoff/aurvex.toml frozen_code -j 2 --corner ss_hot,ss_cold \
-	  --at code=25 --out $(LIMITS)/drift_code25
+	  --at code=30 --out $(LIMITS)/drift_code30
 	signoff sim signoff/aurvex.toml frozen_code -j 2 --corner ss_hot,ss_cold \
-	  --at code=21 --out $(LIMITS)/drift_code21
-	signoff sim signoff/aurvex.toml frozen_code --corner ff_cold --at code=16 \
+	  --at code=25 --out $(LIMITS)/drift_code25
+	signoff sim signoff/aurvex.toml frozen_code --corner ff_cold --at code=19 \
 	  --out $(LIMITS)/drift_ff_cold
-	signoff sim signoff/aurvex.toml frozen_code -j 2 --corner ff_cold --at code=16 \
+	signoff sim signoff/aurvex.toml frozen_code -j 2 --corner ff_cold --at code=19 \
 	  --at temp=85 --at vdd=1.32,1.08 --out $(LIMITS)/drift_ff_hot
 	python3 bench/limits_tables.py drift $(LIMITS)/drift_*
 

@@ -19,8 +19,9 @@ class MeasureError(Exception):
 # Bench crystal
 # ---------------------------------------------------------------------------
 
-PERIOD = 40e-9
-ESR    = 50.0
+PERIOD         = 40e-9
+ESR            = 50.0
+SWING_START_PP = 0.1
 
 
 # ---------------------------------------------------------------------------
@@ -306,6 +307,11 @@ def report_calibrate(data, vdd, enable, settle):
     supply = column(data, "i(vdd)")
     late = stop - 1e-6
     drive, centre = peak_drive(time, motional, enable)
+
+    # XOUT rises near VDD for 1 to 2 us after the enable edge while the
+    # amplifier's gate charges, before any swing. The search headroom is
+    # read once XIN swings 0.1 V peak-to-peak.
+    swing = first_time_pp_above(time, xin, SWING_START_PP, PERIOD, enable)
     return {
         "xin_pp_v": peak_to_peak(time, xin, late, stop),
         "drive_uw": drive_level(time, motional, late, stop) * 1e6,
@@ -317,7 +323,7 @@ def report_calibrate(data, vdd, enable, settle):
         "peak_drive_uw": drive * 1e6,
         "peak_drive_us": (centre - enable) * 1e6,
         "dac_headroom_v": dac_headroom(time, xout, vdd, late, stop),
-        "dac_headroom_search_v": dac_headroom(time, xout, vdd, enable, stop),
+        "dac_headroom_search_v": dac_headroom(time, xout, vdd, swing, stop),
     }
 
 

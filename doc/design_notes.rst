@@ -641,6 +641,20 @@ core is given at ff_cold. The stop is a hazard of the integration at a
 tolerance of 3, so a later change to the core can bring it back on the
 extracted netlist, where the whole run would then fail and show it.
 
+2.24 DAC headroom read during the bias transient
+------------------------------------------------
+
+The first ``dac_headroom`` figure took the highest XOUT from the enable
+edge to the end of the calibrate record and read 0.003 to 0.070 V at the
+four corners, against 0.15 V (clean-clone run of ``.ci/run`` on commit
+48c2544). Every minimum lay within 2 us of the enable edge, where XOUT
+rises toward VDD while the amplifier's gate and the cascode gate charge,
+before any swing. From the time XIN first swings 0.1 V peak-to-peak (2.8
+to 4.0 us after the enable edge) the same records give 0.28 to 0.59 V,
+smallest at ss_cold during full code (``bench/measure.py`` rerun on that
+run's waveforms). Fix: the figure is read from that time on, so it judges
+the top of the swing as intended.
+
 3 Layout
 ========
 

@@ -255,6 +255,27 @@ def test_dac_headroom_takes_the_highest_xout(early, late):
         1.08 - 0.5 - late, abs=2e-3)
 
 
+def test_search_headroom_skips_the_bias_transient():
+    enable, stop = 1e-6, 11e-6
+    levels = [(0.0, 0.0), (enable + 1e-6, 1e-3), (7e-6, 2e-3), (8e-6, 1e-3)]
+    time, current = uneven_sine_burst(levels, stop)
+    clock = square(0.5)
+    data = {
+        "time": time,
+        "v(xin)": [0.3 + 200 * i for i in current],
+        # XOUT at 1.15 V before XIN swings, then swinging around 0.5 V
+        "v(xout)": [1.15 if enable <= t < enable + 1e-6 else 0.5 - 150 * i
+                    for t, i in zip(time, current)],
+        "v(clk_out)": [clock(t) for t in time],
+        "v(ready)": [1.2 if t >= 5e-6 else 0.0 for t in time],
+        "i(v.xxtal.vsense)": current,
+        "i(vdd)": [-0.3e-3 for _ in time],
+        "code": [63 if t < 3e-6 else 32 for t in time],
+    }
+    figures = measure.report_calibrate(data, 1.2, enable, 9e-6)
+    assert figures["dac_headroom_search_v"] == pytest.approx(1.2 - 0.8, abs=2e-3)
+
+
 def test_dac_headroom_outside_record_fails():
     time, values = sampled(sine(0.2), 1e-6)
     with pytest.raises(measure.MeasureError):
