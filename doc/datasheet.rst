@@ -483,16 +483,21 @@ pad in each pin. Every result is given at the corners listed below.
 5.1 Results at every corner
 ---------------------------
 
-The extracted figures come from the clean-clone run of ``.ci/run`` on
-commit 06eba6a (SIGNOFF PASS for the drawn core, SIGNOFF OPEN for the
-oscillator with 34 of 35 items met and the FSM bench's landing misses
-open), in which every bench simulates the drawn core from its extraction
-(capacitance only, with its parallel fingers merged by ``make pex``) and
-the other analog blocks from their schematics, and the calibrate bench
-runs at a step tolerance of 3; the extracted negative resistance comes from
-``signoff run signoff/core.toml`` in the same run, on Magic's netlist of
-every finger. The schematic figures come from the clean-clone run on
-commit 9a17530, in which every analog block was simulated from its
+The extracted figures of the cascoded core come from the clean-clone run
+of ``.ci/run`` on commit 48c2544 (SIGNOFF PASS for the drawn core, every
+planted fault caught), in which every bench simulates the drawn core from
+its extraction (capacitance only, with its parallel fingers merged by
+``make pex``) and the other analog blocks from their schematics, and the
+calibrate bench runs at a step tolerance of 3. That run's ``dac_headroom``
+row read the bias transient after the enable edge and failed (Aurvex design
+failures and fixes, section 2.24), so the headroom below comes from
+``bench/measure.py`` rerun on that run's waveforms as the figure now
+stands. The figures of the earlier core, without the cascode, come from
+the clean-clone run on commit 06eba6a with the same search and benches.
+In both, the extracted negative resistance comes from ``signoff run
+signoff/core.toml`` in the same run, on Magic's netlist of
+every finger. The schematic figures of the earlier core come from the
+clean-clone run on commit 9a17530, in which every analog block was simulated from its
 schematic, with the search, the bit drivers and the benches of that commit
 (full code held for at least 1.5 N, the calibrate bench at trtol 1, the
 stability bench by Gear over 6 us, the threshold at codes 32, 48 and 63,
@@ -519,13 +524,20 @@ margin of the first trip after the enable edge are explained in sections
    * - Negative resistance at 25 MHz, full code (ohm)
      - 250 min, 500 stretch
      - extracted
+     - 585
+     - 539
+     - 638
+     - 637
+   * -
+     -
+     - extracted, earlier core
      - 444
      - 412
      - 486
      - 479
-   * - 
+   * -
      -
-     - schematic
+     - schematic, earlier core
      - 449
      - 416
      - 490
@@ -533,27 +545,41 @@ margin of the first trip after the enable edge are explained in sections
    * - XIN peak-to-peak 120 us after enable, Q 400 (V)
      - 0.4 to 0.7
      - extracted
+     - 0.569
+     - 0.633
+     - 0.628
+     - 0.514
+   * -
+     -
+     - extracted, earlier core
      - 0.562
      - 0.623
      - 0.621
      - 0.511
-   * - 
+   * -
      -
-     - schematic
+     - schematic, earlier core
      - 0.567
      - 0.612
      - 0.608
      - 0.516
    * - Frozen code
-     - 
+     -
      - extracted
+     - 24
+     - 30
+     - 25
+     - 19
+   * -
+     -
+     - extracted, earlier core
      - 20
      - 25
      - 21
      - 16
-   * - 
+   * -
      -
-     - schematic
+     - schematic, earlier core
      - 20
      - 24
      - 20
@@ -561,13 +587,20 @@ margin of the first trip after the enable edge are explained in sections
    * - Crystal drive level, Q 400 (uW)
      - 100 max
      - extracted
+     - 28.2
+     - 34.7
+     - 34.3
+     - 23.3
+   * -
+     -
+     - extracted, earlier core
      - 24.5
      - 30.2
      - 30.1
      - 20.4
-   * - 
+   * -
      -
-     - schematic
+     - schematic, earlier core
      - 24.8
      - 28.9
      - 28.7
@@ -575,13 +608,34 @@ margin of the first trip after the enable edge are explained in sections
    * - Peak crystal drive over four cycles after enable, Q 400 (uW)
      - 100 max
      - extracted
+     - 59.1
+     - 64.6
+     - 69.3
+     - 58.8
+   * -
+     -
+     - extracted, earlier core
      - 56.2
      - 58.8
      - 61.7
      - 53.3
+   * - DAC headroom at the top of XOUT from the start of the swing (V)
+     - 0.15 min
+     - extracted
+     - 0.49
+     - 0.39
+     - 0.28
+     - 0.59
    * - Peak crystal drive, time after enable (us)
      -
      - extracted
+     - 6.6
+     - 8.1
+     - 8.1
+     - 6.1
+   * -
+     -
+     - extracted, earlier core
      - 10.1
      - 10.6
      - 9.1
@@ -589,6 +643,13 @@ margin of the first trip after the enable edge are explained in sections
    * - End of full code after enable, Q 400 (us)
      -
      - extracted
+     - 6.6
+     - 8.1
+     - 8.1
+     - 6.1
+   * -
+     -
+     - extracted, earlier core
      - 10.1
      - 10.6
      - 9.1
@@ -598,18 +659,32 @@ margin of the first trip after the enable edge are explained in sections
      - extracted
      -
      -
+     - 44.5
+     - 40.4
+   * -
+     -
+     - extracted, earlier core
+     -
+     -
      - 48.4
      - 46.2
    * - Output duty cycle (%)
      - 45 to 55
      - extracted
+     - 51.4
+     - 51.3
+     - 51.5
+     - 51.5
+   * -
+     -
+     - extracted, earlier core
      - 51.3
      - 51.2
      - 51.4
      - 51.4
-   * - 
+   * -
      -
-     - schematic
+     - schematic, earlier core
      - 51.3
      - 51.2
      - 51.4
@@ -617,13 +692,20 @@ margin of the first trip after the enable edge are explained in sections
    * - Code frozen after enable, Q 400 (us)
      - 70 max
      - extracted
+     - 58.6
+     - 60.1
+     - 60.1
+     - 58.1
+   * -
+     -
+     - extracted, earlier core
      - 62.1
      - 62.6
      - 61.1
      - 60.1
-   * - 
+   * -
      -
-     - schematic
+     - schematic, earlier core
      - 64.6
      - 64.6
      - 64.6
@@ -631,13 +713,20 @@ margin of the first trip after the enable edge are explained in sections
    * - CLK_OUT frequency after calibration (MHz)
      - 24.9 to 25.1
      - extracted
+     - 24.963
+     - 24.962
+     - 24.967
+     - 24.965
+   * -
+     -
+     - extracted, earlier core
      - 24.978
      - 24.978
      - 24.980
      - 24.979
-   * - 
+   * -
      -
-     - schematic
+     - schematic, earlier core
      - 24.983
      - 24.982
      - 24.984
@@ -645,13 +734,20 @@ margin of the first trip after the enable edge are explained in sections
    * - Supply current after calibration (mA)
      - 0.9 max, tt only
      - extracted
+     - 0.344
+     -
+     -
+     -
+   * -
+     -
+     - extracted, earlier core
      - 0.275
      -
      -
      -
-   * - 
+   * -
      -
-     - schematic
+     - schematic, earlier core
      - 0.275
      -
      -
@@ -659,13 +755,20 @@ margin of the first trip after the enable edge are explained in sections
    * - XIN peak-to-peak, motional arm removed (mV)
      - 10 max
      - extracted
+     - 0.0035
+     - 0.016
+     - 0.18
+     - 0.0009
+   * -
+     -
+     - extracted, earlier core
      - 0.17
      - 0.38
      - 1.63
      - 0.04
-   * - 
+   * -
      -
-     - schematic
+     - schematic, earlier core
      - 0.0002
      - 0.0008
      - 0.0081
@@ -673,13 +776,20 @@ margin of the first trip after the enable edge are explained in sections
    * - Enable to XIN at 0.7 V peak-to-peak (us)
      - 12 max
      - extracted
+     - 5.49
+     - 6.24
+     - 6.34
+     - 5.16
+   * -
+     -
+     - extracted, earlier core
      - 8.78
      - 8.62
      - 7.38
      - 7.20
-   * - 
+   * -
      -
-     - schematic
+     - schematic, earlier core
      - 8.36
      - 8.64
      - 7.36
@@ -687,13 +797,20 @@ margin of the first trip after the enable edge are explained in sections
    * - Enable to CLK_OUT at the crystal frequency (us)
      - 15 max
      - extracted
+     - 0.84
+     - 1.05
+     - 1.72
+     - 0.67
+   * -
+     -
+     - extracted, earlier core
      - 1.53
      - 1.75
      - 2.07
      - 0.99
-   * - 
+   * -
      -
-     - schematic
+     - schematic, earlier core
      - 1.48
      - 1.77
      - 2.05
@@ -701,6 +818,13 @@ margin of the first trip after the enable edge are explained in sections
    * - First-trip margin over the comparator false high (us)
      - 0.25 min
      - extracted
+     - 0.89
+     - 1.34
+     - 0.69
+     - 0.96
+   * -
+     -
+     - extracted, earlier core
      - 0.88
      - 0.85
      - 0.56
@@ -711,10 +835,17 @@ margin of the first trip after the enable edge are explained in sections
      -
      -
      -
-     - 0.312
-   * - 
+     - 0.315
+   * -
      -
-     - schematic
+     - extracted, earlier core
+     -
+     -
+     -
+     - 0.312
+   * -
+     -
+     - schematic, earlier core
      -
      -
      -
@@ -722,13 +853,20 @@ margin of the first trip after the enable edge are explained in sections
    * - Bypass duty cycle (%)
      - 45 to 55
      - extracted
+     - 49.7
+     - 49.6
+     - 49.4
+     - 49.7
+   * -
+     -
+     - extracted, earlier core
      - 49.6
      - 49.6
      - 49.3
      - 49.7
-   * - 
+   * -
      -
-     - schematic
+     - schematic, earlier core
      - 49.6
      - 49.6
      - 49.3
@@ -740,9 +878,16 @@ margin of the first trip after the enable edge are explained in sections
      - below 0.001
      - below 0.001
      - below 0.001
-   * - 
+   * -
      -
-     - schematic
+     - extracted, earlier core
+     - below 0.001
+     - below 0.001
+     - below 0.001
+     - below 0.001
+   * -
+     -
+     - schematic, earlier core
      - below 0.001
      - below 0.001
      - below 0.001
@@ -750,13 +895,20 @@ margin of the first trip after the enable edge are explained in sections
    * - Bypass static current (uA)
      - 5 max
      - extracted
+     - 0.003
+     - 0.010
+     - 0.0001
+     - 0.004
+   * -
+     -
+     - extracted, earlier core
      - 0.004
      - 0.011
      - 0.0002
      - 0.004
-   * - 
+   * -
      -
-     - schematic
+     - schematic, earlier core
      - 0.004
      - 0.011
      - 0.0002
@@ -764,29 +916,39 @@ margin of the first trip after the enable edge are explained in sections
    * - Detector threshold, code 32 (V)
      - 0.47 to 0.67
      - extracted
+     - 0.578
+     - 0.630
+     - 0.630
+     - 0.527
+   * -
+     -
+     - extracted, earlier core
      - 0.584
      - 0.634
      - 0.641
      - 0.530
    * - Detector threshold, codes 32, 48 and 63 (V)
      -
-     - schematic
+     - schematic, earlier core
      - 0.584 to 0.596
      - 0.635 to 0.653
      - 0.642 to 0.651
      - 0.532 to 0.537
 
-The negative resistance meets the 250 ohm row at every corner and misses
-the 500 ohm stretch row, by 88 ohm at ss_hot on the extracted core. The
-calibrated codes lie between 16 and 25. Against the schematic, run on the
-earlier search, the extracted core moves the calibrated XIN swing by 13 mV
-at most (ss_cold, and at ss_hot and ss_cold the search froze one code
-higher) and the start-up
-time by 0.42 us at most (tt). The crystal drive peaks at the end of full
-code, at 61.7 uW at ss_cold, 38% under the crystal's rating. The stability bench
-integrates by the trapezoidal method, which does not damp a growing package
-mode, and reads 1.63 mV at most, what is left of the bias settling 2 us
-after the enable edge.
+The negative resistance meets the 250 ohm row and the 500 ohm stretch row
+at every corner on the extracted core, by 39 ohm at ss_hot. The cascode
+raised it by 127 to 158 ohm over the earlier core (Aurvex design failures
+and fixes, section 1.13). The calibrated codes lie between 19 and 30,
+three to five codes above the earlier core's, and the calibrated swing
+moved by 10 mV at most. Full code now ends 1.0 to 3.5 us earlier, because
+XIN reaches the threshold sooner, so the code freezes 1.0 to 3.5 us
+earlier and the start-up to 0.7 V peak-to-peak takes 5.2 to 6.3 us. The
+crystal drive peaks at the end of full code, at 69.3 uW at ss_cold, 31%
+under the crystal's rating. The stability bench integrates by the
+trapezoidal method, which does not damp a growing package mode, and reads
+0.18 mV at most, what is left of the bias settling 2 us after the enable
+edge. The DAC keeps at least 0.28 V at the top of the XOUT swing, at
+ss_cold during full code.
 
 5.2 Model
 ---------
