@@ -956,54 +956,97 @@ ss_cold during full code.
 The real-number model takes its drive table, detector curve and enable
 kick from block runs on the transistors at the same corner and runs the
 product's search logic in closed loop. Its figures below come from the
-model and model_q50k benches of the CI run on commit 06eba6a. The
-agreement compares the settled XIN of the model with a 30 us transistor run
-of the analog top (extracted core, other blocks from their schematics) at
-the code that the model froze, from the same full-code start.
+model and model_q50k benches of the CI run on commit 48c2544 (cascoded
+core), and those of the earlier core from the CI run on commit 06eba6a.
+The agreement compares the settled XIN of the model with a 30 us
+transistor run of the analog top (extracted core, other blocks from their
+schematics) at the code that the model froze, from the same full-code
+start.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Limit
+     - Core
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
    * - Settled XIN, model against transistors, Q 400 (%)
      - 10 max
+     - cascoded
+     - 7.6
+     - 6.1
+     - 4.6
+     - 5.6
+   * -
+     -
+     - earlier
      - 3.9
      - 4.6
      - 0.6
      - 2.6
    * - Code frozen by the model, Q 400, WAIT 2
      -
+     - cascoded
+     - 22
+     - 28
+     - 23
+     - 17
+   * -
+     -
+     - earlier
      - 19
      - 24
      - 21
      - 15
    * - XIN to 90% of its settled swing at full code, Q 50,000 (ms)
      - 2 max, stretch
+     - cascoded
+     - 1.29
+     - 1.39
+     - 1.29
+     - 1.23
+   * -
+     -
+     - earlier
      - 1.83
      - 1.86
      - 1.53
      - 1.80
    * - Calibrated XIN, Q 50,000, WAIT 9 (V)
      - 0.4 to 0.7
+     - cascoded
+     - 0.584
+     - 0.644
+     - 0.631
+     - 0.512
+   * -
+     -
+     - earlier
      - 0.564
      - 0.635
      - 0.624
      - 0.504
 
-The model ends full code 8.75 to 10.25 us after the enable edge and
-freezes at 59.8 to 61.3 us at Q 400 in the same run, and at tt it freezes
-the Q 50,000 crystal after 7.71 ms (``signoff sim signoff/aurvex.toml
-model_q50k --corner tt`` on commit 8bebad7).
+On the cascoded core the model ends full code 7.25 to 8.75 us after the
+enable edge and freezes at 58.3 to 59.8 us at Q 400, and at tt it freezes
+the Q 50,000 crystal after 7.445 ms, in the same run. It freezes two codes
+below the transistors at every corner, so its error grew from 0.6 to 4.6%
+to 4.6 to 7.6%. A copy of the model bench with each drive level held 2 us
+instead of 0.5 us read 5.3% at tt and still froze code 22 (``signoff sim
+signoff/aurvex.toml model --corner tt`` on commit fd74b42 with that one
+constant changed, outside CI), so part of the error is the bias of XIN and
+XOUT, which settles through the feedback resistor in about 2.7 us, read
+before it has settled. The bench keeps 0.5 us, because 2 us adds about
+3 CPU-minutes a corner.
 
 The calibrated swing over the spread of mismatch thresholds and over WAIT
-from 1 to 12 is recorded from the model in Model records, sections 1 and 2. At
-Q 50,000 the code stops changing from WAIT 7 on, and shorter time bases
-freeze codes 15 to 17 at 0.49 to 0.52 V peak-to-peak.
+from 1 to 12 is recorded from the model in Model records, sections 1 and 2,
+on the parameters of the cascoded core at tt. At Q 50,000 the code stops
+changing from WAIT 10 on, and shorter time bases freeze codes 15 to 24 at
+0.46 to 0.61 V peak-to-peak.
 
 5.3 Search logic
 ----------------
