@@ -230,10 +230,10 @@ code.
 The start-up of XIN at full code is shown below at the four corners, as its
 range over each 40 ns cycle, with the time at which it reaches 0.7 V
 peak-to-peak marked. The curves come from the startup runs of the
-clean-clone run of ``.ci/run`` on commit 06eba6a, plotted by ``make
-datasheet-plots RUN=build/signoff/aurvex``, with the core simulated from
-its extracted layout (capacitance only) and the other blocks from their
-schematics.
+clean-clone run of ``.ci/run`` on commit 48c2544 (cascoded core), plotted
+by ``make datasheet-plots RUN=build/signoff/aurvex``, with the core
+simulated from its extracted layout (capacitance only) and the other blocks
+from their schematics.
 
 .. image:: img/startup_corners.png
    :width: 600
@@ -261,23 +261,24 @@ below, from the same startup bench at full code.
      - ff_cold
    * - End of the false high after enable (us)
      -
-     - 0.620
-     - 0.652
-     - 0.940
-     - 0.546
+     - 0.608
+     - 0.165
+     - 0.810
+     - 0.540
    * - Margin of the two-sample rule (us)
      - 0.25 min
-     - 0.880
-     - 0.848
-     - 0.560
-     - 0.954
+     - 0.892
+     - 1.335
+     - 0.690
+     - 0.960
 
-The figures come from ``signoff sim signoff/aurvex.toml startup -j 1
---corner tt,ss_hot,ss_cold,ff_cold`` on commit 2e8ffab, with the core
-simulated from its extracted layout (capacitance only) and the other blocks
-from their schematics. The start-up figures of that run equal those of
-section 5.1. The margin is smallest at ss_cold, where the false high lasts
-longest.
+The figures come from the startup bench of the clean-clone run of
+``.ci/run`` on commit 48c2544, with the cascoded core simulated from its
+extracted layout (capacitance only) and the other blocks from their
+schematics. The margin is smallest at ss_cold, where the false high lasts
+longest. On the earlier core the false high ended 0.546 to 0.940 us after
+the enable edge and the margin was 0.560 to 0.954 us (``signoff sim
+signoff/aurvex.toml startup`` on commit 2e8ffab).
 
 3.3 Search
 ----------
@@ -290,7 +291,7 @@ the threshold and is cleared when XIN is above it.
 
 The full-code phase ends at the comparator's first trip, once it has been
 read high on two synchronised samples in a row. The comparator reads a
-false high after the enable edge that ends 0.55 to 0.94 us after PD falls,
+false high after the enable edge that ends 0.17 to 0.81 us after PD falls,
 while the first synchronised sample can come 1.02 us after PD falls, so one
 sample is not taken as a trip. Full code ends two CLK edges after the
 second sample, 1.5 to 2 us after the comparator first reads high. A slow
@@ -310,7 +311,7 @@ given below.
      - At N = 16
    * - full code
      - until two high samples in a row
-     - 8.1 to 10.6 us after the enable edge on transistors
+     - 6.1 to 8.1 us after the enable edge on transistors
    * - bit 5, trial code 32
      - 0.5 N
      - 8 cycles
@@ -330,20 +331,20 @@ given below.
      - 6.5 N
      - 104 cycles, 52 us
 
-The calibration at tt is shown below. It comes from the calibrate bench
-(Q 400, WAIT 2, enable edge at 1 us) in the clean-clone run of ``.ci/run``
-on commit 06eba6a, plotted by ``make datasheet-plots
-RUN=build/signoff/aurvex``, with the core simulated from its extracted
-layout (capacitance only) and the other blocks from their schematics. The
-same deck run by ``signoff sim`` on commit b40be6d gave the same figures. At tt full
-code ends 10.1 us after the enable edge, two samples after XIN passes the
-threshold, and the crystal drive peaks there at 56.2 uW, against 24.5 uW
-after the freeze and the crystal's rating of 100 uW. Full code ends 8.1 to
-10.6 us after the enable edge at the four corners, and the search peaks at
-53.3 to 61.7 uW (section 5.1). On the earlier search, which held full code
-for at least 1.5 N, XIN grew to 1.02 V peak-to-peak before the first trial
-and the drive peaked at 73.7 to 87.7 uW. The supply current is drawn as its
-mean over each cycle.
+The calibration at tt is shown below. It comes from the calibrate bench (Q
+400, WAIT 2, enable edge at 1 us) in the clean-clone run of ``.ci/run`` on
+commit 48c2544, plotted by ``make datasheet-plots
+RUN=build/signoff/aurvex``, with the cascoded core simulated from its
+extracted layout (capacitance only) and the other blocks from their
+schematics. At tt full code ends 6.6 us after the enable edge, two samples
+after XIN passes the threshold, and the crystal drive peaks there at 59.1
+uW, against 28.2 uW after the freeze and the crystal's rating of 100 uW.
+Full code ends 6.1 to 8.1 us after the enable edge at the four corners, and
+the search peaks at 58.8 to 69.3 uW (section 5.1), against 8.1 to 10.6 us
+and 53.3 to 61.7 uW on the earlier core. On the earlier search, which held
+full code for at least 1.5 N, XIN grew to 1.02 V peak-to-peak before the
+first trial and the drive peaked at 73.7 to 87.7 uW. The supply current is
+drawn as its mean over each cycle.
 
 .. image:: img/calibrate_tt.png
    :width: 600
@@ -355,9 +356,9 @@ drive table of the extracted core. A target code t places the threshold
 midway between the settled swings of codes t and t + 1, and the search
 lands when the settled swing of the frozen code lies within -0.085 to
 +0.03 V of the threshold. Codes 1 and 2 do not start the crystal at tt. The
-targets that land and miss at each WAIT are listed below (``signoff sim
-signoff/aurvex.toml fsm_bench --out build/a_fsm_bench`` on commit 119458b,
-from the model).
+targets that land and miss at each WAIT are listed below, from the model
+on the drive table of the cascoded core (the FSM bench of the clean-clone
+run of ``.ci/run`` on commit 48c2544).
 
 .. list-table::
    :header-rows: 1
@@ -369,32 +370,32 @@ from the model).
      - Error (V)
    * - 1
      - Q 400
-     - 1, 2, 7 to 9, 11, 14 to 24, 26 to 35, 49 to 52, 54, 55, 57 to 62
-     - 3 to 6, 10, 12, 13, 25, 36 to 48, 53, 56
-     - -0.2546 to +0.0408
+     - 1 to 3, 7 to 9, 11, 13 to 23, 25 to 37, 51, 52, 54, 55, 57 to 62
+     - 4 to 6, 10, 12, 24, 38 to 50, 53, 56
+     - -0.2425 to +0.0384
    * - 2
      - Q 400
-     - 1 to 3, 5 to 35, 41 to 62
-     - 4, 36 to 40
-     - -0.1341 to +0.0179
+     - 1 to 3, 5 to 37, 41 to 62
+     - 4, 38 to 40
+     - -0.1390 to +0.0195
    * - 3
      - Q 400
      - 1 to 62
      - none
-     - -0.0413 to -0.0045
+     - -0.0548 to -0.0036
    * - 9
      - Q 50,000
      - 3, 8, 16, 19, 20, 24, 32, 48, 62 (the targets run)
      - none
-     - -0.0389 to +0.0052
+     - -0.0548 to +0.0048
 
 Targets 30 to 40 freeze at code 31 at WAIT 2, and targets 31 to 33 at
 WAIT 3, because the bit-5 trial is judged 0.5 N after the fall from full
-code, while the envelope still lies above thresholds of up to 0.90 V at
-WAIT 2. Targets 36 to 40 lie outside the window. Full code now ends near
+code, while the envelope still lies above thresholds of up to 0.81 V at
+WAIT 2. Targets 38 to 40 lie outside the window. Full code now ends near
 the threshold instead of after 1.5 N at its higher swing, so the envelope
 has less to fall before that trial. At WAIT 1, N is shorter than tau0 of a
-Q 400 crystal, and target 25 of the calibrated range misses.
+Q 400 crystal, and target 24 of the calibrated range misses.
 
 3.4 Freeze
 ----------
@@ -402,24 +403,23 @@ Q 400 crystal, and target 25 of the calibrated range misses.
 The code freezes 6.5 N after full code ends, so the freeze time is the
 first trip plus two synchronised samples plus 6.5 N. At N = 16 and a 2 MHz
 CLK the trials take 104 cycles or 52 us, and with the specified crystal at
-WAIT 2 the code freezes 60.1 to 62.6 us after the enable edge at the four
+WAIT 2 the code freezes 58.1 to 60.1 us after the enable edge at the four
 corners (section 3.3). The 70 us freeze limit
 holds while full code ends within 18 us of the enable edge, which sets the
 load range of section 6.3 (up to 18 pF at tt and 15 pF at ss_hot). READY
 is then asserted, CODE[5:0] shows the frozen code, and
 the search clock is gated off. The calibrated XIN swing must lie in 0.4 to
-0.7 V peak-to-peak, and the frozen codes lie between 16 and 25 at the four
+0.7 V peak-to-peak, and the frozen codes lie between 19 and 30 at the four
 corners on the extracted core (section 5.1). A crystal of Q 50,000 needs a
 longer time base (WAIT = 9, N = 2048), and the model at tt freezes it after
-7.71 ms (``signoff sim signoff/aurvex.toml model_q50k --corner tt`` on
-commit 8bebad7). A crystal that never trips holds full code with READY
+7.445 ms (section 5.2). A crystal that never trips holds full code with READY
 low, however long the wait.
 
 The frozen code is resolved to within the landing window for targets 1 to
-3, 5 to 35 and 41 to 62 at WAIT 2, and 1 to 62 at WAIT 3, at tt with the
+3, 5 to 37 and 41 to 62 at WAIT 2, and 1 to 62 at WAIT 3, at tt with the
 Q 400 bench crystal (section 3.3). Both ranges hold the calibrated codes of
 every corner. At WAIT 1 the resolved targets are broken up and miss code
-25, so WAIT 1 does not resolve the calibrated range of a Q 400 crystal and
+24, so WAIT 1 does not resolve the calibrated range of a Q 400 crystal and
 WAIT 2 or more is needed. The nine targets run at WAIT 9 with the Q 50,000
 crystal all land.
 
@@ -1038,9 +1038,9 @@ to 4.6 to 7.6%. A copy of the model bench with each drive level held 2 us
 instead of 0.5 us read 5.3% at tt and still froze code 22 (``signoff sim
 signoff/aurvex.toml model --corner tt`` on commit fd74b42 with that one
 constant changed, outside CI), so part of the error is the bias of XIN and
-XOUT, which settles through the feedback resistor in about 2.7 us, read
-before it has settled. The bench keeps 0.5 us, because 2 us adds about
-3 CPU-minutes a corner.
+XOUT, which settles with a time constant of about 2.7 us (65 kohm of
+feedback resistor against 41 pF), read before it has settled. The bench
+keeps 0.5 us, because 2 us adds about 3 CPU-minutes a corner.
 
 The calibrated swing over the spread of mismatch thresholds and over WAIT
 from 1 to 12 is recorded from the model in Model records, sections 1 and 2,
