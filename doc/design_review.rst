@@ -176,10 +176,14 @@ coverage.
      - high
      - The bench integrates by the trapezoidal method and reads XIN from 3
        to 4 us. A planted fault enters the gate stopper 16 um wide (37
-       instead of 147 ohm) in schematic and layout. It oscillates at every
+       instead of 147 ohm) in schematic and layout. It oscillated at every
        corner on the new bench and read the clean figures on the old one.
-     - ``stability`` at every corner; the ``gate_stopper_width`` fault;
-       Aurvex design failures and fixes, sections 5.2 to 5.4.
+       On the cascoded core every package mode is damped with that
+       stopper, so the fault is no longer caught and stands as a listed
+       miss in ``signoff/pending``.
+     - ``stability`` at every corner; Aurvex design failures and fixes,
+       sections 5.2 to 5.4 and 5.6 (AC search of the modes on the
+       cascoded core).
    * - 17
      - Without the enable NAND in the bit drivers the logic rows of the
        core are shorter, and the planted fault that drew the logic NMOS row
