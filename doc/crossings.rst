@@ -52,9 +52,9 @@ each corner, because the supply alone does not decide its worst case.
 
 The figures below come from one run of ``signoff run
 crossings/aurvex_crossings.toml -j 2 --out build/limits/crossings`` on
-commit b99b355, which ended in SIGNOFF PASS with 9 of 9 specification
-items met. They are judged against the same limits as the rows of
-``signoff/aurvex.toml``.
+commit a38c599, with the cascoded core from its extraction, which ended in
+SIGNOFF PASS with 9 of 9 specification items met. They are judged against
+the same limits as the rows of ``signoff/aurvex.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -67,40 +67,40 @@ items met. They are judged against the same limits as the rows of
      - ff_wcs
    * - Negative resistance at -40 C (ohm)
      - 250 min
-     - 484
-     - 475
-     - 480
-     - 487
+     - 634
+     - 629
+     - 627
+     - 651
    * - Negative resistance at 85 C (ohm)
      - 250 min
-     - 409
-     - 399
-     - 406
-     - 408
+     - 534
+     - 521
+     - 526
+     - 543
    * - XIN peak-to-peak, motional arm removed (mV)
      - 10 max
-     - 0.62
-     - 0.0055
-     - 0.0050
-     - 0.73
+     - 0.096
+     - 0.0001
+     - 0.0006
+     - 0.0032
    * - Enable to XIN at 0.7 V peak-to-peak (us)
      - 12 max
-     - 7.38
-     - 10.71
-     - 9.15
-     - 7.20
+     - 6.21
+     - 8.53
+     - 6.54
+     - 4.79
    * - Enable to CLK_OUT at crystal frequency (us)
      - 15 max
-     - 1.85
-     - 2.28
-     - 1.80
-     - 1.43
+     - 1.54
+     - 1.72
+     - 0.89
+     - 0.82
    * - Detector threshold at code 32, XIN peak-to-peak (V)
      - 0.47 to 0.67
-     - 0.594
-     - 0.509
-     - 0.531
-     - 0.629
+     - 0.586
+     - 0.506
+     - 0.527
+     - 0.619
    * - Squarer duty cycle at 0.4 V peak-to-peak (%)
      - 45 to 55
      - 51.4
@@ -115,10 +115,10 @@ items met. They are judged against the same limits as the rows of
      - 51.1
    * - VDDL settling after PD falls (ns)
      - 250 max
-     - 16.0
+     - 15.7
      - 10.5
      - 16.0
-     - 8.2
+     - 8.1
    * - Wake-up errors
      - 0
      - 0
@@ -126,20 +126,63 @@ items met. They are judged against the same limits as the rows of
      - 0
      - 0
 
-Every figure met its limit. The smallest margin is the start-up time at
-ff_hot_low, 10.71 us against 12 us, the corner that also gives the lowest
-negative resistance of the crossings (399 ohm at 85 C). The stability
-figures are larger than in the earlier run because that bench now
-integrates by the trapezoidal method, which does not damp what is left of
-the bias settling (Aurvex design failures and fixes, section 5.2), and they
-stay under 0.8 mV. The wake-up figures now come from the routed logic and
-are 0.6 to 1.4 ns longer than the earlier figures on the synthesised
-netlists.
+Every figure met its limit, and the negative resistance holds the 500 ohm
+stretch figure at every crossing, smallest at ff_hot_low and 85 C
+(521 ohm). The earlier core without the cascode gave 399 to 487 ohm at the
+same crossings and 10.71 us of start-up at ff_hot_low (run of
+``make crossings`` on commit b99b355). The smallest margin is still the
+start-up time at ff_hot_low, now 8.53 us against 12 us.
+
+2.1 Calibration at the fast, hot, low-supply crossing
+-----------------------------------------------------
+
+The calibrate bench was run once at ff, 1.08 V and 85 C with bcs passives
+(``signoff sim signoff/aurvex.toml calibrate --corner ff_cold --at
+vdd=1.08 --at temp=85`` on commit cd3e4fd, cascoded core from its
+extraction, outside CI). Its figures are given below, the DAC headroom read
+again by ``bench/measure.py`` as it now stands on that run's waveforms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ff, 1.08 V, 85 C
+   * - Frozen code
+     -
+     - 28
+   * - XIN peak-to-peak 120 us after enable (V)
+     - 0.4 to 0.7
+     - 0.507
+   * - Crystal drive (uW)
+     - 100 max
+     - 22.6
+   * - Peak crystal drive over four cycles (uW)
+     - 100 max
+     - 42.9
+   * - Output duty cycle (%)
+     - 45 to 55
+     - 51.2
+   * - Code frozen after enable (us)
+     - 70 max
+     - 60.6
+   * - CLK_OUT frequency (MHz)
+     - 24.9 to 25.1
+     - 24.960
+   * - Supply current (mA)
+     -
+     - 0.395
+   * - DAC headroom at the top of XOUT from the start of the swing (V)
+     - 0.15 min
+     - 0.464
+
+The crossing freezes the highest code of all the calibrate runs, 28, and
+every figure meets its limit.
 
 3 Failures
 ==========
 
-No run of this record stopped, timed out or gave no figure. The earlier
+No run of this record stopped, timed out or gave no figure. An older
 record of the crossings, on the synthesised search logic and the unmerged
 extraction, needed the wake-up deck to be changed after it stopped with a
 time step too small at both ss corners (Aurvex design failures and fixes,
@@ -147,7 +190,7 @@ section 1.12), and a second startup run at ff_wcs after the first passed
 its time limit on a crowded machine. Its figures are replaced by those
 above.
 
-The run shared the machine with other simulations and took 1,074 s for its
-specification group on two cores, about 29 CPU-minutes of ngspice in all.
+The run shared the machine with other simulations and took 1,022 s for its
+specification group on two cores.
 ``make crossings`` runs the same configuration with signoff's default
 cores and output folder.
