@@ -406,7 +406,7 @@ CLK the trials take 104 cycles or 52 us, and with the specified crystal at
 WAIT 2 the code freezes 58.1 to 60.1 us after the enable edge at the four
 corners (section 3.3). The 70 us freeze limit
 holds while full code ends within 18 us of the enable edge, which sets the
-load range of section 6.3 (up to 18 pF at tt and 15 pF at ss_hot). READY
+load range of section 6.3 (up to 18 pF at tt and 16 pF at ss_hot). READY
 is then asserted, CODE[5:0] shows the frozen code, and
 the search clock is gated off. The calibrated XIN swing must lie in 0.4 to
 0.7 V peak-to-peak, and the frozen codes lie between 19 and 30 at the four
@@ -1332,9 +1332,9 @@ given below.
 
 Each point is one run of ``signoff sim signoff/aurvex.toml calibrate
 --corner C --at load_pf=L``, as ``make load-range`` makes them, on commit
-b40be6d at tt and aa0e67b at ss_hot (the search from the first trip, the
-same calibrate deck at ``xtrtol=3``). The 10 pF points come from the
-four-corner calibrate run on b40be6d (section 3.3). The figures were read from each run's waveform by ``python3
+a38c599 with the cascoded core. The 10 pF points come from the calibrate
+runs of the clean-clone run of ``.ci/run`` on commit 48c2544 (section 5.1).
+The figures were read from each run's waveform by ``python3
 bench/limits_tables.py load``, which applies ``bench/measure.py`` as the
 calibrate bench does, the largest drive level over any four cycles from the
 enable edge to the end of the record included. The results are given
@@ -1354,120 +1354,120 @@ below, with the limits of section 5.1.
      - Result
    * - 4
      - tt
-     - 8
-     - 0.568
-     - 7.5
-     - 32.3
-     - 68.6
-     - 24.985
+     - 12
+     - 0.582
+     - 9.9
+     - 36.2
+     - 61.1
+     - 24.938
      - met
    * - 6
      - tt
-     - 11
-     - 0.561
-     - 11.9
-     - 42.1
-     - 61.6
-     - 24.980
+     - 15
+     - 0.573
+     - 14.6
+     - 50.4
+     - 58.6
+     - 24.951
      - met
    * - 10
      - tt
-     - 20
-     - 0.562
-     - 24.5
-     - 56.2
-     - 62.1
-     - 24.978
+     - 24
+     - 0.569
+     - 28.2
+     - 59.1
+     - 58.6
+     - 24.963
      - met
    * - 14
      - tt
      - 31
-     - 0.549
-     - 40.0
-     - 63.9
-     - 63.1
-     - 24.977
+     - 0.525
+     - 39.9
+     - 73.0
+     - 61.6
+     - 24.968
      - met
    * - 18
      - tt
-     - 49
-     - 0.572
-     - 66.0
-     - 77.5
-     - 69.6
-     - 24.977
+     - 51
+     - 0.574
+     - 71.4
+     - 83.5
+     - 66.6
+     - 24.971
      - met
    * - 4
      - ss_hot
-     - 9
-     - 0.589
-     - 8.0
-     - 31.9
-     - 67.6
-     - 24.985
+     - 14
+     - 0.625
+     - 11.3
+     - 32.5
+     - 61.1
+     - 24.937
      - met
    * - 6
      - ss_hot
-     - 14
-     - 0.628
-     - 14.8
-     - 42.9
-     - 62.1
-     - 24.979
+     - 18
+     - 0.626
+     - 17.3
+     - 49.8
+     - 58.6
+     - 24.949
      - met
    * - 10
      - ss_hot
-     - 25
-     - 0.623
-     - 30.2
-     - 58.8
-     - 62.6
-     - 24.977
+     - 30
+     - 0.633
+     - 34.7
+     - 64.6
+     - 60.1
+     - 24.962
      - met
    * - 14
      - ss_hot
-     - 40
-     - 0.622
-     - 51.3
-     - 68.2
-     - 66.1
-     - 24.977
+     - 44
+     - 0.627
+     - 56.7
+     - 75.2
+     - 64.1
+     - 24.968
      - met
    * - 15
      - ss_hot
-     - 45
-     - 0.628
-     - 58.4
-     - 72.2
-     - 68.1
-     - 24.977
+     - 48
+     - 0.627
+     - 63.2
+     - 76.0
+     - 65.1
+     - 24.969
      - met
    * - 16
      - ss_hot
-     - 49
-     - 0.624
-     - 64.3
-     - 74.9
-     - 70.1
-     - 24.977
-     - missed, freeze 0.1 us late
+     - 52
+     - 0.626
+     - 69.7
+     - 79.9
+     - 67.1
+     - 24.969
+     - met
    * - 18
      - ss_hot
-     - 60
-     - 0.629
-     - 79.9
-     - 82.7
-     - 78.1
-     - 24.977
-     - missed, freeze 8.1 us late
+     - 61
+     - 0.625
+     - 84.3
+     - 86.9
+     - 75.1
+     - 24.970
+     - missed, freeze 5.1 us late
 
 The code freezes 6.5 N after full code ends, 52 us at WAIT 2, and full
 code lasts until the comparator has read XIN above the threshold on two
 samples in a row (section 3.3). The freeze limit of 70 us therefore holds
-while full code ends within 18 us of the enable edge. The
-length of the full-code phase, the largest XIN peak-to-peak in one cycle
-during it and the time at which XIN passes 0.7 V peak-to-peak are given
-below from the same runs.
+while full code ends within 18 us of the enable edge. The length of the
+full-code phase, the largest XIN peak-to-peak in one cycle during it and
+the time at which XIN passes 0.7 V peak-to-peak are given below from the
+same runs.
 
 .. list-table::
    :header-rows: 1
@@ -1479,99 +1479,71 @@ below from the same runs.
      - XIN at 0.7 V peak-to-peak (us)
    * - 4
      - tt
-     - 16.60
-     - 0.899
-     - 15.29
+     - 9.10
+     - 1.012
+     - 7.38
    * - 6
      - tt
-     - 9.60
-     - 1.002
-     - 8.00
+     - 6.60
+     - 1.021
+     - 4.84
    * - 10
      - tt
-     - 10.10
-     - 0.837
-     - 8.79
+     - 6.60
+     - 0.807
+     - 5.56
    * - 14
      - tt
-     - 11.10
-     - 0.689
-     - 11.13
+     - 9.60
+     - 0.705
+     - 9.45
    * - 18
      - tt
-     - 17.60
+     - 14.60
      - 0.619
      - not reached
    * - 4
      - ss_hot
-     - 15.60
-     - 0.917
-     - 14.02
+     - 9.10
+     - 0.966
+     - 7.45
    * - 6
      - ss_hot
-     - 10.10
+     - 6.60
      - 1.028
-     - 8.32
+     - 4.81
    * - 10
      - ss_hot
-     - 10.60
-     - 0.863
-     - 8.92
+     - 8.10
+     - 0.853
+     - 6.33
    * - 14
      - ss_hot
-     - 14.10
-     - 0.715
-     - 13.67
+     - 12.10
+     - 0.720
+     - 11.38
    * - 15
      - ss_hot
-     - 16.10
-     - 0.696
-     - 16.12
+     - 13.10
+     - 0.685
+     - not reached
    * - 16
      - ss_hot
-     - 18.10
-     - 0.672
+     - 15.10
+     - 0.668
      - not reached
    * - 18
      - ss_hot
-     - 26.10
-     - 0.639
+     - 23.10
+     - 0.634
      - not reached
 
-With the specified crystal the calibration keeps the swing inside 0.4 to
-0.7 V, the drive at or under 100 uW and the freeze within 70 us from 4 pF,
-the lightest load run, up to 18 pF at tt and up to 15 pF at ss_hot. At
-ss_hot the 16 pF run froze at 70.1 us and the 18 pF run at 78.1 us, while
-their swing and drive met their limits. The freeze sets the range at both
-ends, with 0.4 us to spare at 18 pF and tt, 1.9 us at 15 pF and ss_hot and
-1.4 us at 4 pF and tt. Loads under 4 pF were not run. On the earlier
-search, which ended full code one CLK cycle after the trip was read on a
-single sample, the 16 pF run at ss_hot froze at 69.6 us. The second sample
-costs that cycle (Aurvex design failures and fixes, section 4.19).
-
-Both ends come from the full-code phase. A heavier load puts more
-capacitance at XIN and lowers the swing that full code can reach. At 18 pF
-and ss_hot XIN reaches 0.639 V peak-to-peak at full code, against a
-threshold of 0.634 V at that corner (section 5.1), so full code ends only
-26.1 us after the enable edge. A load at which the full-code swing stays
-under the threshold would hold full code with READY low and never freeze.
-No such load was run. The negative resistance falls toward light loads
-(section 6.1), and at 4 pF XIN grows more slowly, so full code is held for
-15.6 to 16.6 us.
-
-The start-up time of section 3.2 (XIN at 0.7 V peak-to-peak within 12 us)
-is specified at 10 pF. It is missed at 4 pF at both corners, from 14 pF at
-ss_hot and at 18 pF at tt, so a part on such a load starts later even where
-it calibrates. From 14 pF at ss_hot and at 18 pF at tt the code-32 trial
-reads below the threshold, the MSB is kept and the frozen code lies above
-32.
-
-The drive level after calibration grows with the square of the capacitance
-at XIN (I_m = w V1 (C1 + C0 (1 + C1/C2))), from 8.0 uW at 4 pF to 79.9 uW
-at 18 pF at ss_hot. The largest drive over four cycles is 82.7 uW, at
-18 pF and ss_hot, so the drive limit is not reached up to 18 pF. CLK_OUT
-reads 24.977 to 24.985 MHz against 24.978 MHz at 10 pF, so the retuned
-crystal holds its frequency within 0.04%.
+The calibration therefore holds every row from 4 to 18 pF at tt and from
+4 to 16 pF at ss_hot. At 18 pF and ss_hot the swing at full code stays
+under the threshold until 23.1 us after the enable edge, and the code
+freezes 5.1 us late. On the earlier core without the cascode the range was
+4 to 18 pF at tt and 4 to 15 pF at ss_hot (runs on commits b40be6d and
+aa0e67b). Loads outside 4 to 18 pF were not run.
 
 7 Comparator offset
 ===================
@@ -1737,6 +1709,15 @@ the 0.4 V floor at 85 C and 1.32 V, so a threshold lower by the mismatch of
 section 5.5 can take it under. At 85 C and 1.08 V it reads 0.394 V, under
 the floor. The drive level stays at or under 36.5 uW in every run. The
 passives keep the corner's own models in every run (wcs at ss, bcs at ff).
+
+The table above is of the earlier core, without the cascode. On the
+cascoded core only the fast, cold part has been run again (``make drift``
+reduced to its ff_cold runs, on commit a38c599). Its code of 19 reads
+0.516 V at its own corner, against 0.514 V in the calibrate run of section
+5.1, then 0.419 V at 85 C and 1.32 V and 0.400 V at 85 C and 1.08 V, 0.5 mV
+above the floor, with 15.5 and 14.1 uW of drive. The threshold mismatch of
+section 5.5 can still take it under. The other corners were not run on the
+cascoded core.
 
 No amplitude loop or re-search runs after the freeze, so a new enable edge
 (PD high, then low) is the only way for a part to calibrate again at its

@@ -276,10 +276,11 @@ make load-range  # calibrate at lighter and heavier loads, tt and ss_hot
 `make sim` takes about 16 minutes on one core. The datasheet, drift and
 load targets run outside CI, and their figures stand in the datasheet with
 the commits they ran on. With the specified crystal the calibration holds
-its limits from 4 to 18 pF of load at tt and from 4 to 15 pF at ss_hot,
-and a part calibrated at the fast, cold corner drifts to 0.394 V
-peak-to-peak at 85 C and 1.08 V, under the 0.4 V floor, which
-`signoff/pending` lists (datasheet, sections 6 and 9). The run times of
+its limits from 4 to 18 pF of load at tt and from 4 to 16 pF at ss_hot,
+and a part calibrated at the fast, cold corner drifts to 0.400 V
+peak-to-peak at 85 C and 1.08 V, 0.5 mV above the 0.4 V floor, which
+`signoff/pending` lists because the threshold mismatch alone can take it
+under (datasheet, sections 6 and 9). The run times of
 `make test` are given in `doc/bench_times.rst`.
 
 ## 4 Contents
