@@ -1059,15 +1059,17 @@ the bench crystal for its landings (section 3.3). At the crystal's envelope
 it also runs a false high on CMP after the enable edge at six CLK phases, a
 crystal that starts late, one that does not start within 8.2 ms at WAIT 9,
 RESET_N held low for 200 us with PD low, and PD and BYPASS pulses inside
-the full-code phase. The figures come from the CI run on commit 06eba6a. With CMP held high for
-0.94 us from PD falling, the first synchronised sample came 1.02 to 1.48 us
-and the second 1.52 to 1.98 us after PD fell, so at the worst phase the
-second sample follows the end of the false high by 0.58 us. Full code
-ended four CLK cycles after the comparator's real rise in every phase, and
-also when the false high was stretched to 1.12 us over the first sample. The flow routes the switched and the
-always-on parts as two blocks with the kit's stock OpenROAD flow, fill cells
-only, and times them at the slow and fast Liberty corners. The results are
-given below.
+the full-code phase. The figures of the false high come from the CI run on
+commit 06eba6a, on the same RTL, and the table below from the CI run on
+commit 48c2544. With CMP held high for 0.94 us from PD falling, the first
+synchronised sample came 1.02 to 1.48 us and the second 1.52 to 1.98 us
+after PD fell, so at the worst phase the second sample follows the end of
+the false high by 0.58 us. Full code ended four CLK cycles after the
+comparator's real rise in every phase, and also when the false high was
+stretched to 1.12 us over the first sample. The flow routes the switched
+and the always-on parts as two blocks with the kit's stock OpenROAD flow,
+fill cells only, and times them at the slow and fast Liberty corners. The
+results are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1080,7 +1082,7 @@ given below.
      - 0 of 1,149
    * - FSM bench, landings outside -0.085 to +0.03 V of the threshold
      - 0
-     - 29 of 195, missed (section 3.3)
+     - 25 of 195, missed (section 3.3)
    * - Unknown outputs after reset, synthesised netlist
      - 0
      - 0
@@ -1144,8 +1146,8 @@ and 11.6 ns of settling. The results are given below.
 ------------
 
 The mismatch rows are judged at tt on ten fixed-seed samples of the CI run
-on commit 06eba6a, as the mean plus and minus three sigma. The threshold
-bench is driven by the extracted core. The results are given below.
+on commit 48c2544, as the mean plus and minus three sigma. The threshold
+bench is driven by the extracted cascoded core. The results are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1155,7 +1157,7 @@ bench is driven by the extracted core. The results are given below.
      - Mean plus and minus 3 sigma
    * - Detector threshold at code 32 (V)
      - 0.51 to 0.65
-     - 0.564 to 0.605
+     - 0.558 to 0.603
    * - Squarer duty cycle at 0.4 V peak-to-peak (%)
      - 45 to 55
      - 50.8 to 51.7
