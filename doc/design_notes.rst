@@ -249,7 +249,11 @@ the main device's Cgs, the pads and the wiring.
      - 0.508
 
 g_o, which includes the feedback resistor and the DAC, fell from 0.79 to
-0.84 mS to 0.15 to 0.25 mS, 0.008 to 0.016 of gm. The other crossings of
+0.84 mS to 0.15 to 0.25 mS, 0.008 to 0.016 of gm. The capacitance across
+XIN and XOUT is budgeted with C0. The main device's Cgd now goes to its
+own drain, and Magic's extraction of the drawn core (commit e89b233) puts
+13 fF of wiring between XIN and XOUT, under 0.5% of the 3.2 pF of C0, so
+the closed form keeps C0 at 3.2 pF. The other crossings of
 the same run gave 534 ohm (ss, typical passives, 85 C), 526 ohm (ss with
 bcs passives, 85 C) and 543 ohm (ff with wcs passives, 1.32 V, 85 C), and
 629 to 652 ohm at -40 C. The stretch row is met at every corner, by 39 ohm
