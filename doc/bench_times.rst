@@ -5,36 +5,27 @@ Aurvex bench run times
 1 Whole run
 ===========
 
-The clean-clone run of ``.ci/run`` on commit 06eba6a, on eight cores with
-an empty HOME and no other simulation on the machine, took 24.7 minutes of
-wall time and 156.5 CPU-minutes (9,283 s user and 108 s system time of the
+The clean-clone run of ``.ci/run`` on commit d01d6e0, on eight cores with
+an empty HOME and no other simulation on the machine, took 24.8 minutes of
+wall time and 166.6 CPU-minutes (9,888 s user and 109 s system time of the
 whole run, from ``/usr/bin/time``). It gave SIGNOFF PASS for
-``signoff/core.toml`` and SIGNOFF OPEN for ``signoff/aurvex.toml``, with 34
-of 35 items met, the FSM bench's landing misses open as listed in
+``signoff/core.toml`` and SIGNOFF OPEN for ``signoff/aurvex.toml``, with 35
+of 36 items met, the FSM bench's landing misses open as listed in
 ``signoff/pending``, 4 of 4 faults of the oscillator and the one fault of
-the drawn core caught. Every bench simulated the drawn core from its
-extraction (45 MOSFETs after parallel fingers were merged), the search logic
-as routed in the wake-up and power-down benches, and the other analog
+the drawn core caught. Every bench simulated the drawn cascoded core from
+its extraction (51 MOSFETs after parallel fingers were merged), the search
+logic as routed in the wake-up and power-down benches, and the other analog
 blocks from their schematics. The budget is 190 CPU-minutes and 30 minutes,
 so that the same run lands inside CI's two hours on a two-core machine, and
 the run is inside both.
 
-A second clean-clone run, on commit a62a136 (documents only changed) with
-the system's Python 3.13, which is externally managed, first on ``PATH``,
-took 25.1 minutes and 159.8 CPU-minutes (9,474 s user and 113 s system
-time), with every figure equal to the first run's, calibrate at 14.1 to
-16.7 minutes a corner and the same verdicts. The run budget is therefore
-met in both.
+The cascoded core added 10.1 CPU-minutes against the run on 06eba6a
+(156.5), most of it in calibrate (6.7 more) and bypass (6.4 more). The
+bypass bench now takes 2.8 to 2.9 minutes a corner against 1.2 to 1.3 on
+the earlier core, over its share. Its cause was not looked into.
 
-The calibrate bench at a step tolerance of 3 (section 3) took 58.0
-CPU-minutes against 81.8 in the run on 11b3beb, and its slowest corner
-16.1 minutes against 22.9. The held-reset bench, new in this run, took
-7.8. Earlier clean-clone runs of the work before these changes
-took 168.3 to 202.9 CPU-minutes and 28.8 to 35.1 minutes, with the machine
-up to 13% slower from run to run (section 4).
-
-The critical path of the run on 06eba6a is given below, in minutes from the
-start of the run.
+The critical path of the run on d01d6e0 is given below, in minutes from
+the start of the run.
 
 .. list-table::
    :header-rows: 1
@@ -44,24 +35,24 @@ start of the run.
      - End
    * - installs, logic tests, layout, Python tests, drawn core's sign-off, extraction, ``make flow``
      - 0
-     - 2.3
+     - 2.2
    * - slowest calibrate run (ff_cold)
-     - 2.3
-     - 18.4
-   * - slowest fault rerun (``gate_stopper_width`` at ff_cold, started at 21.7)
+     - 2.2
      - 19.4
+   * - slowest fault rerun (``replica_finger_width`` at ff_cold, started at 23.0)
+     - 21.5
      - 24.6
 
 The calibrate runs start first, since signoff starts the runs in the order
 of the rows and the locked rows come first. Every other bench of the
 configuration ran beside them on the other four cores and had ended by
-18.8 minutes. The faults, which signoff runs after the rows, started at
-19.4 minutes and set the rest of the path.
+21.5 minutes. The faults, which signoff runs after the rows, started at
+21.5 minutes and set the rest of the path.
 
 2 Benches against their shares
 ==============================
 
-The table gives each bench's time over all its runs in the run on 06eba6a,
+The table gives each bench's time over all its runs in the run on d01d6e0,
 against its share of the 190 CPU-minutes. Each time is the wall time of
 single-thread ngspice runs, taken from the run folder as the time between the
 first command file written at the start of the run and the last write of its
@@ -78,82 +69,81 @@ whole run's CPU time.
      - Share (CPU-min)
    * - calibrate
      - tt, ss_hot, ss_cold, ff_cold
-     - 14.4, 13.2, 14.3, 16.1
-     - 58.0
+     - 15.9, 15.0, 16.5, 17.2
+     - 64.7
      - 73
    * - held_reset
      - ss_cold, ff_cold
-     - 3.4, 4.5
-     - 7.8
+     - 3.8, 4.6
+     - 8.4
      - 10
    * - model
      - four corners
-     - 3.4 to 3.8
-     - 14.3
+     - 3.8 to 4.2
+     - 16.1
      - 21, with model_q50k
    * - model_q50k
-     - four corners
-     - 1.1 to 1.2
-     - 4.6
-     -
-   * - wakeup
-     - four corners
-     - 2.6 to 2.9
-     - 11.1
-     - 33, with startup, spurious and powerdown
-   * - startup
-     - four corners
-     - 2.0 to 2.2
-     - 8.2
-     -
-   * - spurious
      - four corners
      - 1.3
      - 5.2
      -
+   * - wakeup
+     - four corners
+     - 2.6 to 2.7
+     - 10.5
+     - 33, with startup, spurious and powerdown
+   * - startup
+     - four corners
+     - 2.2 to 2.4
+     - 9.1
+     -
+   * - spurious
+     - four corners
+     - 1.4
+     - 5.5
+     -
    * - powerdown
      - ff_cold at 85 C
-     - 3.9
-     - 3.9
+     - 3.8
+     - 3.8
      -
    * - bypass
      - four corners
-     - 1.2 to 1.3
-     - 5.0
+     - 2.8 to 2.9
+     - 11.4
      - 7
    * - detector_threshold_single
      - four corners and ten samples at tt
-     - 0.6 to 0.7
-     - 10.0
+     - 0.7 to 0.9
+     - 11.4
      - 10
    * - squarer_duty, comparator_offset
      - ten samples each at tt
-     - 0.4 to 0.5, 0.06
-     - 5.4
+     - 0.4, 0.1
+     - 4.9
      - 6
    * - negres, fsm_bench, fsm_reset, fsm_flow
      - four corners, then one run each
      - under 0.02, 0.3, under 0.02, 1.9
-     - 2.2
+     - 2.3
      - 3
    * - faults
-     - gate_stopper_width, replica_finger_width, offset_resistor and fsm_early_freeze reruns
-     - 2.0 to 2.9, 1.3 to 1.4, 0.6 to 0.7, 0.4
-     - 17.7
+     - replica_finger_width, offset_resistor, fsm_early_freeze and cascode_bias_resistor reruns
+     - 1.4 to 1.6, 0.7 to 1.0, 0.3, under 0.02
+     - 9.8
      - 19
    * - installs, build, tests, drawn core's sign-off
      - one each
      -
-     - 3.1, by difference
+     - 3.5, by difference
      - 8
 
-Every bench is inside its share. The calibrate share falls from 84 to 73
-CPU-minutes, which gives the held-reset bench its 10 and the squarer and
-comparator mismatch decks one more. The four fault reruns took 9.3 minutes
-(``spurious`` with the gate stopper too small, which oscillates), 5.3
-(``model_q50k``), 2.7 (``detector_threshold_single``) and 0.4
-(``fsm_bench``). The drawn core's own run, ``signoff run
-signoff/core.toml``, took under 20 seconds, its layout fault included.
+Bypass is 4.4 CPU-minutes over its share and the threshold deck 1.4, and
+the rest is inside its share. The faults take 7.9 CPU-minutes less than on
+the earlier core, because the cascode's bias fault reruns only the
+``negres`` AC bench where the stopper fault reran ``spurious`` for 9.3
+minutes. The drawn core's own run, ``signoff run signoff/core.toml``, took
+under 20 seconds, its layout fault and the kit's antenna deck included.
 
 3 Step tolerance of the calibrate bench
 ======================================
@@ -213,6 +203,14 @@ only.
 
 4 Earlier runs
 ==============
+
+The clean-clone run on commit 06eba6a, on the earlier core without the
+cascode, took 24.7 minutes and 156.5 CPU-minutes, with calibrate at 58.0
+CPU-minutes (13.2 to 16.1 minutes a corner), bypass at 5.0 and the four
+fault reruns at 17.7, the ``gate_stopper_width`` rerun of ``spurious``
+among them. A second run of the same work on a62a136, with the system's
+externally managed Python 3.13 first on ``PATH``, took 25.1 minutes and
+159.8 CPU-minutes with every figure equal.
 
 Before the search from the first trip and the calibrate bench's step
 tolerance, the same work took 168.3 CPU-minutes and 28.8 minutes on commit

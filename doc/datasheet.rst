@@ -1621,7 +1621,7 @@ froze in section 5.1. It was run at its own corner and at the end of the
 temperature and supply range where the swing moves furthest. Every run is
 ``signoff sim signoff/aurvex.toml frozen_code --corner C --at code=N`` with
 ``temp`` and ``vdd`` given by ``--at`` where they differ from the corner,
-on commit b99b355 with the extracted core (``make drift``). The figures are
+on commit b99b355 with the extracted earlier core (``make drift``). The figures are
 printed by the bench and collected by ``python3 bench/limits_tables.py
 drift``.
 
@@ -1701,16 +1701,17 @@ this precision. The results are given below.
      - 12.1
      - -0.120
 
-The swing falls as the part warms and rises as it cools. At tt it moves
-by 0.039 V from 27 to -40 C and by 0.044 V from 27 to 85 C, at ss by
-0.060 V over the whole range, and at ff by 0.100 V. Every part
-calibrated at tt, ss_hot or ss_cold stays inside 0.4 to 0.7 V, but a part
-calibrated hot at the slow corner ends 15 mV under the 0.7 V ceiling when
-cold (0.685 V). A part calibrated cold at the fast corner ends 13 mV above
-the 0.4 V floor at 85 C and 1.32 V, so a threshold lower by the mismatch of
-section 5.5 can take it under. At 85 C and 1.08 V it reads 0.394 V, under
-the floor. The drive level stays at or under 36.5 uW in every run. The
-passives keep the corner's own models in every run (wcs at ss, bcs at ff).
+On the earlier core the swing falls as the part warms and rises as it
+cools. At tt it moves by 0.039 V from 27 to -40 C and by 0.044 V from 27 to
+85 C, at ss by 0.060 V over the whole range, and at ff by 0.100 V. Every
+part calibrated at tt, ss_hot or ss_cold stays inside 0.4 to 0.7 V, but a
+part calibrated hot at the slow corner ends 15 mV under the 0.7 V ceiling
+when cold (0.685 V). A part calibrated cold at the fast corner ends 13 mV
+above the 0.4 V floor at 85 C and 1.32 V, so a threshold lower by the
+mismatch of section 5.5 can take it under. At 85 C and 1.08 V it reads
+0.394 V, under the floor. The drive level stays at or under 36.5 uW in
+every run. The passives keep the corner's own models in every run (wcs at
+ss, bcs at ff).
 
 The table above is of the earlier core, without the cascode. On the
 cascoded core only the fast, cold part has been run again (``make drift``
