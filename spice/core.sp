@@ -47,7 +47,7 @@ xnor PD BYPASS en VDD VSS core_nor2
 
 * amplifier
 * Main device 960 um at 0.3 um, gm/ID near 20 at 0.63 mA at ff, 1.08 V,
-* 85 C. The cascode moves the main device's Cgd off XIN-XOUT and lifts the
+* 85 C. The cascode moves the main device's Cgd off XIN-XOUT and cuts the
 * output conductance, which width alone never did.
 xamp    drain gate  VSS   VSS sg13_lv_nmos w=960u l=0.3u  ng=96
 xcas    XOUT  vcas  drain VSS sg13_lv_nmos w=480u l=0.13u ng=48
