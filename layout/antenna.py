@@ -59,12 +59,12 @@ def count(path):
 # Kit run
 # ---------------------------------------------------------------------------
 def run(gds, topcell, run_dir):
-    """Run the kit deck on one cell and return its report's counts."""
+    """Run the kit deck on one cell, which the caller has found in the GDS,
+    and return its report's counts."""
     if not os.path.isfile(KIT_DRC):
         raise AntennaError(f"kit DRC runner {KIT_DRC} is missing")
     if shutil.which("klayout") is None:
         raise AntennaError("klayout is not on PATH, the kit runner calls it")
-    load(gds, topcell)
 
     # The runner names its report after the GDS and cell, so a stale one
     # would pass for a new run. The folder is emptied first.
@@ -97,8 +97,8 @@ def main():
     parser.add_argument("--netlist", default="", help="extracted netlist that must hold the cell")
     args = parser.parse_args()
     try:
+        _, cell = load(args.gds, args.topcell)
         if args.netlist:
-            _, cell = load(args.gds, args.topcell)
             check_netlist(args.netlist, cell)
         total, per_rule = run(os.path.abspath(args.gds), args.topcell,
                               os.path.abspath(args.run_dir))
