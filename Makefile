@@ -13,9 +13,43 @@ BUILD       := build
 export CELLS
 
 .PHONY: all rtl test-rtl test-netlist test-python sim signoff test
-.PHONY: layout layout-png pex signoff-core crossings datasheet-curves
+.PHONY: layout layout-png pex signoff-core crossings datasheet-curves venv
 
 all: rtl
+
+# ---------------------------------------------------------------------------
+# Python environment
+# ---------------------------------------------------------------------------
+
+# The tests and plots import pytest, matplotlib and klayout. An externally
+# managed system Python (PEP 668) refuses to pip install them, so they go into
+# a virtual environment of the project's own.
+VENV          := $(BUILD)/venv
+VENV_PYTHON   := $(VENV)/bin/python
+VENV_PACKAGES := pytest matplotlib klayout
+VENV_STAMP    := $(VENV)/packages.stamp
+
+# The stamp is remade whenever one of the packages can no longer be found,
+# not only when it is absent.
+VENV_MISSING := $(shell $(VENV_PYTHON) -c 'import importlib.util, sys; \
+  sys.exit(any(importlib.util.find_spec(name) is None for name in sys.argv[1:]))' \
+  $(VENV_PACKAGES) 2>/dev/null || echo missing)
+
+# The rule and antenna checks that signoff runs call python3 from PATH and
+# import klayout, so the environment goes first on PATH for every recipe.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+venv: $(VENV_STAMP)
+
+$(VENV_STAMP): $(if $(VENV_MISSING),FORCE)
+	@python3 -c 'import ensurepip' 2>/dev/null || { \
+	  echo "venv: python3 lacks ensurepip, install the Debian package python3-venv" >&2; \
+	  exit 1; }
+	$(VENV_PYTHON) -m pip --version >/dev/null 2>&1 || python3 -m venv --clear $(VENV)
+	$(VENV_PYTHON) -m pip install -q --disable-pip-version-check $(VENV_PACKAGES)
+	touch $@
+
+FORCE:
 
 # ---------------------------------------------------------------------------
 # Search logic: switched FSM, always-on part and their top
@@ -96,15 +130,15 @@ ANTENNA    := $(BUILD)/antenna
 # Every block in DRAWN is drawn by layout/<block>.py and checked by the kit's
 # antenna deck. Always redrawn, in half a second, so a patched script is never
 # missed.
-layout:
+layout: $(VENV_STAMP)
 	for cell in $(DRAWN); do \
 	  $(PYTHON_EXE) layout/$$cell.py $(GDS)/$$cell.gds; \
 	  $(PYTHON_EXE) layout/antenna.py $(GDS)/$$cell.gds --topcell $$cell \
 	    --run-dir $(ANTENNA)/$$cell; \
 	done
 
-layout-png: layout
-	python3 layout/plot.py $(CORE_GDS) doc/img/core_layout.png
+layout-png: layout $(VENV_STAMP)
+	$(VENV_PYTHON) layout/plot.py $(CORE_GDS) doc/img/core_layout.png
 
 # Magic's extraction of the drawn core, and the same with its parallel fingers
 # merged, which the whole-circuit benches simulate
@@ -115,15 +149,15 @@ pex: layout
 	mkdir -p $(dir $(PEX_CORE))
 	python3 layout/merge_parallel.py $(BUILD)/extracted/core.spice $(PEX_CORE)
 
-signoff-core: layout
+signoff-core: layout $(VENV_STAMP)
 	signoff run signoff/core.toml
 
 # ---------------------------------------------------------------------------
 # Measurement helpers
 # ---------------------------------------------------------------------------
 
-test-python:
-	python3 -m pytest -q tests
+test-python: $(VENV_STAMP)
+	$(VENV_PYTHON) -m pytest -q tests
 
 # ---------------------------------------------------------------------------
 # Simulation and sign-off
@@ -131,13 +165,13 @@ test-python:
 
 CALIBRATE_TT := $(BUILD)/signoff/aurvex.sim.calibrate/spec/calibrate/tt
 
-sim: rtl pex
+sim: rtl pex $(VENV_STAMP)
 	signoff sim signoff/aurvex.toml calibrate --corner tt
 	mkdir -p $(BUILD)/sim
-	python3 bench/plot_calibrate.py $(CALIBRATE_TT)/calibrate.dat $(BUILD)/sim/calibrate_tt.png
+	$(VENV_PYTHON) bench/plot_calibrate.py $(CALIBRATE_TT)/calibrate.dat $(BUILD)/sim/calibrate_tt.png
 	@echo "plot: $(BUILD)/sim/calibrate_tt.png"
 
-signoff: rtl pex flow
+signoff: rtl pex flow $(VENV_STAMP)
 	signoff run signoff/aurvex.toml
 
 # Corner crossings, run once outside CI, figures kept in doc/crossings.rst
@@ -153,7 +187,7 @@ DATASHEET_CORNERS := tt,ss_hot,ss_cold,ff_cold
 DATASHEET_LOADS   := 6,7,8,9,10,11,12,13,14,15,16,17,18
 
 # Outside CI. Two ngspice runs at a time, about a minute in all.
-datasheet-curves: pex
+datasheet-curves: pex $(VENV_STAMP)
 	signoff sim signoff/aurvex.toml negres_load -j 2 --corner $(DATASHEET_CORNERS) \
 	  --at load_pf=$(DATASHEET_LOADS) --out $(DATASHEET)/negres_load
 	signoff sim signoff/core.toml negres -j 2 --corner $(DATASHEET_CORNERS) \
@@ -162,7 +196,7 @@ datasheet-curves: pex
 	  --out $(DATASHEET)/squarer_noise
 	signoff sim signoff/aurvex.toml comparator_offset -j 2 --corner tt --samples 10 \
 	  --out $(DATASHEET)/comparator_offset
-	python3 bench/datasheet_curves.py $(DATASHEET) doc/img/negres_load.png \
+	$(VENV_PYTHON) bench/datasheet_curves.py $(DATASHEET) doc/img/negres_load.png \
 	  | tee $(DATASHEET)/tables.rst
 
 # ---------------------------------------------------------------------------
@@ -185,17 +219,17 @@ STARTUP_RUN   ?= $(or $(RUN),$(DATASHEET)/startup)
 # Outside CI. The commit is stamped before each run, since signoff empties
 # the output folder, and moved in beside the waveforms afterwards.
 # About 25 minutes at tt alone.
-datasheet-waveforms: rtl pex
-	python3 bench/plot_waveforms.py stamp $(DATASHEET)/calibrate.record $(CALIBRATE_SIM)
+datasheet-waveforms: rtl pex $(VENV_STAMP)
+	$(VENV_PYTHON) bench/plot_waveforms.py stamp $(DATASHEET)/calibrate.record $(CALIBRATE_SIM)
 	$(CALIBRATE_SIM)
 	mv $(DATASHEET)/calibrate.record $(DATASHEET)/calibrate/run_record.txt
-	python3 bench/plot_waveforms.py stamp $(DATASHEET)/startup.record $(STARTUP_SIM)
+	$(VENV_PYTHON) bench/plot_waveforms.py stamp $(DATASHEET)/startup.record $(STARTUP_SIM)
 	$(STARTUP_SIM)
 	mv $(DATASHEET)/startup.record $(DATASHEET)/startup/run_record.txt
 	$(MAKE) datasheet-plots
 
-datasheet-plots:
-	python3 bench/plot_waveforms.py plot $(CALIBRATE_RUN) $(STARTUP_RUN) doc/img
+datasheet-plots: $(VENV_STAMP)
+	$(VENV_PYTHON) bench/plot_waveforms.py plot $(CALIBRATE_RUN) $(STARTUP_RUN) doc/img
 
 test: test-rtl test-netlist layout test-python signoff-core signoff
 
@@ -221,7 +255,7 @@ LIMITS := $(BUILD)/limits
 # Each corner's calibrated code (extracted cascoded core, clean-clone run of
 # 48c2544) at its own corner and at the far end of temperature and supply.
 # Six to ten CPU-minutes a run.
-drift: pex
+drift: pex $(VENV_STAMP)
 	signoff sim signoff/aurvex.toml frozen_code --corner tt --at code=24 \
 	  --out $(LIMITS)/drift_tt_ref
 	signoff sim signoff/aurvex.toml frozen_code -j 2 --corner tt --at code=24 \
@@ -234,16 +268,16 @@ drift: pex
 	  --out $(LIMITS)/drift_ff_cold
 	signoff sim signoff/aurvex.toml frozen_code -j 2 --corner ff_cold --at code=19 \
 	  --at temp=85 --at vdd=1.32,1.08 --out $(LIMITS)/drift_ff_hot
-	python3 bench/limits_tables.py drift $(LIMITS)/drift_*
+	$(VENV_PYTHON) bench/limits_tables.py drift $(LIMITS)/drift_*
 
 # Calibrate bench at other loads, board and crystal retuned by bench/xtal.sp.
 # About 20 CPU-minutes a run.
 LOADS_TT     := 4,6,14,18
 LOADS_SS_HOT := 4,6,14,15,16,18
 
-load-range: rtl pex
+load-range: rtl pex $(VENV_STAMP)
 	signoff sim signoff/aurvex.toml calibrate -j 3 --corner tt --at load_pf=$(LOADS_TT) \
 	  --out $(LIMITS)/load_tt
 	signoff sim signoff/aurvex.toml calibrate -j 3 --corner ss_hot --at load_pf=$(LOADS_SS_HOT) \
 	  --out $(LIMITS)/load_ss_hot
-	python3 bench/limits_tables.py load $(LIMITS)/load_tt $(LIMITS)/load_ss_hot
+	$(VENV_PYTHON) bench/limits_tables.py load $(LIMITS)/load_tt $(LIMITS)/load_ss_hot

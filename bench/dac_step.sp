@@ -33,13 +33,20 @@ irefp   refp   0      0
 xbias   iref   iofs   refn refp vgen 0 bias_generator
 riofs   iofs   0      1meg
 
-* XOUT held near its operating level
-* The amplifier's gate follows XOUT through the feedback resistor, so the
-* 10 ohm source resistance acts through its gm and reads the step about 10%
-* low at tt. The sign, which is what is judged, is kept.
+* XOUT held near its operating level, XIN at VSS
+* With XIN free, the XOUT level servo that runs below code 32 pulls XIN down
+* at code 31, where the held XOUT sits under its target, and lets it go at
+* code 32, so the amplifier's current would swamp the step. XIN held at VSS
+* keeps the amplifier off in both, and the step is the DAC's alone.
 xcore   xin xout iref pd byp code5 code4 code3 code2 code1 code0 vdd 0 core
 rhold   xout   hold   10
 vhold   hold   0      0.40
+vxin    xin    0      0
+
+* The servo's sense divider hangs on rhigh alone at DC, and with one
+* mismatch draw at tt the operating point found a false solution with it
+* near 1e14 V. Its true level is half of XOUT.
+.nodeset v(xcore.xlp)=0.2
 
 .control
 op

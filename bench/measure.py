@@ -324,6 +324,37 @@ def report_calibrate(data, vdd, enable, settle):
         "peak_drive_us": (centre - enable) * 1e6,
         "dac_headroom_v": dac_headroom(time, xout, vdd, late, stop),
         "dac_headroom_search_v": dac_headroom(time, xout, vdd, swing, stop),
+        "xout_floor_v": min(window(time, xout, settle, stop)[1]),
+        "xout_mean_v": average(time, xout, late, stop),
+        "xin_mean_v": average(time, xin, late, stop),
+    }
+
+
+def cycle_means(time, values, start, stop, period=PERIOD):
+    """Mean of each whole period from start to stop."""
+    count = int((stop - start) / period + 1e-6)
+    means = [average(time, values, start + i * period, start + (i + 1) * period)
+             for i in range(count)]
+    if not means:
+        raise MeasureError(f"no whole period between {start:g} and {stop:g} s")
+    return means
+
+
+def report_servo(data, step, span=5e-6):
+    """XOUT level servo after the code step: the ripple of XOUT's cycle mean
+    over the last span, which a limit cycle of the loop raises, and the
+    lowest XOUT after the step."""
+    time = data["time"]
+    stop = time[-1]
+    xin = column(data, "v(xin)")
+    xout = column(data, "v(xout)")
+    late = stop - span
+    means = cycle_means(time, xout, late, stop)
+    return {
+        "servo_ripple_mv": (max(means) - min(means)) * 1e3,
+        "servo_floor_v": min(window(time, xout, step, stop)[1]),
+        "servo_xout_mean_v": sum(means) / len(means),
+        "servo_xin_pp_v": peak_to_peak(time, xin, stop - 1e-6, stop),
     }
 
 
@@ -357,7 +388,7 @@ def report_held_reset(data, start, span=1e-6, settle_pct=1.0, held_code=32):
 
 def main(arguments):
     if not arguments:
-        raise MeasureError("usage: measure.py startup|calibrate|held_reset [file=PATH] [name=value ...]")
+        raise MeasureError("usage: measure.py startup|calibrate|held_reset|servo [file=PATH] [name=value ...]")
     kind = arguments[0]
     options = {}
     for item in arguments[1:]:
@@ -381,6 +412,8 @@ def main(arguments):
         figures = report_calibrate(data, numbers["vdd"], numbers["enable"], numbers["settle"])
     elif kind == "held_reset":
         figures = report_held_reset(data, numbers["start"])
+    elif kind == "servo":
+        figures = report_servo(data, numbers["step"])
     else:
         raise MeasureError(f"unknown report '{kind}'")
     for name, value in figures.items():

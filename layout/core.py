@@ -83,14 +83,17 @@ class Core:
         x, y = grid(x), grid(y)
         self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
-    def pcell(self, name, params, x, y):
+    def variant(self, name, params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.pcells:
             cell = self.layout.create_cell(name, "SG13_dev", params)
             if cell is None:
                 raise RuntimeError(f"PCell {name} {params} failed")
             self.pcells[key] = cell
-        cell = self.pcells[key]
+        return self.pcells[key]
+
+    def pcell(self, name, params, x, y):
+        cell = self.variant(name, params)
         self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
         if abs(grid(x) - x) > 1e-6 or abs(grid(y) - y) > 1e-6:
             raise RuntimeError(f"{name} placed off the 5 nm grid at {x}, {y}")
@@ -244,9 +247,7 @@ class Core:
         """Resistor in its own guard ring, terminals taken down through the
         ring on Metal2, the ring itself tied to VSS."""
         params = item["params"]
-        probe = self.layout.create_cell(item["pcell"], "SG13_dev", params)
-        extent = probe.bbox().to_dtype(0.001)
-        self.layout.delete_cell(probe.cell_index())
+        extent = self.variant(item["pcell"], params).bbox().to_dtype(0.001)
         inner = RING_CLEAR + TAP_W
         rx = x + inner - extent.left
         ry = y0 + inner - extent.bottom + 1.0
@@ -334,6 +335,10 @@ def pmos(*args, **kwargs):
     return mos("pmos", *args, **kwargs)
 
 
+def nmos_hv(*args, **kwargs):
+    return mos("nmosHV", *args, **kwargs)
+
+
 def tie(kind, w):
     return {"kind": kind, "strips": ["VSS" if kind == "ptap" else "VDD"], "w": w}
 
@@ -351,13 +356,21 @@ def with_ties(devices, kind):
     return items
 
 
+def rhigh(length, a, b):
+    return {"kind": "res", "pcell": "rhigh", "params": {"w": "1u", "l": f"{length:g}u", "b": 3},
+            "terms": [a, b], "strips": [a, b, "VSS"], "w": 0}
+
+
 def logic_devices():
-    """XIN sink and clamp at the left end, next to the XIN spine, then the bit
-    drivers, bit 5 first, so that they lie under the array, then enable,
-    switch and bias."""
+    """XIN sink, its switch and the clamp at the left end, next to the XIN
+    spine, then the bit drivers, bit 5 first, so that they lie under the
+    array, then enable, switch and bias."""
     nmos_list = [
-        nmos("sink", "XIN", "lift", "VSS", 1.5, 1),
-        nmos("clamp", "XIN", "PD", "VSS", 2, 0.13),
+        nmos("sink", "XIN", "lift", "sw", 1.5, 1),
+        nmos("sw", "sw", "CODE5", "VSS", 2, 0.13),
+        # The clamp's ThickGateOx reaches 0.27 um past its active, which leaves
+        # 0.33 um to its neighbours at GAP_N, over the 0.27 um of TGO.b.
+        nmos_hv("clamp", "XIN", "PD", "VSS", 0.5, 0.45),
     ]
     pmos_list = []
     for bit in range(5, -1, -1):
@@ -385,6 +398,29 @@ def logic_devices():
         pmos("plift", "lift", "mirror", "VDD", 8, 1),
         pmos("pcas", "vcas", "mirror", "VDD", 8, 1),
     ]
+    return nmos_list, pmos_list
+
+
+def servo_devices():
+    """XOUT level servo. The error amplifier's pair and its mirror are each
+    drawn as two halves of every device, placed A B B A."""
+    nmos_list = [
+        nmos("ms", "XIN", "gs", "VSS", 12, 0.5, ng=2),
+        nmos("nvb0", "vb0", "vb0", "VSS", 12, 0.5, ng=2),
+        nmos("hold", "vb", "CODE5", "vb0", 1, 0.13),
+        nmos("vboff", "vb", "enb", "VSS", 1, 0.13),
+        nmos("inven", "enb", "en", "VSS", 0.5, 0.13),
+        nmos("tsw", "tb", "en", "VSS", 2, 0.13),
+    ]
+    pmos_list = [
+        pmos("tail", "tail", "mirror", "VDD", 1, 8),
+        pmos("pvb0", "vb0", "mirror", "VDD", 1, 8),
+        pmos("inven", "enb", "en", "VDD", 1, 0.13),
+    ]
+    for side in (1, 2, 2, 1):
+        drain = "o1" if side == 1 else "vb"
+        nmos_list.append(nmos(f"n{side}", drain, "o1", "VSS", 1, 2))
+        pmos_list.append(pmos(f"p{side}", drain, "vt" if side == 1 else "xlp", "tail", 2, 2))
     return nmos_list, pmos_list
 
 
@@ -437,11 +473,14 @@ def build(path):
     core.row([
         {"kind": "res", "pcell": "rppd", "params": {"w": "4u", "l": "2u", "b": 0},
          "terms": ["XIN", "gate"], "strips": ["XIN", "VSS"], "gate": "gate", "w": 0},
-        {"kind": "res", "pcell": "rhigh", "params": {"w": "1u", "l": "10u", "b": 3},
-         "terms": ["XOUT", "XIN"], "strips": ["XOUT", "XIN", "VSS"], "w": 0},
+        rhigh(10, "XOUT", "XIN"),
         {"kind": "res", "pcell": "rppd", "params": {"w": "1u", "l": "20u", "b": 3},
          "terms": ["rsrc", "VSS"], "strips": ["rsrc", "VSS"], "w": 0},
     ])
+
+    # servo resistors: sink gate bias, XOUT divider and target divider
+    core.row([rhigh(20, "gs", "vb"), rhigh(30, "XOUT", "xlp"), rhigh(30, "xlp", "VSS"),
+              rhigh(35, "VDD", "vt"), rhigh(15, "vt", "tb")])
 
     # amplifier, three rows of four main and two cascode groups
     # Each cascode group sits between the two main groups that feed it, so
@@ -459,8 +498,17 @@ def build(path):
         core.row(amp)
 
     nmos_list, pmos_list = logic_devices()
+    servo_nmos, servo_pmos = servo_devices()
     core.row(with_ties(nmos_list, "ptap"))
+    core.row(with_ties(servo_nmos, "ptap"))
     core.row(with_ties(pmos_list, "ntap"), well=True)
+    core.row(with_ties(servo_pmos, "ntap"), well=True)
+
+    # Servo loop capacitor, ten 10 um fingers over four rows. A row of four
+    # would put its middle finger over 20 um from the well ties (LU.a).
+    for fingers in (3, 3, 2, 2):
+        core.row(with_ties([pmos("cc", "VDD", "vb", "VDD", 10 * fingers, 10, ng=fingers)],
+                           "ntap"), well=True)
 
     owner = dac_map()
     array_rows = []
@@ -481,30 +529,45 @@ def build(path):
 
 
 # ---------------------------------------------------------------------------
-# Decoupling capacitors
+# Capacitor column
 # ---------------------------------------------------------------------------
-# The four cmim sit in a column at the right, the cascode bias cap over the
-# logic rows and the other three over the DAC array. Their Metal5 bottom
-# plates are joined and tied to VDD, and each top plate leaves on TopMetal1
-# to a stack beside the column. The Metal3 jumpers from the stacks to the
-# spines cross the rows at mid-device height, where no track lies.
-CAPS = [("vcas", 40), ("mirror", 36), ("gate5", 36), ("gate4", 26)]
-CAP_GAP = 3.0
+# The cmim sit in a column at the right, the first three under the DAC array
+# and the rest over it. Each top plate leaves on TopMetal1 to a stack beside
+# the column. The Metal5 bottom plates on VDD are joined by one strip, and the
+# servo's coupling cap, whose bottom plate is gs, has its own strip at the foot
+# of the column. The Metal3 jumpers from the stacks to the spines cross the
+# rows at mid-device height, where no track lies.
+CAPS = [                # top plate, bottom plate, side
+    ("XIN",    "gs",  18),
+    ("xlp",    "VDD", 36),
+    ("vcas",   "VDD", 40),
+    ("mirror", "VDD", 36),
+    ("gate5",  "VDD", 36),
+    ("gate4",  "VDD", 26),
+]
+UNDER_ARRAY = 3
+CAP_GAP     = 3.0
 
 
 def caps(core, array_rows):
     right = max(x_end for _, _, x_end, _ in core.rows) + 5.0
     bands = sorted(y0 + height / 2 for y0, height, _, kinds in core.rows if "res" not in kinds)
-    y = array_rows[0][0] + 2.0 - CAPS[0][1] - CAP_GAP
+    y = array_rows[0][0] + 2.0 - sum(side + CAP_GAP for _, _, side in CAPS[:UNDER_ARRAY])
+
+    # The coupling cap is too small to be sure of a band, so the column is
+    # moved until the nearest band runs through its middle.
+    half = CAPS[0][2] / 2
+    y = grid(min(bands, key=lambda band: abs(band - y - half)) - half)
     plates = []
-    for net, side in CAPS:
+    for _, _, side in CAPS:
         core.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, right - side, y)
         plates.append((right - side, y, right, y + side))
         y += side + CAP_GAP
-    core.box("Metal5", right - 1.0, plates[0][1] - 0.6, right + 0.6, plates[-1][3] + 0.6)
+
+    # top plates
     stack_x = right + 3.5
     used = []
-    for net, plate in zip([net for net, _ in CAPS], plates):
+    for (net, _, _), plate in zip(CAPS, plates):
         band = next(b for b in bands if plate[1] + 3 < b < plate[3] - 3 and b not in used)
         used.append(band)
         core.box("TopMetal1", plate[2] - 4.0, band - 1.0, stack_x + 0.82, band + 1.0)
@@ -512,11 +575,18 @@ def caps(core, array_rows):
                                  "vn_columns": 2, "vn_rows": 2,
                                  "vt1_columns": 1, "vt1_rows": 1}, stack_x, grid(band))
         core.jumpers.append((net, grid(band), stack_x))
-    band = next(b for b in bands if b not in used and plates[0][1] < b < plates[-1][3])
-    core.box("Metal5", right - 1.0, band - 0.5, right + 1.6, band + 0.5)
-    core.pcell("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5",
-                             "vn_columns": 2, "vn_rows": 2}, right + 1.4, grid(band))
-    core.jumpers.append(("VDD", grid(band), right + 1.4))
+
+    # bottom plates
+    for net in ("gs", "VDD"):
+        joined = [plate for (_, bottom, _), plate in zip(CAPS, plates) if bottom == net]
+        low, high = joined[0][1], joined[-1][3]
+        band = max(b for b in bands if b < high - 1.0 and b not in used)
+        used.append(band)
+        core.box("Metal5", right - 1.0, min(low, band) - 0.6, right + 0.6, high + 0.6)
+        core.box("Metal5", right - 1.0, band - 0.5, right + 1.6, band + 0.5)
+        core.pcell("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5",
+                                 "vn_columns": 2, "vn_rows": 2}, right + 1.4, grid(band))
+        core.jumpers.append((net, grid(band), right + 1.4))
 
 
 if __name__ == "__main__":

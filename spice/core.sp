@@ -61,19 +61,67 @@ xrcas   vcas  vcas  rsrc  VSS sg13_lv_nmos w=10u l=0.13u ng=1
 xrsrc   rsrc  VSS   VSS       rppd  w=1u l=20u b=3
 xcvcas  vcas  VDD   cap_cmim w=40u l=40u
 
-* XOUT lift
-* XOUT rests at the main VGS, only 0.19 V at ff, 1.08 V, 85 C. About 4 uA
-* drawn from XIN through the feedback resistor lifts it 0.13 to 0.3 V.
+* XOUT lift at full code
+* Through the full-code phase and the code-32 trial (CODE5 high) XOUT keeps
+* the level of the earlier core, at the main VGS plus about 4 uA through the
+* feedback resistor, so the rail still bounds the search's peak drive and the
+* held-reset drive.
 xplift  lift  mirror VDD VDD sg13_lv_pmos w=8u  l=1u    ng=1
 xnlift  lift  lift  VSS   VSS sg13_lv_nmos w=4u  l=1u    ng=1
-xsink   XIN   lift  VSS   VSS sg13_lv_nmos w=1.5u l=1u   ng=1
+xsink   XIN   lift  sw    VSS sg13_lv_nmos w=1.5u l=1u   ng=1
+xsw     sw    CODE5 VSS   VSS sg13_lv_nmos w=2u l=0.13u  ng=1
+
+* XOUT level servo, codes under 32
+* Out of the rail XIN averages near VSS and below it at ff, 1.08 V, 85 C, so
+* the lift is drawn by a sink whose gate rides on XIN through xcs: it
+* conducts at XIN's crests, where its drain is high, and hardly at the
+* troughs. The servo sets the sink's gate bias vb so that XOUT averages
+* 0.6 VDD, which keeps its trough above the cascode's knee and its crest
+* under the DAC's at 1.08 V for swings up to 0.7 V.
+* 12 um at 0.5 um: about 15 uA at the crossing with vb near 0.15 V, low
+* enough in moderate inversion that the troughs stay small.
+xms     XIN   gs    VSS   VSS sg13_lv_nmos w=12u l=0.5u  ng=2
+* 0.5 pF, about six times the sink's gate, high-pass near 2.6 MHz with xrb
+xcs     XIN   gs    cap_cmim w=18u l=18u
+xrb     gs    vb    VSS       rhigh w=1u l=20u b=3
+* Loop capacitor: 1000 um2 of PMOS gate in inversion, about 12 pF, keeps
+* the loop well under the ring of the bias network (feedback resistor, C1,
+* gm) near 1 MHz and clear of the crystal's 5 us envelope. A tenth of it
+* limit-cycles at every corner.
+xcc     VDD   vb    VDD   VDD sg13_lv_pmos w=100u l=10u ng=10
+* While CODE5 is high vb waits at a replica of the sink at the tail current,
+* where the sink barely conducts, so the servo starts near its working point
+* at the trip instead of slewing from VSS. Power-down pulls vb to VSS.
+xpvb0   vb0   mirror VDD  VDD sg13_lv_pmos w=1u  l=8u    ng=1
+xnvb0   vb0   vb0   VSS   VSS sg13_lv_nmos w=12u l=0.5u  ng=2
+xhold   vb    CODE5 vb0   VSS sg13_lv_nmos w=1u  l=0.13u ng=1
+xinven  en    enb   VDD   VSS core_inv
+xvboff  vb    enb   VSS   VSS sg13_lv_nmos w=1u  l=0.13u ng=1
+* Error amplifier: PMOS pair at 0.3 VDD, NMOS mirror, so vb reaches down to
+* a few tens of mV. The tail is one 64th of a DAC unit, about 0.16 uA.
+xtail   tail  mirror VDD  VDD sg13_lv_pmos w=1u  l=8u    ng=1
+xp1     o1    vt    tail  VDD sg13_lv_pmos w=4u  l=2u    ng=1
+xp2     vb    xlp   tail  VDD sg13_lv_pmos w=4u  l=2u    ng=1
+xn1     o1    o1    VSS   VSS sg13_lv_nmos w=2u  l=2u    ng=1
+xn2     vb    o1    VSS   VSS sg13_lv_nmos w=2u  l=2u    ng=1
+* XOUT halved and filtered: 0.09 Mohm and 2 pF, a pole at 0.9 MHz, so the
+* 25 MHz ripple at the pair is about 20 mV.
+xrs1    XOUT  xlp   VSS       rhigh w=1u l=30u b=3
+xrs2    xlp   VSS   VSS       rhigh w=1u l=30u b=3
+xcf     xlp   VDD   cap_cmim w=36u l=36u
+* target 0.3 VDD, about 3 uA, off in power-down
+xrt1    VDD   vt    VSS       rhigh w=1u l=35u b=3
+xrt2    vt    tb    VSS       rhigh w=1u l=15u b=3
+xtsw    tb    en    VSS   VSS sg13_lv_nmos w=2u  l=0.13u ng=1
 
 * Bias settles in about 0.5 us after enable at the rhigh corners with 17 pF on
 * XIN, and X^2/R across the crystal stays near 6 ohm.
 xfb     XOUT XIN  VSS     rhigh w=1u l=10u b=3
 
 * power-down clamp
-xclamp  XIN  PD   VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* Thick oxide, so that with PD low and XIN 0.2 V below VSS at the ff, 1.08 V,
+* 85 C crossing it stays far under threshold and carries no current back.
+xclamp  XIN  PD   VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * reference diode and its series switch
 * One unit at IREF, so one DAC unit carries 10 uA.

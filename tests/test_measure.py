@@ -243,6 +243,9 @@ def test_calibrate_peak_drive_runs_past_freeze():
     # XOUT tops at 0.65 V after the freeze and at 0.875 V in the burst
     assert figures["dac_headroom_v"] == pytest.approx(1.2 - 0.65, abs=2e-3)
     assert figures["dac_headroom_search_v"] == pytest.approx(1.2 - 0.875, abs=2e-3)
+    # after 9 us XOUT swings 0.15 V about 0.5 V, its floor 0.35 V
+    assert figures["xout_floor_v"] == pytest.approx(0.35, abs=2e-3)
+    assert figures["xout_mean_v"] == pytest.approx(0.5, abs=2e-3)
 
 
 @pytest.mark.parametrize("early, late", [(0.3, 0.1), (0.1, 0.3)])
@@ -384,3 +387,33 @@ def test_startup_without_comparator_fails():
     data = {"time": time, "v(xin)": values, "v(clk_out)": values}
     with pytest.raises(measure.MeasureError):
         measure.report_startup(data, 1.2, 0.1e-6)
+
+
+# ---------------------------------------------------------------------------
+# XOUT level servo
+# ---------------------------------------------------------------------------
+def servo_data(mean, stop=6e-6):
+    time, xout = sampled(lambda t: mean(t) + 0.3 * math.sin(2 * math.pi * FREQUENCY * t), stop)
+    xin = [0.05 - 0.3 * math.sin(2 * math.pi * FREQUENCY * t) for t in time]
+    return {"time": time, "v(xin)": xin, "v(xout)": xout}
+
+
+def test_servo_steady_level_has_no_ripple():
+    figures = measure.report_servo(servo_data(lambda t: 0.7), 0.5e-6, span=5e-6)
+    assert figures["servo_ripple_mv"] == pytest.approx(0.0, abs=0.05)
+    assert figures["servo_xout_mean_v"] == pytest.approx(0.7, abs=1e-4)
+    assert figures["servo_floor_v"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["servo_xin_pp_v"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_servo_limit_cycle_shows_as_ripple():
+    # a 40 mV peak limit cycle at 450 kHz, as a loop without its capacitor gives
+    wobble = lambda t: 0.7 + 0.04 * math.sin(2 * math.pi * 450e3 * t)
+    figures = measure.report_servo(servo_data(wobble), 0.5e-6, span=5e-6)
+    assert figures["servo_ripple_mv"] == pytest.approx(80.0, rel=0.03)
+    assert figures["servo_floor_v"] == pytest.approx(0.36, abs=2e-3)
+
+
+def test_servo_span_longer_than_record_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.report_servo(servo_data(lambda t: 0.7, stop=2e-6), 0.5e-6, span=5e-6)

@@ -251,10 +251,13 @@ The project needs the sign-off command `signoff`, ngspice 45 with XSPICE
 d_cosim and its Icarus bridge, Icarus Verilog, Yosys with `read_slang`, the
 IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD with the stock
 OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) for the
-search logic, Magic and netgen for sign-off, and Python 3 with pytest,
-matplotlib and klayout. `.ci/run` installs the three Python packages into a
-virtual environment under `build/venv` and puts it first on `PATH`, so a
-system Python that refuses `pip install` (PEP 668) serves as well.
+search logic, Magic and netgen for sign-off, and Python 3 with Debian's
+`python3-venv`. The Makefile installs pytest, matplotlib
+and klayout into a virtual environment under `build/venv` the first time a
+target needs them (`make venv` does it alone), so a system Python that refuses
+`pip install` (PEP 668) serves as well. The rule and antenna checks that
+`signoff` runs take `python3` from `PATH` and need its klayout module, so
+the Makefile puts `build/venv/bin` first on `PATH` for its own recipes.
 Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`.
 
