@@ -405,16 +405,17 @@ def servo_devices():
     """XOUT level servo. The error amplifier's pair and its mirror are each
     drawn as two halves of every device, placed A B B A."""
     nmos_list = [
-        nmos("ms", "XIN", "gs", "VSS", 12, 0.5, ng=2),
-        nmos("nvb0", "vb0", "vb0", "VSS", 12, 0.5, ng=2),
-        nmos("hold", "vb", "CODE5", "vb0", 1, 0.13),
+        nmos("ms", "XIN", "gs", "mss", 12, 0.5, ng=2),
+        nmos("mssw", "mss", "code5b", "VSS", 4, 0.13),
+        nmos("invc5", "code5b", "CODE5", "VSS", 0.5, 0.13),
+        nmos("hold", "vb", "CODE5", "VSS", 1, 0.13),
         nmos("vboff", "vb", "enb", "VSS", 1, 0.13),
         nmos("inven", "enb", "en", "VSS", 0.5, 0.13),
         nmos("tsw", "tb", "en", "VSS", 2, 0.13),
     ]
     pmos_list = [
         pmos("tail", "tail", "mirror", "VDD", 1, 8),
-        pmos("pvb0", "vb0", "mirror", "VDD", 1, 8),
+        pmos("invc5", "code5b", "CODE5", "VDD", 1, 0.13),
         pmos("inven", "enb", "en", "VDD", 1, 0.13),
     ]
     for side in (1, 2, 2, 1):
@@ -480,7 +481,7 @@ def build(path):
 
     # servo resistors: sink gate bias, XOUT divider and target divider
     core.row([rhigh(20, "gs", "vb"), rhigh(30, "XOUT", "xlp"), rhigh(30, "xlp", "VSS"),
-              rhigh(35, "VDD", "vt"), rhigh(15, "vt", "tb")])
+              rhigh(36, "VDD", "vt"), rhigh(14, "vt", "tb")])
 
     # amplifier, three rows of four main and two cascode groups
     # Each cascode group sits between the two main groups that feed it, so
@@ -504,9 +505,9 @@ def build(path):
     core.row(with_ties(pmos_list, "ntap"), well=True)
     core.row(with_ties(servo_pmos, "ntap"), well=True)
 
-    # Servo loop capacitor, ten 10 um fingers over four rows. A row of four
+    # Servo loop capacitor, five 10 um fingers over two rows. A row of four
     # would put its middle finger over 20 um from the well ties (LU.a).
-    for fingers in (3, 3, 2, 2):
+    for fingers in (3, 2):
         core.row(with_ties([pmos("cc", "VDD", "vb", "VDD", 10 * fingers, 10, ng=fingers)],
                            "ntap"), well=True)
 

@@ -76,28 +76,29 @@ xsw     sw    CODE5 VSS   VSS sg13_lv_nmos w=2u l=0.13u  ng=1
 * the lift is drawn by a sink whose gate rides on XIN through xcs: it
 * conducts at XIN's crests, where its drain is high, and hardly at the
 * troughs. The servo sets the sink's gate bias vb so that XOUT averages
-* 0.6 VDD, which keeps its trough above the cascode's knee and its crest
+* 0.56 VDD, which keeps its trough above the cascode's knee and its crest
 * under the DAC's at 1.08 V for swings up to 0.7 V.
 * 12 um at 0.5 um: about 15 uA at the crossing with vb near 0.15 V, low
-* enough in moderate inversion that the troughs stay small.
-xms     XIN   gs    VSS   VSS sg13_lv_nmos w=12u l=0.5u  ng=2
+* enough in moderate inversion that the troughs stay small. Its source
+* switch opens while CODE5 is high, because at full-code swing the gate's
+* crests alone would turn it on and lift XOUT into the DAC's knee.
+xms     XIN   gs    mss   VSS sg13_lv_nmos w=12u l=0.5u  ng=2
+xmssw   mss   code5b VSS  VSS sg13_lv_nmos w=4u  l=0.13u ng=1
+xinvc5  CODE5 code5b VDD  VSS core_inv
 * 0.5 pF, about six times the sink's gate, high-pass near 2.6 MHz with xrb
 xcs     XIN   gs    cap_cmim w=18u l=18u
 xrb     gs    vb    VSS       rhigh w=1u l=20u b=3
-* Loop capacitor: 1000 um2 of PMOS gate in inversion, about 12 pF, keeps
-* the loop well under the ring of the bias network (feedback resistor, C1,
-* gm) near 1 MHz and clear of the crystal's 5 us envelope. A tenth of it
-* limit-cycles at every corner.
-xcc     VDD   vb    VDD   VDD sg13_lv_pmos w=100u l=10u ng=10
-* While CODE5 is high vb waits at a replica of the sink at the tail current,
-* where the sink barely conducts, so the servo starts near its working point
-* at the trip instead of slewing from VSS. Power-down pulls vb to VSS.
-xpvb0   vb0   mirror VDD  VDD sg13_lv_pmos w=1u  l=8u    ng=1
-xnvb0   vb0   vb0   VSS   VSS sg13_lv_nmos w=12u l=0.5u  ng=2
-xhold   vb    CODE5 vb0   VSS sg13_lv_nmos w=1u  l=0.13u ng=1
+* Loop capacitor: 500 um2 of PMOS gate in inversion, about 6 pF, keeps the
+* loop under the ring of the bias network (feedback resistor, C1, gm) near
+* 1 MHz, yet fast enough to follow the envelope after a trial's step.
+xcc     VDD   vb    VDD   VDD sg13_lv_pmos w=50u l=10u ng=5
+* vb is held at VSS while CODE5 is high and in power-down. At the first code
+* under 32 the swing is still that of the code-32 trial, which needs about
+* that bias, and the servo climbs as the swing falls.
+xhold   vb    CODE5 VSS   VSS sg13_lv_nmos w=1u  l=0.13u ng=1
 xinven  en    enb   VDD   VSS core_inv
 xvboff  vb    enb   VSS   VSS sg13_lv_nmos w=1u  l=0.13u ng=1
-* Error amplifier: PMOS pair at 0.3 VDD, NMOS mirror, so vb reaches down to
+* Error amplifier: PMOS pair at 0.28 VDD, NMOS mirror, so vb reaches down to
 * a few tens of mV. The tail is one 64th of a DAC unit, about 0.16 uA.
 xtail   tail  mirror VDD  VDD sg13_lv_pmos w=1u  l=8u    ng=1
 xp1     o1    vt    tail  VDD sg13_lv_pmos w=4u  l=2u    ng=1
@@ -109,9 +110,9 @@ xn2     vb    o1    VSS   VSS sg13_lv_nmos w=2u  l=2u    ng=1
 xrs1    XOUT  xlp   VSS       rhigh w=1u l=30u b=3
 xrs2    xlp   VSS   VSS       rhigh w=1u l=30u b=3
 xcf     xlp   VDD   cap_cmim w=36u l=36u
-* target 0.3 VDD, about 3 uA, off in power-down
-xrt1    VDD   vt    VSS       rhigh w=1u l=35u b=3
-xrt2    vt    tb    VSS       rhigh w=1u l=15u b=3
+* target 0.28 VDD, about 3 uA, off in power-down
+xrt1    VDD   vt    VSS       rhigh w=1u l=36u b=3
+xrt2    vt    tb    VSS       rhigh w=1u l=14u b=3
 xtsw    tb    en    VSS   VSS sg13_lv_nmos w=2u  l=0.13u ng=1
 
 * Bias settles in about 0.5 us after enable at the rhigh corners with 17 pF on
