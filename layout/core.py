@@ -481,7 +481,7 @@ def build(path):
 
     # servo resistors: sink gate bias, XOUT divider and target divider
     core.row([rhigh(20, "gs", "vb"), rhigh(30, "XOUT", "xlp"), rhigh(30, "xlp", "VSS"),
-              rhigh(36, "VDD", "vt"), rhigh(14, "vt", "tb")])
+              rhigh(36.5, "VDD", "vt"), rhigh(13.5, "vt", "tb")])
 
     # amplifier, three rows of four main and two cascode groups
     # Each cascode group sits between the two main groups that feed it, so

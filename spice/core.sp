@@ -76,7 +76,7 @@ xsw     sw    CODE5 VSS   VSS sg13_lv_nmos w=2u l=0.13u  ng=1
 * the lift is drawn by a sink whose gate rides on XIN through xcs: it
 * conducts at XIN's crests, where its drain is high, and hardly at the
 * troughs. The servo sets the sink's gate bias vb so that XOUT averages
-* 0.56 VDD, which keeps its trough above the cascode's knee and its crest
+* 0.54 VDD, which keeps its trough above the cascode's knee and its crest
 * under the DAC's at 1.08 V for swings up to 0.7 V.
 * 12 um at 0.5 um: about 15 uA at the crossing with vb near 0.15 V, low
 * enough in moderate inversion that the troughs stay small. Its source
@@ -98,7 +98,7 @@ xcc     VDD   vb    VDD   VDD sg13_lv_pmos w=50u l=10u ng=5
 xhold   vb    CODE5 VSS   VSS sg13_lv_nmos w=1u  l=0.13u ng=1
 xinven  en    enb   VDD   VSS core_inv
 xvboff  vb    enb   VSS   VSS sg13_lv_nmos w=1u  l=0.13u ng=1
-* Error amplifier: PMOS pair at 0.28 VDD, NMOS mirror, so vb reaches down to
+* Error amplifier: PMOS pair at 0.27 VDD, NMOS mirror, so vb reaches down to
 * a few tens of mV. The tail is one 64th of a DAC unit, about 0.16 uA.
 xtail   tail  mirror VDD  VDD sg13_lv_pmos w=1u  l=8u    ng=1
 xp1     o1    vt    tail  VDD sg13_lv_pmos w=4u  l=2u    ng=1
@@ -110,9 +110,9 @@ xn2     vb    o1    VSS   VSS sg13_lv_nmos w=2u  l=2u    ng=1
 xrs1    XOUT  xlp   VSS       rhigh w=1u l=30u b=3
 xrs2    xlp   VSS   VSS       rhigh w=1u l=30u b=3
 xcf     xlp   VDD   cap_cmim w=36u l=36u
-* target 0.28 VDD, about 3 uA, off in power-down
-xrt1    VDD   vt    VSS       rhigh w=1u l=36u b=3
-xrt2    vt    tb    VSS       rhigh w=1u l=14u b=3
+* target 0.27 VDD, about 3 uA, off in power-down
+xrt1    VDD   vt    VSS       rhigh w=1u l=36.5u b=3
+xrt2    vt    tb    VSS       rhigh w=1u l=13.5u b=3
 xtsw    tb    en    VSS   VSS sg13_lv_nmos w=2u  l=0.13u ng=1
 
 * Bias settles in about 0.5 us after enable at the rhigh corners with 17 pF on
