@@ -252,22 +252,23 @@ model-records:
 
 LIMITS := $(BUILD)/limits
 
-# Each corner's calibrated code (extracted cascoded core, clean-clone run of
-# 48c2544) at its own corner and at the far end of temperature and supply.
-# Six to ten CPU-minutes a run.
+# Each corner's calibrated code (extracted core with the XOUT level servo,
+# calibrate runs of commit a35d187) at its own corner and at the far end of
+# temperature and supply. Six to ten CPU-minutes a run.
+CODE_TT      := 17
+CODE_SS_HOT  := 20
+CODE_SS_COLD := 19
+CODE_FF_COLD := 16
+
 drift: pex $(VENV_STAMP)
-	signoff sim signoff/aurvex.toml frozen_code --corner tt --at code=24 \
-	  --out $(LIMITS)/drift_tt_ref
-	signoff sim signoff/aurvex.toml frozen_code -j 2 --corner tt --at code=24 \
-	  --at temp=-40,85 --out $(LIMITS)/drift_tt
+	signoff sim signoff/aurvex.toml frozen_code -j 3 --corner tt --at code=$(CODE_TT) \
+	  --at temp=27,-40,85 --out $(LIMITS)/drift_tt
 	signoff sim signoff/aurvex.toml frozen_code -j 2 --corner ss_hot,ss_cold \
-	  --at code=30 --out $(LIMITS)/drift_code30
+	  --at code=$(CODE_SS_HOT) --out $(LIMITS)/drift_code_ss_hot
 	signoff sim signoff/aurvex.toml frozen_code -j 2 --corner ss_hot,ss_cold \
-	  --at code=25 --out $(LIMITS)/drift_code25
-	signoff sim signoff/aurvex.toml frozen_code --corner ff_cold --at code=19 \
-	  --out $(LIMITS)/drift_ff_cold
-	signoff sim signoff/aurvex.toml frozen_code -j 2 --corner ff_cold --at code=19 \
-	  --at temp=85 --at vdd=1.32,1.08 --out $(LIMITS)/drift_ff_hot
+	  --at code=$(CODE_SS_COLD) --out $(LIMITS)/drift_code_ss_cold
+	signoff sim signoff/aurvex.toml frozen_code -j 3 --corner ff_cold --at code=$(CODE_FF_COLD) \
+	  --at temp=-40,85 --at vdd=1.32,1.08 --out $(LIMITS)/drift_ff
 	$(VENV_PYTHON) bench/limits_tables.py drift $(LIMITS)/drift_*
 
 # Calibrate bench at other loads, board and crystal retuned by bench/xtal.sp.

@@ -48,12 +48,13 @@ xcore xin xout iref pd byp code5 code4 code3 code2 code1 code0 vdd 0 core
 xbrd  xin xout xa xb board
 xxtal xa xb xtal_q400
 
-* A limit cycle of the servo shows as a swing of XOUT's cycle mean, so the
-* record runs 18 us past the step, about three of the crystal's envelope
-* time constants.
+* A limit cycle of the servo shows as a swing of XOUT's cycle mean. At
+* ss_cold the servo climbs from VSS for about 6 us after the step and then
+* rings at about 370 kHz, halving every half-period, so the record runs 28 us
+* past the step.
 .control
 save v(xin) v(xout)
-tran 0.4n 30u 0 0.4n
+tran 0.4n 40u 0 0.4n
 set wr_singlescale
 set wr_vecnames
 wrdata servo.dat v(xin) v(xout)
