@@ -50,7 +50,7 @@ xxtal xa xb xtal_q400
 
 * A limit cycle of the servo shows as a swing of XOUT's cycle mean. At
 * ss_cold the servo climbs from VSS for about 6 us after the step and then
-* rings at about 370 kHz, halving every half-period, so the record runs 28 us
+* rings at about 300 kHz, halving every half-period, so the record runs 28 us
 * past the step.
 .control
 save v(xin) v(xout)

@@ -27,7 +27,7 @@ budgets after calibration.
      - Contents
      - Current at tt
    * - core
-     - NMOS common-source amplifier with an NMOS cascode and the cascode's replica bias, rppd gate stopper of about 150 ohm, rhigh feedback resistor with a 4 uA sink that lifts XOUT above XIN, six-bit PMOS current DAC with its IREF mirror and bit drivers
+     - NMOS common-source amplifier with an NMOS cascode and the cascode's replica bias, rppd gate stopper of about 150 ohm, rhigh feedback resistor, XOUT level servo below code 32 (a sink from XIN with its gate AC-coupled to XIN, an error amplifier on half of XOUT against 0.28 VDD), a 4 uA sink that lifts XOUT above XIN at codes 32 and up, thick-oxide power-down clamp, six-bit PMOS current DAC with its IREF mirror and bit drivers
      - 0.26 mA
    * - detector
      - cmim coupling from XIN, NMOS source-follower peak detector with cmim hold capacitor, replica follower behind an rhigh-cmim low-pass, IOFS in an rppd offset resistor
@@ -42,7 +42,7 @@ budgets after calibration.
      - search FSM on a switched supply VDDL behind a PMOS header, always-on release and output isolation
      - a few uA
 
-The core is drawn and measures 66.7 by 280.2 um (18,701 um2). It has zero
+The core is drawn and measures 71.8 by 388.6 um (27,891 um2). It has zero
 DRC errors and an LVS match in ``signoff run signoff/core.toml``. The other
 blocks are schematics.
 
@@ -409,7 +409,7 @@ holds while full code ends within 18 us of the enable edge, which sets the
 load range of section 6.3 (up to 18 pF at tt and 16 pF at ss_hot). READY
 is then asserted, CODE[5:0] shows the frozen code, and
 the search clock is gated off. The calibrated XIN swing must lie in 0.4 to
-0.7 V peak-to-peak, and the frozen codes lie between 19 and 30 at the four
+0.7 V peak-to-peak, and the frozen codes lie between 16 and 20 at the four
 corners on the extracted core (section 5.1). A crystal of Q 50,000 needs a
 longer time base (WAIT = 9, N = 2048), and the model at tt freezes it after
 7.445 ms (section 5.2). A crystal that never trips holds full code with READY
@@ -1546,6 +1546,79 @@ under the threshold until 23.1 us after the enable edge, and the code
 freezes 5.1 us late. On the earlier core without the cascode the range was
 4 to 18 pF at tt and 4 to 15 pF at ss_hot (runs on commits b40be6d and
 aa0e67b). Loads outside 4 to 18 pF were not run.
+
+The end points were run again on the core with the XOUT level servo, one
+``signoff sim signoff/aurvex.toml calibrate --corner C --at load_pf=L`` run
+each on commit ef1eb64, whose servo target was 0.56 VDD against 0.54 VDD
+now, read by ``python3 bench/limits_tables.py load``. The 10 pF points
+come from the calibrate runs of section 5.1. The results are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load (pF)
+     - Corner
+     - Frozen code
+     - XIN peak-to-peak (V)
+     - Drive level (uW)
+     - Largest drive over four cycles (uW)
+     - Code frozen after enable (us)
+     - Result
+   * - 4
+     - tt
+     - 8
+     - 0.482
+     - 6.7
+     - 36.0
+     - 61.1
+     - met
+   * - 18
+     - tt
+     - 51
+     - 0.571
+     - 71.1
+     - 82.9
+     - 66.6
+     - met
+   * - 4
+     - ss_hot
+     - 10
+     - 0.603
+     - 10.3
+     - 32.4
+     - 61.1
+     - met
+   * - 18
+     - ss_hot
+     - 63
+     - 0.633
+     - 87.0
+     - 87.2
+     - 89.6
+     - missed, code frozen late
+
+The range therefore still holds from 4 to 18 pF at tt. At ss_hot 4 pF
+holds and 18 pF freezes late, as on the cascoded core, and 6 to 16 pF
+were not run again. At 18 pF the codes freeze at 32 or above, where the
+servo is off, so XOUT rests at the lift of the fixed sink and reaches VSS
+on every cycle (lowest point 1 to 2 mV), as on the earlier core. At 4 pF
+the search's trials above the final code swing XIN past 0.8 V and XOUT's
+crest comes within 6 mV of VDD for a few microseconds (search headroom
+0.006 V at both corners), while the settled headroom is 0.19 to 0.28 V.
+
+In terms of the capacitance at XIN, which is the board capacitor plus about
+2.1 pF of pad, package and IP input, the calibration holds from 7.0 to
+30.5 pF at tt. At a given swing the crystal's drive grows with that
+capacitance, since the motional current is I_m = w V1 (C1 + C0 (1 + C1 /
+C2)), with V1 the amplitude at XIN, C1 and C2 the whole capacitance at XIN
+and XOUT and C0 the crystal's shunt capacitance, and the settled drive
+grows with the square of that sum. A board with another split can be
+compared through the sum. Here it is 12.6, 22.6 and 36.0 pF at 4, 10 and
+18 pF of load, where the settled drive at tt is 6.7, 22.6 and 71.1 uW and
+the largest drive of the search 36.0, 62.9 and 82.9 uW. The search's
+largest drive comes at the end of full code, so it also depends on how far
+the swing grows before the first trip (0.62 to 1.0 V peak-to-peak here),
+and a sum above 36 pF at tt was not run.
 
 7 Comparator offset
 ===================

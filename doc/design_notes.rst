@@ -264,6 +264,244 @@ The frozen codes rose by three to five (24, 30, 25 and 19 against 20, 25,
 full-scale current was not raised, since the negative resistance no longer
 needs it.
 
+1.14 XOUT at the rail at the calibrated code
+--------------------------------------------
+
+In every calibrate run of the clean-clone CI run of commit 1d11d34, XOUT
+reached VSS on every cycle at the calibrated code (lowest point -3 to -4 mV
+at tt, ss_hot and ff_cold). The cascode and the main device fell into
+triode at the bottom of each cycle, so the swing was set by XOUT's rest
+level, the main VGS plus the lift, and not by the DAC current that the
+search sets. That rest level falls about 1 mV/K and with the swing itself,
+so a frozen code read 0.400 V peak-to-peak at ff, 1.08 V, 85 C on a part
+calibrated at ff_cold. Out of the rail the class-C shift takes XIN's own
+average to VSS or below, so the fixed lift sink of 1.13 ran backwards
+there, and the power-down clamp conducted backwards too.
+
+Fix: below code 32 a servo holds XOUT's average near 0.54 VDD. The lift
+current is drawn from XIN by an NMOS (12 um at 0.5 um) whose gate rides on
+XIN through 0.5 pF of cmim and takes its DC bias vb through 0.12 Mohm of
+rhigh. It conducts at XIN's crests, where its drain is high, and barely at
+the troughs. An error amplifier (PMOS pair on a 0.16 uA tail, NMOS mirror)
+compares half of XOUT, filtered at 0.9 MHz, with 0.27 VDD from an rhigh
+divider and drives vb, which holds 6 pF of PMOS gate. While CODE5 is high
+(full code, the code-32 trial and held reset) the sink's source switch is
+open, vb waits at VSS and the fixed sink of 1.13 keeps its lift, so the
+rail still bounds the search's peak drive and the held-reset drive. At the
+first code under 32 the fixed sink is switched off and the servo climbs as
+the swing falls from the trial's. The power-down clamp is a thick-oxide
+NMOS, far under threshold when XIN swings 0.2 V below VSS.
+
+The trough of XOUT lies about 0.5 XIN's peak-to-peak under its average and
+the crest about 0.4 above it (fifth design review). The cascode leaves
+saturation when XOUT falls under about 0.3 V, and a DAC unit when less
+than 0.15 V is left to VDD, so at 1.08 V the window for XOUT is 0.3 to
+0.93 V. XOUT swings about 0.9 times XIN, so a 0.65 V landing fits with
+about 0.05 V to spare and a 0.7 V landing does not fit at all. The average
+is set in the middle of that window at 1.08 V, and the floor row takes
+0.3 V, the cascode's knee at the trough.
+
+Plain ngspice runs of the schematic core at a target of 0.56 VDD, with the
+board and the Q 400 crystal and the codes of a tt search (63 from the enable edge, 32 from
+8 us, then 16, 24, 20, 18 and 19 at 12, 28, 40, 48 and 56 us; at ss_hot the
+last codes 28, 26 and 25), gave the levels below over the last 3 us of a
+70 us record. The sink's current is its average, with the part that flows
+back into XIN at the troughs in brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - XIN pp (V)
+     - XIN min / mean / max (V)
+     - XOUT min / mean / max (V)
+     - Cascode drain min / mean / max (V)
+     - Sink (uA)
+   * - tt
+     - 19
+     - 0.595
+     - -0.283 / 0.017 / 0.312
+     - 0.432 / 0.724 / 0.953
+     - 0.171 / 0.370 / 0.598
+     - 11.0 (0.1)
+   * - ss_hot
+     - 25
+     - 0.726
+     - -0.390 / -0.025 / 0.336
+     - 0.312 / 0.668 / 0.945
+     - 0.152 / 0.376 / 0.639
+     - 10.1 (0.9)
+   * - ss_cold
+     - 19
+     - 0.592
+     - -0.182 / 0.117 / 0.410
+     - 0.348 / 0.637 / 0.862
+     - 0.158 / 0.337 / 0.554
+     - 5.6 (0.06)
+   * - ff_cold
+     - 19
+     - 0.615
+     - -0.301 / 0.010 / 0.314
+     - 0.501 / 0.815 / 1.055
+     - 0.163 / 0.364 / 0.608
+     - 14.3 (0.2)
+   * - ff, 1.08 V, 85 C
+     - 19
+     - 0.447
+     - -0.241 / -0.015 / 0.206
+     - 0.424 / 0.656 / 0.836
+     - 0.167 / 0.346 / 0.535
+     - 16.0 (8.9)
+
+At tt the settled swing rises from 0.58 V at code 18 to 0.74 V at code 24,
+about 0.027 V a code. At the crossing the sink carries 8.9 uA back at XIN's
+troughs against 24.8 uA forward at its crests, because XIN averages VSS
+there and swings only 0.45 V, so the forward and backward gate drives
+differ by only about 0.2 V. The net current stays forward, and the forward
+drive is always the larger, so more vb always draws more net current and
+the loop keeps its sign. The clamp carries under 3 nA on average in every
+run.
+
+The extracted core gives the figures below in ``signoff sim
+signoff/aurvex.toml calibrate`` at the four corners and, for the crossing,
+at ff_cold with ``--at temp=85 --at vdd=1.08`` (commit a35d187, the other
+analog blocks from their schematics). XOUT's floor and mean are read from
+100 us and over the last microsecond, the settled headroom is VDD less the
+top of XOUT over the last microsecond, and the search headroom the same
+from the first swing of 0.1 V to the end of the record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - XIN pp (V)
+     - XIN mean (V)
+     - XOUT floor (V)
+     - XOUT mean (V)
+     - Headroom settled / search (V)
+     - Peak drive (uW)
+   * - tt
+     - 17
+     - 0.517
+     - 0.047
+     - 0.442
+     - 0.690
+     - 0.315 / 0.201
+     - 62.9
+   * - ss_hot
+     - 20
+     - 0.589
+     - 0.026
+     - 0.338
+     - 0.615
+     - 0.244 / 0.177
+     - 63.8
+   * - ss_cold
+     - 19
+     - 0.585
+     - 0.119
+     - 0.332
+     - 0.613
+     - 0.249 / 0.161
+     - 68.5
+   * - ff_cold
+     - 16
+     - 0.503
+     - 0.055
+     - 0.523
+     - 0.773
+     - 0.355 / 0.221
+     - 58.2
+   * - ff, 1.08 V, 85 C
+     - 25
+     - 0.499
+     - -0.019
+     - 0.325
+     - 0.616
+     - 0.253 / 0.062
+     - 42.8
+
+Every row of the four corners is met. At the crossing the search headroom
+falls to 0.062 V in the trials above the final code, where the swing passes
+0.7 V and no longer fits the window, and XOUT's crest reaches into the DAC's
+knee for a few microseconds. The DAC headroom row is judged at the four
+corners only, so this is recorded here and not as a row.
+
+At ss_cold the servo climbs from VSS for about 6 us after the step to a code
+under 32 and then rings at about 300 kHz, each half-period about half the
+one before (``servo`` bench, extracted core), so its loop is stable but
+lightly damped there. A resistor in series with the loop capacitor would
+add damping. It was tried on the schematic with the whole capacitor behind
+it, where the 25 MHz ripple that reaches vb from the sink's gate was no
+longer filtered and pushed vb the wrong way at ff_cold, so it needs a small
+capacitor of its own on vb and was not taken further.
+
+1.15 Servo through a diode-connected sink
+-----------------------------------------
+
+The first servo drew the lift through a diode-connected NMOS (128 um at
+0.3 um) from XIN, with the error amplifier on its source. At ss_cold and
+code 20 it limit-cycled with a period of about 2.2 us, XOUT running from
+0.04 to 1.11 V, and at the ff, 1.08 V, 85 C crossing it saturated with
+XOUT's mean at 0.478 V against its 0.648 V target (plain ngspice runs as in
+1.14). By estimate the loop crossed near 1 MHz, where the bias network of
+the feedback resistor, C1, C2 and the amplifier's gm rings on its own (about
+1 MHz at a Q of 4 by hand), and a diode whose gate is XIN itself can only
+conduct when XIN's crest passes its threshold, which at the crossing it
+barely does.
+
+Fix: the sink's gate rides on XIN through a capacitor with its own DC bias
+(1.14), and the loop capacitor grew to 12 pF of PMOS gate with an amplifier
+tail of 0.16 uA.
+
+1.16 Servo sink on through full code
+------------------------------------
+
+The first cut of 1.14 held vb at the full-code lift bias while CODE5 was
+high. The 12 um sink then carried 20 uA at rest on top of the fixed sink's
+4 uA, XOUT sat at VDD through full code and the crystal never started
+(plain ngspice run at tt as in 1.14). The next cut held vb at a replica of
+the sink at the amplifier's tail current, where it barely conducts at rest.
+At full-code swing, though, its gate's crests alone turned it on, so XOUT
+rose above VDD during the search at every corner (the search headroom read
+-0.08 to -0.10 V) and at ss_cold the code-32 trial read low and the search
+froze at code 63 (``signoff sim signoff/aurvex.toml calibrate`` at the four
+corners on commit 80ca2b0, extracted core).
+
+Fix: a switch in the sink's source opens while CODE5 is high, and vb waits
+at VSS. The first code under 32 comes with the swing of the code-32 trial,
+which needs about that bias, and the servo climbs as the swing falls.
+
+1.17 Wider sink with a longer feedback resistor
+-----------------------------------------------
+
+A 16 um sink with the feedback resistor doubled to 20 um a segment halved
+the lift current, but it pushed vb to 0.02 to 0.07 V, the bottom of the
+amplifier's range, and with the fixed sink unchanged XOUT rose high and
+the bias rang through the full-code phase (plain ngspice runs as in 1.14).
+The feedback resistor stays at 10 um a segment and the sink at 12 um.
+
+1.18 XOUT's crest after a trial's step
+--------------------------------------
+
+With 12 pF on vb the servo lagged the envelope after each upward step of
+the search. The sink's current grows with XIN's swing, so XOUT's average
+rose with the envelope until the servo caught up, and its crest reached
+1.13 V at tt and 1.28 V at ff_cold after the step from code 16 to 24, 0.07
+and 0.04 V under VDD (plain ngspice runs as in 1.14, the codes of a tt
+search). Doubling the error amplifier's speed (6 pF) kept the crest at
+1.08 V at tt, and 6 pF with the target lowered from 0.6 to 0.56 VDD kept it
+at 1.04 and 1.15 V. The same 6 pF with twice the tail current, four times
+the first speed, cut the step's crest only to 1.06 V at tt and overshot at
+the first code under 32 (1.30 V at ff_cold). At ss_cold the crest still reached 0.96 V, 0.12 V
+under VDD, because the window of 1.14 is all but used by a 0.7 V swing at
+1.08 V. On the extracted core the search headroom at ss_cold read 0.145 V
+with the target at 0.56 VDD (``calibrate`` at the four corners, commit
+ef1eb64), and 0.161 V at 0.54 VDD (commit a35d187), where the floor kept
+0.332 V.
+
 2 Logic and benches
 ===================
 

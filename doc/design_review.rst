@@ -19,10 +19,14 @@ and the calibrate run were reviewed a fourth time, with the negres deck at
 ss_hot over twelve amplifier sizes and six cascode variants, 3.5 us
 enable-edge runs of the core, detector and comparator at five corners, and a
 copy of the envelope model with the landed and the planned FSM. No whole
-circuit was run in that review, which added findings 21 to 23. Each finding
-is listed below with the test or run that now covers it. Finding 20 is not
-covered yet, and the second part of finding 17 waits for the drawn
-detector.
+circuit was run in that review, which added findings 21 to 23. The
+calibrate waveforms of a clean-clone run, the modes, the squarer for jitter,
+the analog top and the change to XOUT's rest level were reviewed a fifth
+time, by hand arithmetic and nine short schematic transients of the cascoded
+core with the board and the Q 400 crystal, and added findings 24 to 34. Each
+finding is listed below with the test or run that now covers it. Findings
+20 and 25 to 30 are not covered yet, and the second part of finding 17
+waits for the drawn detector.
 
 2 Findings
 ==========
@@ -279,3 +283,57 @@ coverage.
      - ``fsm_bench`` cases for an early trip after enable, a slow start, no
        start at WAIT 9 and RESET_N held low for 200 us;
        ``first_trip_margin`` (``startup`` at every corner).
+   * - 24
+     - At the calibrated code XOUT reached VSS on every cycle at every
+       corner, so the swing was set by XOUT's rest level, the main VGS plus
+       a lift that collapses under swing, and not by the DAC current. A part
+       calibrated at ff_cold read 0.400 V at ff, 1.08 V, 85 C.
+     - high
+     - Below code 32 a servo holds XOUT's average near 0.54 VDD through a
+       sink from XIN whose gate rides on XIN through a cmim, biased by an
+       error amplifier on half of XOUT (design failures and fixes, 1.14).
+     - ``xout_floor`` (``calibrate`` at every corner, lowest XOUT over the
+       settled record, at least 0.3 V); ``calibrate`` at the ff, 1.08 V,
+       85 C crossing and ``make drift`` at every corner, outside CI.
+   * - 31
+     - Out of the rail XIN averages VSS or below at the ff, 1.08 V, 85 C
+       crossing, so a lift sink gated at a fixed level delivers current into
+       XIN, a loop through it turns to positive feedback, and the
+       power-down clamp conducts backwards.
+     - high
+     - The sink's gate follows XIN's swing, so its forward drive at XIN's
+       crests always exceeds its backward drive at the troughs, and the net
+       current stays forward with the loop's sign kept. The clamp is a
+       thick-oxide device. Shown on XIN's waveform at the crossing before
+       the redraw (design failures and fixes, 1.14).
+     - ``xout_floor`` at every corner; ``calibrate`` at the crossing,
+       outside CI; ``servo_ripple`` (``servo`` at every corner) with the
+       ``servo_loop_capacitor`` fault.
+   * - 32
+     - Out of the rail, full code and the code-32 trial would drive the
+       crystal past 100 uW at ff_cold, where the rail had bounded them.
+     - high
+     - The servo runs only below code 32. Through full code, the code-32
+       trial and held reset its sink's source switch is open and the fixed
+       lift of the earlier core stays, so XOUT keeps its earlier level there
+       and the rail still bounds the drive.
+     - ``search_peak_drive`` (``calibrate`` at every corner) and
+       ``held_reset_drive`` (``held_reset`` at ss_cold and ff_cold).
+   * - 33
+     - XOUT's trough lies 0.50 XIN's peak-to-peak under its average and its
+       crest 0.41 above, so at 1.08 V the 0.69 V landings of the slow corners
+       need nearly the whole window that the cascode and the DAC leave.
+     - medium
+     - XOUT's average is set near 0.54 VDD, the middle of the window at
+       1.08 V, and the floor row's limit is the cascode's knee of 0.3 V. A
+       0.69 V landing does not fit that window, which is stated (design
+       failures and fixes, 1.14 and 1.18).
+     - ``xout_floor`` and ``dac_headroom`` (``calibrate`` at every corner).
+   * - 34
+     - The DAC current is not held against VDD less XOUT, so the swing
+       still drifts after the freeze.
+     - low
+     - The remaining drift is stated at every corner. The re-search on
+       demand stays its remedy.
+     - ``make drift`` at every corner, outside CI, in the datasheet's
+       section 9.

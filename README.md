@@ -13,13 +13,16 @@ after it, so the code freezes at the first trip plus two samples plus
 6.5 N. A crystal that never trips holds full code with READY low. While
 RESET_N is low with PD low the core runs at code 32, because full code
 would drive the crystal past its rating, and full code returns the moment
-RESET_N rises. No amplitude loop runs afterwards. A
+RESET_N rises. No amplitude loop runs afterwards. Below code 32 a slow
+servo holds XOUT's average near 0.54 VDD, through a sink from XIN whose
+gate is AC-coupled to XIN, so that XOUT stays out of the rail and the swing
+follows the DAC current. A
 self-biased squaring buffer turns XIN into CLK_OUT. Power-down and an ATE
 bypass, which passes a tester clock forced on XIN, are pins. The search FSM
 runs on its own supply behind a PMOS header, which is off in power-down,
 and a small always-on part releases it and holds its outputs low. The core
-(amplifier and cascode with their bias, DAC, bias lines, feedback resistor
-and gate stopper) is drawn.
+(amplifier and cascode with their bias, XOUT level servo, DAC, bias lines,
+feedback resistor and gate stopper) is drawn.
 
 ```
   XIN o--+-- gate stopper -- NMOS amplifier, cascode --+--o XOUT
