@@ -10,7 +10,7 @@ CELLS       := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CELL_MODELS := $(CELLS)/verilog/sg13g2_udp.v $(CELLS)/verilog/sg13g2_stdcell.v
 BUILD       := build
 
-export CELLS
+export CELLS PDK_ROOT
 
 .PHONY: all rtl test-rtl test-netlist test-python sim signoff test
 .PHONY: layout layout-png pex signoff-core crossings datasheet-curves venv
