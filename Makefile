@@ -130,10 +130,17 @@ ANTENNA    := $(BUILD)/antenna
 # Every block in DRAWN is drawn by layout/<block>.py and checked by the kit's
 # antenna deck. Always redrawn, in half a second, so a patched script is never
 # missed.
+# The kit's PCell library writes its preprocessed modules to the temporary
+# folder under fixed names and deletes them after loading, so two builds side
+# by side (the fault checks) can delete each other's. Each build therefore
+# takes a temporary folder of its own.
+LAYOUT_TMP := $(abspath $(BUILD))/tmp
+
 layout: $(VENV_STAMP)
+	mkdir -p $(LAYOUT_TMP)
 	for cell in $(DRAWN); do \
-	  $(PYTHON_EXE) layout/$$cell.py $(GDS)/$$cell.gds; \
-	  $(PYTHON_EXE) layout/antenna.py $(GDS)/$$cell.gds --topcell $$cell \
+	  TMPDIR=$(LAYOUT_TMP) $(PYTHON_EXE) layout/$$cell.py $(GDS)/$$cell.gds; \
+	  TMPDIR=$(LAYOUT_TMP) $(PYTHON_EXE) layout/antenna.py $(GDS)/$$cell.gds --topcell $$cell \
 	    --run-dir $(ANTENNA)/$$cell; \
 	done
 

@@ -54,7 +54,11 @@ The figures below come from one run of ``signoff run
 crossings/aurvex_crossings.toml -j 2 --out build/limits/crossings`` on
 commit a38c599, with the cascoded core from its extraction, which ended in
 SIGNOFF PASS with 9 of 9 specification items met. They are judged against
-the same limits as the rows of ``signoff/aurvex.toml``.
+the same limits as the rows of ``signoff/aurvex.toml``. The core's three
+benches were run again on the core with the XOUT level servo, by
+``signoff sim crossings/aurvex_crossings.toml negres startup spurious`` on
+commit a5671d4, and their figures stand in the rows marked as such. The
+detector, squarer and wake-up rows were not run again on that core.
 
 .. list-table::
    :header-rows: 1
@@ -65,35 +69,35 @@ the same limits as the rows of ``signoff/aurvex.toml``.
      - ff_hot_low
      - ss_bcs
      - ff_wcs
-   * - Negative resistance at -40 C (ohm)
+   * - Negative resistance at -40 C (ohm), servoed core
      - 250 min
-     - 634
      - 629
-     - 627
-     - 651
-   * - Negative resistance at 85 C (ohm)
+     - 623
+     - 622
+     - 647
+   * - Negative resistance at 85 C (ohm), servoed core
      - 250 min
-     - 534
-     - 521
-     - 526
-     - 543
-   * - XIN peak-to-peak, motional arm removed (mV)
+     - 528
+     - 516
+     - 520
+     - 538
+   * - XIN peak-to-peak, motional arm removed (mV), servoed core
      - 10 max
-     - 0.096
-     - 0.0001
-     - 0.0006
-     - 0.0032
-   * - Enable to XIN at 0.7 V peak-to-peak (us)
+     - 0.122
+     - 0
+     - 0.0008
+     - 0.0049
+   * - Enable to XIN at 0.7 V peak-to-peak (us), servoed core
      - 12 max
-     - 6.21
-     - 8.53
-     - 6.54
-     - 4.79
-   * - Enable to CLK_OUT at crystal frequency (us)
+     - 6.32
+     - 8.69
+     - 6.68
+     - 4.86
+   * - Enable to CLK_OUT at crystal frequency (us), servoed core
      - 15 max
-     - 1.54
-     - 1.72
-     - 0.89
+     - 1.55
+     - 1.68
+     - 0.93
      - 0.82
    * - Detector threshold at code 32, XIN peak-to-peak (V)
      - 0.47 to 0.67

@@ -483,18 +483,17 @@ pad in each pin. Every result is given at the corners listed below.
 5.1 Results at every corner
 ---------------------------
 
-The extracted figures of the cascoded core come from the clean-clone run
-of ``.ci/run`` on commit 48c2544 (SIGNOFF PASS for the drawn core, every
-planted fault caught), in which every bench simulates the drawn core from
-its extraction (capacitance only, with its parallel fingers merged by
-``make pex``) and the other analog blocks from their schematics, and the
-calibrate bench runs at a step tolerance of 3. That run's ``dac_headroom``
-row read the bias transient after the enable edge and failed (Aurvex design
-failures and fixes, section 2.24), so the headroom below comes from
-``bench/measure.py`` rerun on that run's waveforms as the figure now
-stands. The figures of the earlier core, without the cascode, come from
-the clean-clone run on commit 06eba6a with the same search and benches.
-In both, the extracted negative resistance comes from ``signoff run
+The extracted figures of the core with the XOUT level servo come from the
+clean-clone run of ``.ci/run`` on commit d6c0719 (SIGNOFF PASS for the
+drawn core), in which every bench simulates the drawn core from its
+extraction (capacitance only, with its parallel fingers merged by ``make
+pex``) and the other analog blocks from their schematics, and the calibrate
+bench runs at a step tolerance of 3. The figures of the cascoded core before
+the servo come from the clean-clone run on commit 48c2544, with the
+headroom from ``bench/measure.py`` rerun on that run's waveforms (Aurvex
+design failures and fixes, section 2.24). The figures of the earlier core,
+without the cascode, come from the clean-clone run on commit 06eba6a with
+the same search and benches. In each, the extracted negative resistance comes from ``signoff run
 signoff/core.toml`` in the same run, on Magic's netlist of
 every finger. The schematic figures of the earlier core come from the
 clean-clone run on commit 9a17530, in which every analog block was simulated from its
@@ -524,6 +523,13 @@ margin of the first trip after the enable edge are explained in sections
    * - Negative resistance at 25 MHz, full code (ohm)
      - 250 min, 500 stretch
      - extracted
+     - 580
+     - 534
+     - 634
+     - 631
+   * -
+     -
+     - extracted, before the servo
      - 585
      - 539
      - 638
@@ -545,6 +551,13 @@ margin of the first trip after the enable edge are explained in sections
    * - XIN peak-to-peak 120 us after enable, Q 400 (V)
      - 0.4 to 0.7
      - extracted
+     - 0.517
+     - 0.589
+     - 0.585
+     - 0.503
+   * -
+     -
+     - extracted, before the servo
      - 0.569
      - 0.633
      - 0.628
@@ -566,6 +579,13 @@ margin of the first trip after the enable edge are explained in sections
    * - Frozen code
      -
      - extracted
+     - 17
+     - 20
+     - 19
+     - 16
+   * -
+     -
+     - extracted, before the servo
      - 24
      - 30
      - 25
@@ -587,6 +607,13 @@ margin of the first trip after the enable edge are explained in sections
    * - Crystal drive level, Q 400 (uW)
      - 100 max
      - extracted
+     - 22.6
+     - 29.2
+     - 28.6
+     - 21.6
+   * -
+     -
+     - extracted, before the servo
      - 28.2
      - 34.7
      - 34.3
@@ -608,6 +635,13 @@ margin of the first trip after the enable edge are explained in sections
    * - Peak crystal drive over four cycles after enable, Q 400 (uW)
      - 100 max
      - extracted
+     - 62.9
+     - 63.8
+     - 68.5
+     - 58.2
+   * -
+     -
+     - extracted, before the servo
      - 59.1
      - 64.6
      - 69.3
@@ -622,6 +656,13 @@ margin of the first trip after the enable edge are explained in sections
    * - DAC headroom at the top of XOUT from the start of the swing (V)
      - 0.15 min
      - extracted
+     - 0.20
+     - 0.18
+     - 0.16
+     - 0.22
+   * -
+     -
+     - extracted, before the servo
      - 0.49
      - 0.39
      - 0.28
@@ -629,6 +670,13 @@ margin of the first trip after the enable edge are explained in sections
    * - Peak crystal drive, time after enable (us)
      -
      - extracted
+     - 7.1
+     - 8.1
+     - 8.1
+     - 6.1
+   * -
+     -
+     - extracted, before the servo
      - 6.6
      - 8.1
      - 8.1
@@ -643,6 +691,13 @@ margin of the first trip after the enable edge are explained in sections
    * - End of full code after enable, Q 400 (us)
      -
      - extracted
+     - 7.1
+     - 8.1
+     - 8.1
+     - 6.1
+   * -
+     -
+     - extracted, before the servo
      - 6.6
      - 8.1
      - 8.1
@@ -660,6 +715,13 @@ margin of the first trip after the enable edge are explained in sections
      -
      -
      - 44.5
+     - 40.0
+   * -
+     -
+     - extracted, before the servo
+     -
+     -
+     - 44.5
      - 40.4
    * -
      -
@@ -671,6 +733,13 @@ margin of the first trip after the enable edge are explained in sections
    * - Output duty cycle (%)
      - 45 to 55
      - extracted
+     - 51.4
+     - 51.2
+     - 51.4
+     - 51.4
+   * -
+     -
+     - extracted, before the servo
      - 51.4
      - 51.3
      - 51.5
@@ -692,6 +761,13 @@ margin of the first trip after the enable edge are explained in sections
    * - Code frozen after enable, Q 400 (us)
      - 70 max
      - extracted
+     - 59.1
+     - 60.1
+     - 60.1
+     - 58.1
+   * -
+     -
+     - extracted, before the servo
      - 58.6
      - 60.1
      - 60.1
@@ -713,6 +789,13 @@ margin of the first trip after the enable edge are explained in sections
    * - CLK_OUT frequency after calibration (MHz)
      - 24.9 to 25.1
      - extracted
+     - 24.958
+     - 24.958
+     - 24.960
+     - 24.959
+   * -
+     -
+     - extracted, before the servo
      - 24.963
      - 24.962
      - 24.967
@@ -734,6 +817,13 @@ margin of the first trip after the enable edge are explained in sections
    * - Supply current after calibration (mA)
      - 0.9 max, tt only
      - extracted
+     - 0.262
+     -
+     -
+     -
+   * -
+     -
+     - extracted, before the servo
      - 0.344
      -
      -
@@ -755,6 +845,13 @@ margin of the first trip after the enable edge are explained in sections
    * - XIN peak-to-peak, motional arm removed (mV)
      - 10 max
      - extracted
+     - 0.0043
+     - 0.019
+     - 0.23
+     - 0.0012
+   * -
+     -
+     - extracted, before the servo
      - 0.0035
      - 0.016
      - 0.18
@@ -776,6 +873,13 @@ margin of the first trip after the enable edge are explained in sections
    * - Enable to XIN at 0.7 V peak-to-peak (us)
      - 12 max
      - extracted
+     - 5.57
+     - 6.34
+     - 6.46
+     - 5.20
+   * -
+     -
+     - extracted, before the servo
      - 5.49
      - 6.24
      - 6.34
@@ -799,6 +903,13 @@ margin of the first trip after the enable edge are explained in sections
      - extracted
      - 0.84
      - 1.05
+     - 1.77
+     - 0.67
+   * -
+     -
+     - extracted, before the servo
+     - 0.84
+     - 1.05
      - 1.72
      - 0.67
    * -
@@ -820,6 +931,13 @@ margin of the first trip after the enable edge are explained in sections
      - extracted
      - 0.89
      - 1.34
+     - 0.71
+     - 0.96
+   * -
+     -
+     - extracted, before the servo
+     - 0.89
+     - 1.34
      - 0.69
      - 0.96
    * -
@@ -832,6 +950,13 @@ margin of the first trip after the enable edge are explained in sections
    * - Power-down current at 1.32 V and 85 C, routed logic (uA)
      - 1 max, ff_cold only
      - extracted
+     -
+     -
+     -
+     - 0.527
+   * -
+     -
+     - extracted, before the servo
      -
      -
      -
@@ -853,6 +978,13 @@ margin of the first trip after the enable edge are explained in sections
    * - Bypass duty cycle (%)
      - 45 to 55
      - extracted
+     - 49.6
+     - 49.6
+     - 49.4
+     - 49.7
+   * -
+     -
+     - extracted, before the servo
      - 49.7
      - 49.6
      - 49.4
@@ -880,6 +1012,13 @@ margin of the first trip after the enable edge are explained in sections
      - below 0.001
    * -
      -
+     - extracted, before the servo
+     - below 0.001
+     - below 0.001
+     - below 0.001
+     - below 0.001
+   * -
+     -
      - extracted, earlier core
      - below 0.001
      - below 0.001
@@ -895,6 +1034,13 @@ margin of the first trip after the enable edge are explained in sections
    * - Bypass static current (uA)
      - 5 max
      - extracted
+     - 0.042
+     - 0.021
+     - 0.0063
+     - 0.11
+   * -
+     -
+     - extracted, before the servo
      - 0.003
      - 0.010
      - 0.0001
@@ -919,6 +1065,13 @@ margin of the first trip after the enable edge are explained in sections
      - 0.578
      - 0.630
      - 0.630
+     - 0.528
+   * -
+     -
+     - extracted, before the servo
+     - 0.578
+     - 0.630
+     - 0.630
      - 0.527
    * -
      -
@@ -934,6 +1087,20 @@ margin of the first trip after the enable edge are explained in sections
      - 0.635 to 0.653
      - 0.642 to 0.651
      - 0.532 to 0.537
+   * - XOUT lowest point from 100 us after enable (V)
+     - 0.3 min
+     - extracted
+     - 0.442
+     - 0.338
+     - 0.332
+     - 0.523
+   * - XOUT level servo, ripple of XOUT's cycle mean 23 to 28 us after the step (mV)
+     - 10 max
+     - extracted
+     - 3.8
+     - 4.4
+     - 3.8
+     - 4.4
 
 The negative resistance meets the 250 ohm row and the 500 ohm stretch row
 at every corner on the extracted core, by 39 ohm at ss_hot. The cascode
@@ -1684,25 +1851,27 @@ The noise of the crystal, the core and the supply is not included.
 
 The code is frozen at the temperature and supply of the enable edge, and no
 amplitude loop runs afterwards, so the swing drifts when the part warms,
-cools or sees another supply. The drift was taken with the frozen-code
-bench, which runs the whole circuit as the calibrate bench does (analog top,
-board, Q 400 crystal, bias generator) with the code forced by sources in
-place of the search logic. The code is full from the start and is set to
-the frozen code at 10 us. XIN peak-to-peak and the drive level are read
-from 56 to 60 us. Each corner's code is the one that the extracted core
-froze in section 5.1. It was run at its own corner and at the end of the
-temperature and supply range where the swing moves furthest. Every run is
+cools or sees another supply. Below code 32 the XOUT level servo keeps XOUT
+out of the rail at every temperature and supply, so the swing follows the
+DAC current and not XOUT's rest level. The drift was taken with the
+frozen-code bench, which runs the whole circuit as the calibrate bench does
+(analog top, board, Q 400 crystal, bias generator) with the code forced by
+sources in place of the search logic. The code is full from the start and
+is set to the frozen code at 10 us. XIN peak-to-peak and the drive level are
+read from 56 to 60 us. Each corner's code is the one that the extracted core
+froze in the calibrate runs of commit a35d187. It was run at its own corner
+and at the ends of the temperature and supply range where the swing moves
+furthest, ff, 1.08 V, 85 C and ss, 1.08 V, -40 C among them. Every run is
 ``signoff sim signoff/aurvex.toml frozen_code --corner C --at code=N`` with
-``temp`` and ``vdd`` given by ``--at`` where they differ from the corner,
-on commit b99b355 with the extracted earlier core (``make drift``). The figures are
-printed by the bench and collected by ``python3 bench/limits_tables.py
-drift``.
+``temp`` and ``vdd`` given by ``--at`` where they differ from the corner, on
+commit a5671d4 with the extracted core and its servo (``make drift``). The
+figures are printed by the bench and collected by ``python3
+bench/limits_tables.py drift``.
 
-At each corner's own code the bench reads 0.564, 0.625, 0.624 and 0.513 V
-at tt, ss_hot, ss_cold and ff_cold, against 0.564, 0.625, 0.623 and 0.513 V
-from the calibrate runs of section 5.1, and the same drive levels within
-0.1 uW. The forced code and the shorter record therefore add no error at
-this precision. The results are given below.
+At each corner's own code the bench reads 0.519, 0.591, 0.588 and 0.505 V
+at tt, ss_hot, ss_cold and ff_cold, against 0.517, 0.589, 0.585 and 0.503 V
+from the calibrate runs, so the forced code and the shorter record add
+about 3 mV. The results are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1714,86 +1883,86 @@ this precision. The results are given below.
      - Drive level (uW)
      - Change from its own corner (V)
    * - tt
-     - 20
+     - 17
      - tt, 1.20 V, 27 C (own corner)
-     - 0.564
-     - 24.7
+     - 0.519
+     - 22.8
      - 0
    * -
      -
      - tt, 1.20 V, -40 C
-     - 0.603
-     - 28.3
-     - +0.039
+     - 0.545
+     - 25.0
+     - +0.026
    * -
      -
      - tt, 1.20 V, 85 C
-     - 0.520
-     - 21.1
-     - -0.044
+     - 0.480
+     - 19.6
+     - -0.039
    * - ss_hot
-     - 25
+     - 20
      - ss, 1.08 V, 85 C (own corner)
-     - 0.625
-     - 30.3
+     - 0.591
+     - 29.3
      - 0
    * -
      -
      - ss, 1.08 V, -40 C
-     - 0.685
-     - 36.5
-     - +0.060
+     - 0.618
+     - 31.9
+     - +0.027
    * - ss_cold
-     - 21
+     - 19
      - ss, 1.08 V, -40 C (own corner)
-     - 0.624
-     - 30.3
+     - 0.588
+     - 28.9
      - 0
    * -
      -
      - ss, 1.08 V, 85 C
-     - 0.563
-     - 24.7
-     - -0.060
+     - 0.560
+     - 26.3
+     - -0.028
    * - ff_cold
      - 16
      - ff, 1.32 V, -40 C (own corner)
-     - 0.513
-     - 20.6
+     - 0.505
+     - 21.8
      - 0
    * -
      -
+     - ff, 1.08 V, -40 C
+     - 0.472
+     - 19.0
+     - -0.033
+   * -
+     -
      - ff, 1.32 V, 85 C
-     - 0.413
-     - 13.3
-     - -0.100
+     - 0.349 (under 0.4)
+     - 10.7
+     - -0.156
    * -
      -
      - ff, 1.08 V, 85 C
-     - 0.394 (under 0.4)
-     - 12.1
-     - -0.120
+     - 0.359 (under 0.4)
+     - 11.2
+     - -0.146
 
-On the earlier core the swing falls as the part warms and rises as it
-cools. At tt it moves by 0.039 V from 27 to -40 C and by 0.044 V from 27 to
-85 C, at ss by 0.060 V over the whole range, and at ff by 0.100 V. Every
-part calibrated at tt, ss_hot or ss_cold stays inside 0.4 to 0.7 V, but a
-part calibrated hot at the slow corner ends 15 mV under the 0.7 V ceiling
-when cold (0.685 V). A part calibrated cold at the fast corner ends 13 mV
-above the 0.4 V floor at 85 C and 1.32 V, so a threshold lower by the
-mismatch of section 5.5 can take it under. At 85 C and 1.08 V it reads
-0.394 V, under the floor. The drive level stays at or under 36.5 uW in
-every run. The passives keep the corner's own models in every run (wcs at
-ss, bcs at ff).
-
-The table above is of the earlier core, without the cascode. On the
-cascoded core only the fast, cold part has been run again (``make drift``
-reduced to its ff_cold runs, on commit a38c599). Its code of 19 reads
-0.516 V at its own corner, against 0.514 V in the calibrate run of section
-5.1, then 0.419 V at 85 C and 1.32 V and 0.400 V at 85 C and 1.08 V, 0.5 mV
-above the floor, with 15.5 and 14.1 uW of drive. The threshold mismatch of
-section 5.5 can still take it under. The other corners were not run on the
-cascoded core.
+The swing falls as the part warms and rises as it cools. At tt it moves by
++0.026 V from 27 to -40 C and by -0.039 V from 27 to 85 C, and at ss by
+0.027 to 0.028 V over the whole range, less than half the 0.060 V of the
+earlier core. A part calibrated at tt, ss_hot or ss_cold stays inside 0.4
+to 0.7 V with the 3-sigma spread of the detector threshold (0.558 to
+0.603 V at tt, section 5.5) as margin. A part calibrated cold at the fast
+corner loses 0.146 to 0.156 V at 85 C and reads 0.349 to 0.359 V, under the
+0.4 V floor, against 0.400 to 0.419 V on the cascoded core before the
+servo. The fast corner's swing per code falls with temperature once the
+swing follows the DAC current, and at 85 C the servo's sink also carries a
+part of its current back into XIN at the troughs (Aurvex design failures
+and fixes, sections 1.14 and 1.19). The drive level stays at or under
+31.9 uW in every run. The passives keep the corner's own models in every
+run (wcs at ss, bcs at ff).
 
 No amplitude loop or re-search runs after the freeze, so a new enable edge
 (PD high, then low) is the only way for a part to calibrate again at its

@@ -502,6 +502,23 @@ with the target at 0.56 VDD (``calibrate`` at the four corners, commit
 ef1eb64), and 0.161 V at 0.54 VDD (commit a35d187), where the floor kept
 0.332 V.
 
+1.19 Swing after the freeze at the fast, hot corner
+---------------------------------------------------
+
+On the core with the XOUT level servo a part calibrated at ff_cold (code
+16, 0.505 V) reads 0.349 V at ff, 1.32 V, 85 C and 0.359 V at ff, 1.08 V,
+85 C, against 0.400 to 0.419 V on the cascoded core before the servo
+(``make drift`` on commit a5671d4, Aurvex datasheet, section 9). The slow
+and typical corners drift less than half as much as before. Out of the rail
+the swing follows the DAC current, and at the fast corner the swing that a
+given current buys falls with temperature. At 85 C the servo's sink also
+carries part of its current back into XIN at the troughs (8.9 against
+24.8 uA forward at the ff, 1.08 V, 85 C crossing in the schematic runs of
+1.14), which loads the crystal. The two causes were not separated by a run.
+A longer feedback resistor would halve the sink's current (1.17), and the
+re-search on demand of Aurvex architecture, section 9.5, remains the
+remedy, so the drift stays in ``signoff/pending`` with its figures.
+
 2 Logic and benches
 ===================
 
@@ -897,6 +914,24 @@ smallest at ss_cold during full code (``bench/measure.py`` rerun on that
 run's waveforms). Fix: the figure is read from that time on, so it judges
 the top of the swing as intended.
 
+2.25 Model drive table under the XOUT level servo
+-------------------------------------------------
+
+The model's drive table is measured by the model bench with a current in
+place of the motional arm, stepped through seven levels of 0.5 us each at
+codes 8, 16, 24, 40 and 63. Below code 32 the XOUT level servo of the core
+climbs from VSS after the enable edge and takes about 10 us to settle after
+a change of swing (1.14), so the staircase reads the core before its servo
+has settled. In the clean-clone run of ``.ci/run`` on commit d6c0719 the
+model's settled XIN then differed from the transistors' by 2.99, 10.77,
+18.82 and 2.67% at tt, ss_hot, ss_cold and ff_cold, against the 10% of the
+model agreement row, which had read 4.6 to 7.6% on the core before the
+servo. Levels long enough for the servo to settle at every step would make
+the three servo codes about 15 times longer to simulate, far past the run
+budget. The row stays open in ``signoff/pending`` with these figures until
+the drive table is measured in a way that the servo can follow, for
+example from settled runs at each code.
+
 3 Layout
 ========
 
@@ -980,6 +1015,18 @@ After the detector was rebuilt, the calibrate bench probed the replica sink
 as ``v(xana.xdet.ref)``. REF is a port of the detector, so ngspice names
 that net after the analog top (``xana.ref``), and the measure failed at
 120 us, which voided the run. The bench now probes ``v(xana.ref)``.
+
+3.6 Two fault builds of the layout side by side
+-----------------------------------------------
+
+In the clean-clone run of ``.ci/run`` on commit d6c0719 the build of the
+``cascode_bias_resistor`` fault failed while the ``servo_loop_capacitor``
+fault was built beside it, so that fault gave no figure. The kit's PCell
+library preprocesses each of its device modules into the temporary folder
+under a fixed name, loads it and deletes it, and the second build found
+its file gone. Fix: ``make layout`` gives each build a temporary folder of
+its own under ``build/``, so the copies that the fault checks build in
+never share one.
 
 4 Model, routed logic and datasheet sweeps
 ==========================================
