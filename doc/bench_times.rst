@@ -5,27 +5,28 @@ Aurvex bench run times
 1 Whole run
 ===========
 
-The clean-clone run of ``.ci/run`` on commit d01d6e0, on eight cores with
-an empty HOME and no other simulation on the machine, took 24.8 minutes of
-wall time and 166.6 CPU-minutes (9,888 s user and 109 s system time of the
-whole run, from ``/usr/bin/time``). It gave SIGNOFF PASS for
-``signoff/core.toml`` and SIGNOFF OPEN for ``signoff/aurvex.toml``, with 35
-of 36 items met, the FSM bench's landing misses open as listed in
-``signoff/pending``, 4 of 4 faults of the oscillator and the one fault of
-the drawn core caught. Every bench simulated the drawn cascoded core from
-its extraction (51 MOSFETs after parallel fingers were merged), the search
-logic as routed in the wake-up and power-down benches, and the other analog
-blocks from their schematics. The budget is 190 CPU-minutes and 30 minutes,
-so that the same run lands inside CI's two hours on a two-core machine, and
-the run is inside both.
+The clean-clone run of ``.ci/run`` on commit d6c0719, on eight cores with an
+empty HOME, only the system's own directories on ``PATH`` and no other
+simulation on the machine, took 35.8 minutes of wall time and 221.2
+CPU-minutes (13,153 s user and 120 s system time of the whole run, from
+``/usr/bin/time``). It gave SIGNOFF PASS for ``signoff/core.toml`` and
+SIGNOFF FAIL for ``signoff/aurvex.toml``, on the model agreement row, since
+listed in ``signoff/pending``, and on the build of one fault (Aurvex design
+failures and fixes, sections 2.25 and 3.6). Every bench simulated the
+drawn core with its XOUT level servo from its extraction (66 MOSFETs after
+parallel fingers were merged), the search logic as routed in the wake-up
+and power-down benches, and the other analog blocks from their schematics.
+The budget is 190 CPU-minutes and 30 minutes, so that the same run lands
+inside CI's two hours on a two-core machine, and the run misses both, as
+``signoff/pending`` lists.
 
-The cascoded core added 10.1 CPU-minutes against the run on 06eba6a
-(156.5), most of it in calibrate (6.7 more) and bypass (6.4 more). The
-bypass bench now takes 2.8 to 2.9 minutes a corner against 1.2 to 1.3 on
-the earlier core, over its share. Its cause was not looked into.
-
-The critical path of the run on d01d6e0 is given below, in minutes from
-the start of the run.
+Against the run on d01d6e0 (166.6 CPU-minutes and 24.8 minutes) the core
+with the servo added 54.6 CPU-minutes. The calibrate runs took 18.6 to 21.2
+minutes a corner against 15.0 to 17.2, 14.5 CPU-minutes more. The servo
+bench takes 8.2 and its fault 16.2, and the model bench 5.0 more. The
+critical path is given below, in minutes from the start of
+``signoff run signoff/aurvex.toml``, which began about 2.6 minutes into the
+run.
 
 .. list-table::
    :header-rows: 1
@@ -33,26 +34,24 @@ the start of the run.
    * - Step
      - Start
      - End
-   * - installs, logic tests, layout, Python tests, drawn core's sign-off, extraction, ``make flow``
-     - 0
-     - 2.2
    * - slowest calibrate run (ff_cold)
-     - 2.2
-     - 19.4
-   * - slowest fault rerun (``replica_finger_width`` at ff_cold, started at 23.0)
-     - 21.5
-     - 24.6
+     - 0
+     - 21.2
+   * - last row runs (mismatch samples of the threshold, squarer and comparator)
+     - 21.2
+     - 24.9
+   * - slowest fault rerun (``servo_loop_capacitor``, ss_cold and ff_cold after tt and ss_hot)
+     - 25.0
+     - 33.2
 
-The calibrate runs start first, since signoff starts the runs in the order
-of the rows and the locked rows come first. Every other bench of the
-configuration ran beside them on the other four cores and had ended by
-21.5 minutes. The faults, which signoff runs after the rows, started at
-21.5 minutes and set the rest of the path.
+The faults, which signoff runs after the rows, set the last 8 minutes of
+the path. The servo fault reruns its 40 us bench at four corners on a new
+build, two at a time.
 
 2 Benches against their shares
 ==============================
 
-The table gives each bench's time over all its runs in the run on d01d6e0,
+The table gives each bench's time over all its runs in the run on d6c0719,
 against its share of the 190 CPU-minutes. Each time is the wall time of
 single-thread ngspice runs, taken from the run folder as the time between the
 first command file written at the start of the run and the last write of its
@@ -69,81 +68,88 @@ whole run's CPU time.
      - Share (CPU-min)
    * - calibrate
      - tt, ss_hot, ss_cold, ff_cold
-     - 15.9, 15.0, 16.5, 17.2
-     - 64.7
+     - 20.0, 18.6, 19.4, 21.2
+     - 79.2
      - 73
    * - held_reset
      - ss_cold, ff_cold
-     - 3.8, 4.6
-     - 8.4
+     - 4.7, 5.8
+     - 10.5
      - 10
    * - model
      - four corners
-     - 3.8 to 4.2
-     - 16.1
+     - 5.0 to 5.5
+     - 21.1
      - 21, with model_q50k
    * - model_q50k
      - four corners
-     - 1.3
-     - 5.2
+     - 1.6 to 1.7
+     - 6.6
      -
    * - wakeup
      - four corners
-     - 2.6 to 2.7
-     - 10.5
+     - 2.6 to 2.8
+     - 11.1
      - 33, with startup, spurious and powerdown
    * - startup
      - four corners
-     - 2.2 to 2.4
-     - 9.1
+     - 2.8 to 3.0
+     - 11.8
      -
    * - spurious
      - four corners
-     - 1.4
-     - 5.5
+     - 1.8 to 1.9
+     - 7.3
      -
    * - powerdown
      - ff_cold at 85 C
-     - 3.8
-     - 3.8
+     - 4.2
+     - 4.2
      -
+   * - servo
+     - four corners
+     - 2.0 to 2.1
+     - 8.2
+     - none
    * - bypass
      - four corners
-     - 2.8 to 2.9
-     - 11.4
+     - 3.2 to 3.6
+     - 13.6
      - 7
    * - detector_threshold_single
      - four corners and ten samples at tt
-     - 0.7 to 0.9
-     - 11.4
+     - 1.0 to 1.2
+     - 15.6
      - 10
    * - squarer_duty, comparator_offset
      - ten samples each at tt
-     - 0.4, 0.1
-     - 4.9
+     - 0.4 to 0.5, 0.1
+     - 5.4
      - 6
    * - negres, fsm_bench, fsm_reset, fsm_flow
      - four corners, then one run each
-     - under 0.02, 0.3, under 0.02, 1.9
-     - 2.3
+     - under 0.02, 0.3, under 0.02, 2.1
+     - 2.5
      - 3
    * - faults
-     - replica_finger_width, offset_resistor, fsm_early_freeze and cascode_bias_resistor reruns
-     - 1.4 to 1.6, 0.7 to 1.0, 0.3, under 0.02
-     - 9.8
+     - servo_loop_capacitor, replica_finger_width, offset_resistor and fsm_early_freeze reruns
+     - 4.0 to 4.1, 1.6 to 1.8, 1.1 to 2.4, 0.4
+     - 31.6
      - 19
    * - installs, build, tests, drawn core's sign-off
      - one each
      -
-     - 3.5, by difference
+     - not found
      - 8
 
-Bypass is 4.4 CPU-minutes over its share and the threshold deck 1.4, and
-the rest is inside its share. The faults take 7.9 CPU-minutes less than on
-the earlier core, because the cascode's bias fault reruns only the
-``negres`` AC bench where the stopper fault reran ``spurious`` for 9.3
-minutes. The drawn core's own run, ``signoff run signoff/core.toml``, took
-under 20 seconds, its layout fault and the kit's antenna deck included.
+The faults' sum is that of their ngspice runs (servo 16.2, threshold 7.9,
+the Q 50,000 model 7.2 and the FSM 0.4 minutes). The benches' wall times
+add up to 228.7 minutes, more than the whole run's 221.2 CPU-minutes,
+because at times more runs than cores were going, so the last row can not
+be found by difference in this run (3.5 CPU-minutes in the run on
+d01d6e0). The calibrate, bypass, threshold, faults and servo benches are
+over their shares, and the servo bench had none, since it came after the
+shares were set.
 
 3 Step tolerance of the calibrate bench
 ======================================
@@ -203,6 +209,12 @@ only.
 
 4 Earlier runs
 ==============
+
+The clean-clone run on commit d01d6e0, on the cascoded core before the
+XOUT level servo, took 24.8 minutes and 166.6 CPU-minutes, with SIGNOFF
+PASS for the drawn core and SIGNOFF OPEN for the oscillator, the calibrate
+runs at 15.0 to 17.2 minutes a corner (64.7 CPU-minutes) and the four fault
+reruns at 9.8.
 
 The clean-clone run on commit 06eba6a, on the earlier core without the
 cascode, took 24.7 minutes and 156.5 CPU-minutes, with calibrate at 58.0

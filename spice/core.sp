@@ -77,7 +77,7 @@ xsw     sw    CODE5 VSS   VSS sg13_lv_nmos w=2u l=0.13u  ng=1
 * conducts at XIN's crests, where its drain is high, and hardly at the
 * troughs. The servo sets the sink's gate bias vb so that XOUT averages
 * 0.54 VDD, which keeps its trough above the cascode's knee and its crest
-* under the DAC's at 1.08 V for swings up to 0.7 V.
+* under the DAC's at 1.08 V for swings up to about 0.65 V.
 * 12 um at 0.5 um: about 15 uA at the crossing with vb near 0.15 V, low
 * enough in moderate inversion that the troughs stay small. Its source
 * switch opens while CODE5 is high, because at full-code swing the gate's
@@ -106,7 +106,7 @@ xp2     vb    xlp   tail  VDD sg13_lv_pmos w=4u  l=2u    ng=1
 xn1     o1    o1    VSS   VSS sg13_lv_nmos w=2u  l=2u    ng=1
 xn2     vb    o1    VSS   VSS sg13_lv_nmos w=2u  l=2u    ng=1
 * XOUT halved and filtered: 0.09 Mohm and 2 pF, a pole at 0.9 MHz, so the
-* 25 MHz ripple at the pair is about 20 mV.
+* 25 MHz ripple at the pair is about 10 mV.
 xrs1    XOUT  xlp   VSS       rhigh w=1u l=30u b=3
 xrs2    xlp   VSS   VSS       rhigh w=1u l=30u b=3
 xcf     xlp   VDD   cap_cmim w=36u l=36u

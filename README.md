@@ -317,14 +317,14 @@ make drift       # swing after the freeze at the other end of temperature and su
 make load-range  # calibrate at lighter and heavier loads, tt and ss_hot
 ```
 
-`make sim` takes about 16 minutes on one core. The datasheet, drift and
+`make sim` takes about 20 minutes on one core. The datasheet, drift and
 load targets run outside CI, and their figures stand in the datasheet with
 the commits they ran on. With the specified crystal the calibration holds
-its limits from 4 to 18 pF of load at tt and from 4 to 16 pF at ss_hot,
-and a part calibrated at the fast, cold corner drifts to 0.400 V
-peak-to-peak at 85 C and 1.08 V, 0.5 mV above the 0.4 V floor, which
-`signoff/pending` lists because the threshold mismatch alone can take it
-under (datasheet, sections 6 and 9). The run times of
+its limits from 4 to 18 pF of load at tt, and at ss_hot from 4 pF up to
+16 pF on the core before the servo (only 4 and 18 pF were run again). A
+part calibrated at the fast, cold corner drifts to 0.349 V peak-to-peak at
+85 C and 1.32 V, under the 0.4 V floor, which `signoff/pending` lists
+(datasheet, sections 6 and 9). The run times of
 `make test` are given in `doc/bench_times.rst`.
 
 ## 4 Contents
