@@ -18,7 +18,13 @@ parallel fingers were merged), the search logic as routed in the wake-up
 and power-down benches, and the other analog blocks from their schematics.
 The budget is 190 CPU-minutes and 30 minutes, so that the same run lands
 inside CI's two hours on a two-core machine, and the run misses both, as
-``signoff/pending`` lists.
+``signoff/pending`` lists. A second clean-clone run, on commit bd3b1b6
+with the model agreement row listed in ``signoff/pending`` and each layout
+build in a temporary folder of its own, took 36.5 minutes and 226.3
+CPU-minutes (13,452 s user and 128 s system time). It gave SIGNOFF PASS for
+the drawn core and SIGNOFF OPEN for the oscillator, with 36 of 38 rows met,
+the two open rows listed, and 5 of 5 faults of the oscillator and the one
+fault of the drawn core caught.
 
 Against the run on d01d6e0 (166.6 CPU-minutes and 24.8 minutes) the core
 with the servo added 54.6 CPU-minutes. The calibrate runs took 18.6 to 21.2

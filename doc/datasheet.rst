@@ -1953,8 +1953,8 @@ The swing falls as the part warms and rises as it cools. At tt it moves by
 +0.026 V from 27 to -40 C and by -0.039 V from 27 to 85 C, and at ss by
 0.027 to 0.028 V over the whole range, less than half the 0.060 V of the
 earlier core. A part calibrated at tt, ss_hot or ss_cold stays inside 0.4
-to 0.7 V with the 3-sigma spread of the detector threshold (0.558 to
-0.603 V at tt, section 5.5) as margin. A part calibrated cold at the fast
+to 0.7 V with the 3-sigma spread of the detector threshold (0.561 to
+0.604 V at tt in the clean-clone run on d6c0719) as margin. A part calibrated cold at the fast
 corner loses 0.146 to 0.156 V at 85 C and reads 0.349 to 0.359 V, under the
 0.4 V floor, against 0.400 to 0.419 V on the cascoded core before the
 servo. The fast corner's swing per code falls with temperature once the

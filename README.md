@@ -71,7 +71,9 @@ d6c0719 (SIGNOFF PASS for `signoff/core.toml`, SIGNOFF FAIL for
 `cascode_bias_resistor` fault, which lost a race of the kit's PCell library
 with the fault built beside it, since fixed (Aurvex design failures and
 fixes, section 3.6); the other four faults of the oscillator and the
-core's own fault were caught), in which every bench of
+core's own fault were caught). A second clean-clone run, on commit bd3b1b6,
+gave the same figures with SIGNOFF OPEN for `signoff/aurvex.toml`, only
+the listed rows open and all five of its faults caught, in which every bench of
 `signoff/aurvex.toml` simulates the drawn core from its extraction
 (capacitance only, parallel fingers merged by `make pex`) and the other
 analog blocks from their schematics. The rows of the cascoded core before
