@@ -932,6 +932,23 @@ budget. The row stays open in ``signoff/pending`` with these figures until
 the drive table is measured in a way that the servo can follow, for
 example from settled runs at each code.
 
+2.26 DAC step bench under the XOUT level servo
+----------------------------------------------
+
+On the first layout with the servo, ``dac_step`` read -6.5 to -23.8 uA
+over its ten samples against at least 1 uA, and -17.7 uA on the schematic
+(``signoff run signoff/core.toml`` on a working copy of commit 80ca2b0).
+The bench holds XOUT at 0.40 V, under the servo's target, so at code 31 the
+servo drove the sink's gate up and pulled XIN to about 1 mV, cutting off
+the amplifier, while at code 32 the sink was off and XIN rose to 0.17 V.
+The amplifier's current then swamped the DAC's step. Fix: the bench holds
+XIN at VSS as well, so the amplifier is off at both codes and the step is
+the DAC's alone. With the thick-oxide clamp drawn, one mismatch sample at
+tt then found a false operating point with the servo's sense node near
+1e14 V, since that node hangs on rhigh alone at DC. A nodeset at half of
+XOUT fixes it, and the ten samples read 10.2 to 13.3 uA in the clean-clone
+run on d6c0719.
+
 3 Layout
 ========
 
