@@ -937,7 +937,8 @@ example from settled runs at each code.
 
 On the first layout with the servo, ``dac_step`` read -6.5 to -23.8 uA
 over its ten samples against at least 1 uA, and -17.7 uA on the schematic
-(``signoff run signoff/core.toml`` on a working copy of commit 80ca2b0).
+(``signoff run signoff/core.toml`` on the first servo layout, before it
+landed as commit 80ca2b0).
 The bench holds XOUT at 0.40 V, under the servo's target, so at code 31 the
 servo drove the sink's gate up and pulled XIN to about 1 mV, cutting off
 the amplifier, while at code 32 the sink was off and XIN rose to 0.17 V.
