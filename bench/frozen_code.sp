@@ -49,7 +49,7 @@ Xxtal xa xb xtal_q400
 Cclk  clk_out 0 100f
 
 .control
-save v(xin) v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(v.xxtal.vsense)
+save v(xin) v(xout) v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(v.xxtal.vsense)
 tran 0.4n 60u 0 0.4n
 
 * code read back from the pins
@@ -60,9 +60,10 @@ let pins = 32 * (v(code5) gt half) + 16 * (v(code4) gt half) + 8 * (v(code3) gt 
 meas tran forced find pins at=59u
 echo "code = $&forced"
 
-* settled swing and drive level, 56 to 60 us
+* settled swing, drive level and XOUT's trough, 56 to 60 us
 meas tran xin_high max v(xin) from=56u to=60u
 meas tran xin_low min v(xin) from=56u to=60u
+meas tran xout_floor_v min v(xout) from=56u to=60u
 meas tran motional_rms rms i(v.xxtal.vsense) from=56u to=60u
 let swing = xin_high - xin_low
 let drive = 50 * motional_rms * motional_rms * 1e6

@@ -470,18 +470,19 @@ PORTS = ["XIN", "XOUT", "IREF", "PD", "BYPASS", "CODE5", "CODE4", "CODE3",
 def build(path):
     core = Core()
 
-    # feedback resistor, gate stopper and cascode bias resistor
+    # feedback resistor, gate stopper, cascode bias resistor and servo loop zero
     core.row([
         {"kind": "res", "pcell": "rppd", "params": {"w": "4u", "l": "2u", "b": 0},
          "terms": ["XIN", "gate"], "strips": ["XIN", "VSS"], "gate": "gate", "w": 0},
         rhigh(10, "XOUT", "XIN"),
         {"kind": "res", "pcell": "rppd", "params": {"w": "1u", "l": "20u", "b": 3},
          "terms": ["rsrc", "VSS"], "strips": ["rsrc", "VSS"], "w": 0},
+        rhigh(25, "vz", "vb"),
     ])
 
     # servo resistors: sink gate bias, XOUT divider and target divider
     core.row([rhigh(20, "gs", "vb"), rhigh(30, "XOUT", "xlp"), rhigh(30, "xlp", "VSS"),
-              rhigh(36.5, "VDD", "vt"), rhigh(13.5, "vt", "tb")])
+              rhigh(37, "VDD", "vt"), rhigh(13, "vt", "tb")])
 
     # amplifier, three rows of four main and two cascode groups
     # Each cascode group sits between the two main groups that feed it, so
@@ -508,7 +509,7 @@ def build(path):
     # Servo loop capacitor, five 10 um fingers over two rows. A row of four
     # would put its middle finger over 20 um from the well ties (LU.a).
     for fingers in (3, 2):
-        core.row(with_ties([pmos("cc", "VDD", "vb", "VDD", 10 * fingers, 10, ng=fingers)],
+        core.row(with_ties([pmos("cc", "VDD", "vz", "VDD", 10 * fingers, 10, ng=fingers)],
                            "ntap"), well=True)
 
     owner = dac_map()
@@ -532,21 +533,23 @@ def build(path):
 # ---------------------------------------------------------------------------
 # Capacitor column
 # ---------------------------------------------------------------------------
-# The cmim sit in a column at the right, the first three under the DAC array
+# The cmim sit in a column at the right, the first four under the DAC array
 # and the rest over it. Each top plate leaves on TopMetal1 to a stack beside
 # the column. The Metal5 bottom plates on VDD are joined by one strip, and the
-# servo's coupling cap, whose bottom plate is gs, has its own strip at the foot
+# servo's coupling cap, whose bottom plate is XIN, has its own strip at the foot
 # of the column. The Metal3 jumpers from the stacks to the spines cross the
-# rows at mid-device height, where no track lies.
+# rows at mid-device height, where no track lies. The coupling cap's plate is
+# all antenna on the sink's gate, so it stays under about 1,100 um2.
 CAPS = [                # top plate, bottom plate, side
-    ("XIN",    "gs",  18),
+    ("gs",     "XIN", 32),
+    ("vb",     "VDD", 26),
     ("xlp",    "VDD", 36),
     ("vcas",   "VDD", 40),
     ("mirror", "VDD", 36),
     ("gate5",  "VDD", 36),
     ("gate4",  "VDD", 26),
 ]
-UNDER_ARRAY = 3
+UNDER_ARRAY = 4
 CAP_GAP     = 3.0
 
 
@@ -555,8 +558,8 @@ def caps(core, array_rows):
     bands = sorted(y0 + height / 2 for y0, height, _, kinds in core.rows if "res" not in kinds)
     y = array_rows[0][0] + 2.0 - sum(side + CAP_GAP for _, _, side in CAPS[:UNDER_ARRAY])
 
-    # The coupling cap is too small to be sure of a band, so the column is
-    # moved until the nearest band runs through its middle.
+    # The column is moved until the nearest band runs through the middle of
+    # the coupling cap, whose top plate takes that band.
     half = CAPS[0][2] / 2
     y = grid(min(bands, key=lambda band: abs(band - y - half)) - half)
     plates = []
@@ -578,7 +581,7 @@ def caps(core, array_rows):
         core.jumpers.append((net, grid(band), stack_x))
 
     # bottom plates
-    for net in ("gs", "VDD"):
+    for net in ("XIN", "VDD"):
         joined = [plate for (_, bottom, _), plate in zip(CAPS, plates) if bottom == net]
         low, high = joined[0][1], joined[-1][3]
         band = max(b for b in bands if b < high - 1.0 and b not in used)

@@ -76,7 +76,7 @@ xsw     sw    CODE5 VSS   VSS sg13_lv_nmos w=2u l=0.13u  ng=1
 * the lift is drawn by a sink whose gate rides on XIN through xcs: it
 * conducts at XIN's crests, where its drain is high, and hardly at the
 * troughs. The servo sets the sink's gate bias vb so that XOUT averages
-* 0.54 VDD, which keeps its trough above the cascode's knee and its crest
+* 0.52 VDD, which keeps its trough above the cascode's knee and its crest
 * under the DAC's at 1.08 V for swings up to about 0.65 V.
 * 12 um at 0.5 um: about 15 uA at the crossing with vb near 0.15 V, low
 * enough in moderate inversion that the troughs stay small. Its source
@@ -85,20 +85,31 @@ xsw     sw    CODE5 VSS   VSS sg13_lv_nmos w=2u l=0.13u  ng=1
 xms     XIN   gs    mss   VSS sg13_lv_nmos w=12u l=0.5u  ng=2
 xmssw   mss   code5b VSS  VSS sg13_lv_nmos w=4u  l=0.13u ng=1
 xinvc5  CODE5 code5b VDD  VSS core_inv
-* 0.5 pF, about six times the sink's gate, high-pass near 2.6 MHz with xrb
-xcs     XIN   gs    cap_cmim w=18u l=18u
+* 1.5 pF, about fifteen times the sink's gate, so that gs follows XIN into
+* its troughs and the sink carries little back into XIN below VSS. The top
+* plate is gs, which leaves the bottom plate's substrate capacitance on XIN.
+* High-pass near 0.8 MHz with xrb.
+xcs     gs    XIN   cap_cmim w=32u l=32u
 xrb     gs    vb    VSS       rhigh w=1u l=20u b=3
 * Loop capacitor: 500 um2 of PMOS gate in inversion, about 6 pF, keeps the
 * loop under the ring of the bias network (feedback resistor, C1, gm) near
 * 1 MHz, yet fast enough to follow the envelope after a trial's step.
-xcc     VDD   vb    VDD   VDD sg13_lv_pmos w=50u l=10u ng=5
+xcc     VDD   vz    VDD   VDD sg13_lv_pmos w=50u l=10u ng=5
+* Loop zero. Where the swing fills XOUT's window, as at ff, 1.08 V, 85 C,
+* XOUT's level sets the swing through the knees, and the swing sets the
+* sink's current over the crystal's envelope time, about 5 us. An integrator
+* alone leaves that loop ringing near 90 kHz. 0.15 Mohm puts a zero near
+* 170 kHz, and xcv, 1 pF, ends the proportional part near 1 MHz, under the
+* ring of the bias network.
+xrz     vz    vb    VSS       rhigh w=1u l=25u b=3
+xcv     vb    VDD   cap_cmim w=26u l=26u
 * vb is held at VSS while CODE5 is high and in power-down. At the first code
 * under 32 the swing is still that of the code-32 trial, which needs about
 * that bias, and the servo climbs as the swing falls.
 xhold   vb    CODE5 VSS   VSS sg13_lv_nmos w=1u  l=0.13u ng=1
 xinven  en    enb   VDD   VSS core_inv
 xvboff  vb    enb   VSS   VSS sg13_lv_nmos w=1u  l=0.13u ng=1
-* Error amplifier: PMOS pair at 0.27 VDD, NMOS mirror, so vb reaches down to
+* Error amplifier: PMOS pair at 0.26 VDD, NMOS mirror, so vb reaches down to
 * a few tens of mV. The tail is one 64th of a DAC unit, about 0.16 uA.
 xtail   tail  mirror VDD  VDD sg13_lv_pmos w=1u  l=8u    ng=1
 xp1     o1    vt    tail  VDD sg13_lv_pmos w=4u  l=2u    ng=1
@@ -110,9 +121,9 @@ xn2     vb    o1    VSS   VSS sg13_lv_nmos w=2u  l=2u    ng=1
 xrs1    XOUT  xlp   VSS       rhigh w=1u l=30u b=3
 xrs2    xlp   VSS   VSS       rhigh w=1u l=30u b=3
 xcf     xlp   VDD   cap_cmim w=36u l=36u
-* target 0.27 VDD, about 3 uA, off in power-down
-xrt1    VDD   vt    VSS       rhigh w=1u l=36.5u b=3
-xrt2    vt    tb    VSS       rhigh w=1u l=13.5u b=3
+* target 0.26 VDD, about 3 uA, off in power-down
+xrt1    VDD   vt    VSS       rhigh w=1u l=37u b=3
+xrt2    vt    tb    VSS       rhigh w=1u l=13u b=3
 xtsw    tb    en    VSS   VSS sg13_lv_nmos w=2u  l=0.13u ng=1
 
 * Bias settles in about 0.5 us after enable at the rhigh corners with 17 pF on
