@@ -260,7 +260,7 @@ model-records:
 LIMITS := $(BUILD)/limits
 
 # Each corner's calibrated code (extracted core with the XOUT level servo,
-# calibrate runs of commit a35d187) at its own corner and at the far end of
+# calibrate runs of commit 64462f9) at its own corner and at the far end of
 # temperature and supply. Six to ten CPU-minutes a run.
 CODE_TT      := 17
 CODE_SS_HOT  := 20

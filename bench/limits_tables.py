@@ -105,8 +105,7 @@ def start_time(time, xin):
 # ---------------------------------------------------------------------------
 
 def drift(folders):
-    print("run                                   process  vdd_v  temp_c  code  xin_pp_v  drive_uw"
-          "  xout_floor_v  swing")
+    print("run                                   process  vdd_v  temp_c  code  xin_pp_v  drive_uw  swing")
     for run in runs(folders, "frozen_code"):
         process, vdd, temp, params = conditions(run)
         figures = printed(run)
@@ -116,8 +115,7 @@ def drift(folders):
         swing = need(figures, "xin_pp_v", run)
         verdict = "inside" if SWING_V[0] <= swing <= SWING_V[1] else "OUTSIDE"
         print(f"{run.name:38s} {process:7s} {vdd:5.2f} {temp:6.0f} {code:4.0f} "
-              f"{swing:9.3f} {need(figures, 'drive_uw', run):9.1f} "
-              f"{need(figures, 'xout_floor_v', run):13.3f}  {verdict}")
+              f"{swing:9.3f} {need(figures, 'drive_uw', run):9.1f}  {verdict}")
 
 
 def load(folders):

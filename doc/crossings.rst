@@ -142,9 +142,12 @@ start-up time at ff_hot_low, now 8.53 us against 12 us.
 
 The calibrate bench was run once at ff, 1.08 V and 85 C with bcs passives
 (``signoff sim signoff/aurvex.toml calibrate --corner ff_cold --at
-vdd=1.08 --at temp=85`` on commit cd3e4fd, cascoded core from its
-extraction, outside CI). Its figures are given below, the DAC headroom read
-again by ``bench/measure.py`` as it now stands on that run's waveforms.
+vdd=1.08 --at temp=85`` on commit 64462f9, outside CI), with the core and
+its XOUT level servo from its extraction and the other analog blocks from
+their schematics. The bench generator's IREF mirror sinks about 11.2 uA at
+this crossing. XOUT's cycle mean and XIN's swing after READY were read
+from the run's waveforms with ``bench/measure.py``. The figures are given
+below.
 
 .. list-table::
    :header-rows: 1
@@ -154,16 +157,16 @@ again by ``bench/measure.py`` as it now stands on that run's waveforms.
      - ff, 1.08 V, 85 C
    * - Frozen code
      -
-     - 28
+     - 20
    * - XIN peak-to-peak 120 us after enable (V)
      - 0.4 to 0.7
-     - 0.507
+     - 0.488
    * - Crystal drive (uW)
      - 100 max
-     - 22.6
+     - 20.5
    * - Peak crystal drive over four cycles (uW)
      - 100 max
-     - 42.9
+     - 42.8
    * - Output duty cycle (%)
      - 45 to 55
      - 51.2
@@ -175,13 +178,28 @@ again by ``bench/measure.py`` as it now stands on that run's waveforms.
      - 24.960
    * - Supply current (mA)
      -
-     - 0.395
+     - 0.300
    * - DAC headroom at the top of XOUT from the start of the swing (V)
      - 0.15 min
-     - 0.464
+     - 0.158
+   * - DAC headroom over the last microsecond (V)
+     -
+     - 0.271
+   * - XOUT lowest point from 100 us after enable (V)
+     - 0.3 min
+     - 0.369
+   * - XIN peak-to-peak from READY to 120 us (V)
+     -
+     - 0.487 to 0.514
+   * - XOUT's cycle mean from READY to 120 us, peak-to-peak (mV)
+     -
+     - 27
 
-The crossing freezes the highest code of all the calibrate runs, 28, and
-every figure meets its limit.
+Every figure meets its limit. After READY the servo settles within about
+10 us, and XOUT's crest stays 0.26 V under VDD. The servo bench holds the
+same crossing as a row at code 29, which carries 290 uA from 10 uA of IREF
+against the 224 uA of code 20 here (``servo_ripple_crossing``, 4.5 mV of
+ripple in a plain ngspice copy of that run on the same core).
 
 3 Failures
 ==========

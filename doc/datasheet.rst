@@ -27,7 +27,7 @@ budgets after calibration.
      - Contents
      - Current at tt
    * - core
-     - NMOS common-source amplifier with an NMOS cascode and the cascode's replica bias, rppd gate stopper of about 150 ohm, rhigh feedback resistor, XOUT level servo below code 32 (a sink from XIN with its gate AC-coupled to XIN, an error amplifier on half of XOUT against 0.28 VDD), a 4 uA sink that lifts XOUT above XIN at codes 32 and up, thick-oxide power-down clamp, six-bit PMOS current DAC with its IREF mirror and bit drivers
+     - NMOS common-source amplifier with an NMOS cascode and the cascode's replica bias, rppd gate stopper of about 150 ohm, rhigh feedback resistor, XOUT level servo below code 32 (a sink from XIN with its gate AC-coupled to XIN, an error amplifier on half of XOUT against 0.26 VDD, with a zero in its loop), a 4 uA sink that lifts XOUT above XIN at codes 32 and up, thick-oxide power-down clamp, six-bit PMOS current DAC with its IREF mirror and bit drivers
      - 0.26 mA
    * - detector
      - cmim coupling from XIN, NMOS source-follower peak detector with cmim hold capacitor, replica follower behind an rhigh-cmim low-pass, IOFS in an rppd offset resistor
@@ -1852,24 +1852,27 @@ The noise of the crystal, the core and the supply is not included.
 The code is frozen at the temperature and supply of the enable edge, and no
 amplitude loop runs afterwards, so the swing drifts when the part warms,
 cools or sees another supply. Below code 32 the XOUT level servo keeps XOUT
-out of the rail at every temperature and supply, so the swing follows the
-DAC current and not XOUT's rest level. The drift was taken with the
-frozen-code bench, which runs the whole circuit as the calibrate bench does
-(analog top, board, Q 400 crystal, bias generator) with the code forced by
-sources in place of the search logic. The code is full from the start and
-is set to the frozen code at 10 us. XIN peak-to-peak and the drive level are
-read from 56 to 60 us. Each corner's code is the one that the extracted core
-froze in the calibrate runs of commit a35d187. It was run at its own corner
-and at the ends of the temperature and supply range where the swing moves
-furthest, ff, 1.08 V, 85 C and ss, 1.08 V, -40 C among them. Every run is
-``signoff sim signoff/aurvex.toml frozen_code --corner C --at code=N`` with
-``temp`` and ``vdd`` given by ``--at`` where they differ from the corner, on
-commit a5671d4 with the extracted core and its servo (``make drift``). The
-figures are printed by the bench and collected by ``python3
-bench/limits_tables.py drift``.
+out of the rail in every run below, its lowest point at 0.295 V or higher,
+so the swing follows the DAC current and not XOUT's rest level. The drift
+was taken with the frozen-code bench, which runs the whole circuit as the
+calibrate bench does (analog top, board, Q 400 crystal, bias generator)
+with the code forced by sources in place of the search logic. The code is
+full from the start and is set to the frozen code at 10 us. XIN
+peak-to-peak, the drive level and XOUT's lowest point are read from 56 to
+60 us. Each corner's code is the one that the extracted core froze in the
+calibrate runs of commit 64462f9 (``signoff sim signoff/aurvex.toml
+calibrate`` at the four corners). It was run at its own corner and at the
+ends of the temperature and supply range where the swing moves furthest,
+ff, 1.08 V, 85 C and ss, 1.08 V, -40 C among them. Every run is ``signoff
+sim signoff/aurvex.toml frozen_code --corner C --at code=N`` with ``temp``
+and ``vdd`` given by ``--at`` where they differ from the corner, on commit
+64462f9 with the extracted core, its servo and the servo's loop zero (the
+runs of ``make drift``). The swing and drive are collected by ``python3
+bench/limits_tables.py drift``, and XOUT's lowest point is the bench's
+``xout_floor_v``.
 
-At each corner's own code the bench reads 0.519, 0.591, 0.588 and 0.505 V
-at tt, ss_hot, ss_cold and ff_cold, against 0.517, 0.589, 0.585 and 0.503 V
+At each corner's own code the bench reads 0.522, 0.595, 0.591 and 0.509 V
+at tt, ss_hot, ss_cold and ff_cold, against 0.520, 0.593, 0.588 and 0.507 V
 from the calibrate runs, so the forced code and the shorter record add
 about 3 mV. The results are given below.
 
@@ -1881,88 +1884,97 @@ about 3 mV. The results are given below.
      - Run at
      - XIN peak-to-peak (V)
      - Drive level (uW)
+     - XOUT lowest (V)
      - Change from its own corner (V)
    * - tt
      - 17
      - tt, 1.20 V, 27 C (own corner)
-     - 0.519
-     - 22.8
+     - 0.522
+     - 23.0
+     - 0.420
      - 0
    * -
      -
      - tt, 1.20 V, -40 C
-     - 0.545
-     - 25.0
+     - 0.548
+     - 25.3
+     - 0.398
      - +0.026
    * -
      -
      - tt, 1.20 V, 85 C
-     - 0.480
-     - 19.6
-     - -0.039
+     - 0.489
+     - 20.3
+     - 0.442
+     - -0.033
    * - ss_hot
      - 20
      - ss, 1.08 V, 85 C (own corner)
-     - 0.591
-     - 29.3
+     - 0.595
+     - 29.6
+     - 0.319
      - 0
    * -
      -
      - ss, 1.08 V, -40 C
-     - 0.618
-     - 31.9
-     - +0.027
+     - 0.621
+     - 32.2
+     - 0.295
+     - +0.026
    * - ss_cold
      - 19
      - ss, 1.08 V, -40 C (own corner)
-     - 0.588
-     - 28.9
+     - 0.591
+     - 29.2
+     - 0.310
      - 0
    * -
      -
      - ss, 1.08 V, 85 C
-     - 0.560
-     - 26.3
+     - 0.563
+     - 26.6
+     - 0.333
      - -0.028
    * - ff_cold
      - 16
      - ff, 1.32 V, -40 C (own corner)
-     - 0.505
-     - 21.8
+     - 0.509
+     - 22.1
+     - 0.499
      - 0
    * -
      -
      - ff, 1.08 V, -40 C
-     - 0.472
-     - 19.0
-     - -0.033
+     - 0.475
+     - 19.2
+     - 0.370
+     - -0.034
    * -
      -
      - ff, 1.32 V, 85 C
-     - 0.349 (under 0.4)
-     - 10.7
-     - -0.156
+     - 0.376 (under 0.4)
+     - 12.3
+     - 0.592
+     - -0.133
    * -
      -
      - ff, 1.08 V, 85 C
-     - 0.359 (under 0.4)
-     - 11.2
-     - -0.146
+     - 0.384 (under 0.4)
+     - 12.7
+     - 0.425
+     - -0.125
 
 The swing falls as the part warms and rises as it cools. At tt it moves by
-+0.026 V from 27 to -40 C and by -0.039 V from 27 to 85 C, and at ss by
-0.027 to 0.028 V over the whole range, less than half the 0.060 V of the
-earlier core. A part calibrated at tt, ss_hot or ss_cold stays inside 0.4
-to 0.7 V with the 3-sigma spread of the detector threshold (0.561 to
-0.604 V at tt in the clean-clone run on d6c0719) as margin. A part calibrated cold at the fast
-corner loses 0.146 to 0.156 V at 85 C and reads 0.349 to 0.359 V, under the
-0.4 V floor, against 0.400 to 0.419 V on the cascoded core before the
-servo. The fast corner's swing per code falls with temperature once the
-swing follows the DAC current, and at 85 C the servo's sink also carries a
-part of its current back into XIN at the troughs (Aurvex design failures
-and fixes, sections 1.14 and 1.19). The drive level stays at or under
-31.9 uW in every run. The passives keep the corner's own models in every
-run (wcs at ss, bcs at ff).
++0.026 V from 27 to -40 C and by -0.033 V from 27 to 85 C, and at ss by
+0.026 to 0.028 V over the whole range. A part calibrated at tt, ss_hot or
+ss_cold stays inside 0.4 to 0.7 V with the 3-sigma spread of the detector
+threshold (0.561 to 0.604 V at tt in the clean-clone run on d6c0719) as
+margin. A part calibrated cold at the fast corner loses 0.125 to 0.133 V at
+85 C and reads 0.376 to 0.384 V, under the 0.4 V floor. The fast corner's
+swing per code falls with temperature once the swing follows the DAC
+current (Aurvex design failures and fixes, sections 1.19 and 1.20). The
+drive level stays at or under 32.2 uW in every run. The passives keep the
+corner's own models in every run (wcs at ss, bcs at ff).
 
 No amplitude loop or re-search runs after the freeze, so a new enable edge
 (PD high, then low) is the only way for a part to calibrate again at its

@@ -432,11 +432,11 @@ corners only, so this is recorded here and not as a row.
 At ss_cold the servo climbs from VSS for about 6 us after the step to a code
 under 32 and then rings at about 300 kHz, each half-period about half the
 one before (``servo`` bench, extracted core), so its loop is stable but
-lightly damped there. A resistor in series with the loop capacitor would
-add damping. It was tried on the schematic with the whole capacitor behind
-it, where the 25 MHz ripple that reaches vb from the sink's gate was no
-longer filtered and pushed vb the wrong way at ff_cold, so it needs a small
-capacitor of its own on vb and was not taken further.
+lightly damped there. A resistor in series with the loop capacitor was
+first tried on the schematic with the whole capacitor behind it, where the
+25 MHz ripple that reaches vb from the sink's gate was no longer filtered
+and pushed vb the wrong way at ff_cold. The loop zero of 1.20 has a small
+capacitor of its own on vb, and the ring at ss_cold is about as before.
 
 1.15 Servo through a diode-connected sink
 -----------------------------------------
@@ -518,6 +518,75 @@ carries part of its current back into XIN at the troughs (8.9 against
 A longer feedback resistor would halve the sink's current (1.17), and the
 re-search on demand of Aurvex architecture, section 9.5, remains the
 remedy, so the drift stays in ``signoff/pending`` with its figures.
+
+1.20 Servo ring at the fast, hot, low-supply crossing
+-----------------------------------------------------
+
+At ff, 1.08 V, 85 C with bcs passives the calibrate bench froze code 26
+with the bench generator's IREF of 11.2 uA, about 290 uA of DAC current
+(commit 1fabc39, extracted core). After READY, XOUT's cycle mean moved by
+462 mV, its crest came within 22 mV of VDD and its lowest point after
+100 us was 0.185 V. The servo bench at code 29, which carries the same
+current from 10 uA, read a ripple of 116.5 mV at that crossing against
+3.8 to 4.4 mV at the four corners (``signoff sim signoff/aurvex.toml servo
+--corner ff_cold --at temp=85 --at vdd=1.08 --at code=29``, same commit).
+A plain ngspice copy of that run with vb held by a source showed the cause.
+At vb = 0.25 V XOUT's mean kept rising as the swing fell, and a 10 mV step
+of vb ran XOUT to VDD within 6 us and stopped the oscillation. There, a
+smaller swing makes the sink draw more, because its reverse current at
+XIN's troughs falls faster than its forward current at the crests, and
+XOUT's level sets the swing through the DAC's and the cascode's knees. That
+slow mode, on the crystal's envelope time, was left almost undamped by the
+servo's integrator.
+
+Fix: a resistor of 0.15 Mohm in series with the loop capacitor, 1 pF of its
+own on vb, and the coupling capacitor raised from 0.5 to 1.5 pF, so that the
+sink's gate follows XIN into its troughs and little current flows back. The
+servo target moved from 0.54 to 0.52 VDD, because the larger coupling and
+the proportional path raised XOUT's crest in the search's trials at ss_cold
+(search headroom 0.137 V against the 0.15 V limit at 0.54 VDD). The
+coupling capacitor's plate is all antenna on the sink's gate, and at 2 pF
+it broke the kit's antenna ratio, so it stays at 1.5 pF.
+
+The variants below were tried as plain ngspice copies of the servo bench
+runs with the extracted netlist of commit 1fabc39 edited (a 0.7 Mohm
+resistor drawn as 120 um segments, 0.15 Mohm as 25 um), at code 29 at the
+crossing and at code 18 at the corners. The ripple is the servo row's
+figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Crossing (mV)
+     - tt (mV)
+     - ss_cold (mV)
+     - Result
+   * - integrator alone, 0.5 pF coupling
+     - 116.5
+     - 3.8
+     - 3.8
+     - rings at about 90 kHz at the crossing
+   * - 0.7 Mohm and 0.5 pF on vb, 0.5 pF coupling
+     - 3.3
+     - 335
+     - 607
+     - limit cycle near 670 kHz at tt, ss_cold and ff_cold, where the proportional part crosses over near the bias network's ring
+   * - 0.15 Mohm and 1 pF on vb, 0.5 pF coupling
+     - 36.4
+     - 3.8
+     - 4.7
+     - the crossing still rings
+   * - integrator alone, 2 pF coupling
+     - 4.5
+     - 3.7
+     - 11.6
+     - ss_cold rings
+   * - 0.15 Mohm and 1 pF on vb, 2 pF coupling
+     - 3.9
+     - 3.6
+     - 4.3
+     - taken, with 1.5 pF coupling
 
 2 Logic and benches
 ===================

@@ -289,9 +289,10 @@ coverage.
        a lift that collapses under swing, and not by the DAC current. A part
        calibrated at ff_cold read 0.400 V at ff, 1.08 V, 85 C.
      - high
-     - Below code 32 a servo holds XOUT's average near 0.54 VDD through a
+     - Below code 32 a servo holds XOUT's average near 0.52 VDD through a
        sink from XIN whose gate rides on XIN through a cmim, biased by an
-       error amplifier on half of XOUT (design failures and fixes, 1.14).
+       error amplifier on half of XOUT (design failures and fixes, 1.14 and
+       1.20).
      - ``xout_floor`` (``calibrate`` at every corner, lowest XOUT over the
        settled record, at least 0.3 V); ``calibrate`` at the ff, 1.08 V,
        85 C crossing and ``make drift`` at every corner, outside CI.
@@ -324,7 +325,7 @@ coverage.
        crest 0.41 above, so at 1.08 V the 0.69 V landings of the slow corners
        need nearly the whole window that the cascode and the DAC leave.
      - medium
-     - XOUT's average is set near 0.54 VDD, the middle of the window at
+     - XOUT's average is set near 0.52 VDD, near the middle of the window at
        1.08 V, and the floor row's limit is the cascode's knee of 0.3 V. A
        0.69 V landing does not fit that window, which is stated (design
        failures and fixes, 1.14 and 1.18).
@@ -337,3 +338,10 @@ coverage.
        demand stays its remedy.
      - ``make drift`` at every corner, outside CI, in the datasheet's
        section 9.
+   * - 35
+     - At ff, 1.08 V, 85 C a smaller swing made the servo's sink draw more,
+       and the servo rang after the freeze.
+     - low
+     - Loop zero, 1.5 pF coupling, target 0.52 VDD (design failures and
+       fixes, 1.20).
+     - ``servo_ripple_crossing`` (``servo`` there at code 29).

@@ -14,10 +14,10 @@ after it, so the code freezes at the first trip plus two samples plus
 RESET_N is low with PD low the core runs at code 32, because full code
 would drive the crystal past its rating, and full code returns the moment
 RESET_N rises. No amplitude loop runs afterwards. Below code 32 a slow
-servo holds XOUT's average near 0.54 VDD, through a sink from XIN whose
+servo holds XOUT's average near 0.52 VDD, through a sink from XIN whose
 gate is AC-coupled to XIN, so that XOUT stays out of the rail and the swing
-follows the DAC current. A
-self-biased squaring buffer turns XIN into CLK_OUT. Power-down and an ATE
+follows the DAC current. A self-biased squaring buffer turns XIN into
+CLK_OUT. Power-down and an ATE
 bypass, which passes a tester clock forced on XIN, are pins. The search FSM
 runs on its own supply behind a PMOS header, which is off in power-down,
 and a small always-on part releases it and holds its outputs low. The core
