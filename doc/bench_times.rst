@@ -5,34 +5,31 @@ Aurvex bench run times
 1 Whole run
 ===========
 
-The clean-clone run of ``.ci/run`` on commit d6c0719, on eight cores with an
+The clean-clone run of ``.ci/run`` on commit 6320bb1, on eight cores with an
 empty HOME, only the system's own directories on ``PATH`` and no other
-simulation on the machine, took 35.8 minutes of wall time and 221.2
-CPU-minutes (13,153 s user and 120 s system time of the whole run, from
+simulation on the machine, took 53.3 minutes of wall time and 332.7
+CPU-minutes (19,749 s user and 212 s system time of the whole run, from
 ``/usr/bin/time``). It gave SIGNOFF PASS for ``signoff/core.toml`` and
-SIGNOFF FAIL for ``signoff/aurvex.toml``, on the model agreement row, since
-listed in ``signoff/pending``, and on the build of one fault (Aurvex design
-failures and fixes, sections 2.25 and 3.6). Every bench simulated the
-drawn core with its XOUT level servo from its extraction (66 MOSFETs after
-parallel fingers were merged), the search logic as routed in the wake-up
-and power-down benches, and the other analog blocks from their schematics.
-The budget is 190 CPU-minutes and 30 minutes, so that the same run lands
-inside CI's two hours on a two-core machine, and the run misses both, as
-``signoff/pending`` lists. A second clean-clone run, on commit bd3b1b6
-with the model agreement row listed in ``signoff/pending`` and each layout
-build in a temporary folder of its own, took 36.5 minutes and 226.3
-CPU-minutes (13,452 s user and 128 s system time). It gave SIGNOFF PASS for
-the drawn core and SIGNOFF OPEN for the oscillator, with 36 of 38 rows met,
-the two open rows listed, and 5 of 5 faults of the oscillator and the one
-fault of the drawn core caught.
+SIGNOFF OPEN for ``signoff/aurvex.toml``, with 37 of 39 rows met, the two
+open rows listed in ``signoff/pending``, and 5 of 5 faults of the
+oscillator and the one fault of the drawn core caught. Every bench
+simulated the drawn core with its XOUT level servo and the servo's loop
+zero from its extraction (66 MOSFETs after parallel fingers were merged),
+the search logic as routed in the wake-up and power-down benches, and the
+other analog blocks from their schematics. The budget is 190 CPU-minutes
+and 30 minutes, so that the same run lands inside CI's two hours on a
+two-core machine, and the run misses both, as ``signoff/pending`` lists.
 
-Against the run on d01d6e0 (166.6 CPU-minutes and 24.8 minutes) the core
-with the servo added 54.6 CPU-minutes. The calibrate runs took 18.6 to 21.2
-minutes a corner against 15.0 to 17.2, 14.5 CPU-minutes more. The servo
-bench takes 8.2 and its fault 16.2, and the model bench 5.0 more. The
-critical path is given below, in minutes from the start of
-``signoff run signoff/aurvex.toml``, which began about 2.6 minutes into the
-run.
+The machine ran slower than in the earlier runs of section 4. The servo
+bench at tt, alone with one other run on the machine, took 2.39 minutes on
+the core before the loop zero and 2.41 minutes on the present core (plain
+ngspice copies of the bench's run, CPU time from ``/usr/bin/time``), against
+2.0 to 2.1 minutes a run with eight at once in the run on d6c0719. Benches
+in which the servo is off, bypass and the detector threshold at code 32,
+took 40 to 60% longer than in that run as well.
+
+The critical path is given below, in minutes from the start of ``signoff
+run signoff/aurvex.toml``, which began 4.2 minutes into the run.
 
 .. list-table::
    :header-rows: 1
@@ -42,27 +39,22 @@ run.
      - End
    * - slowest calibrate run (ff_cold)
      - 0
-     - 21.2
+     - 30.9
    * - last row runs (mismatch samples of the threshold, squarer and comparator)
-     - 21.2
-     - 24.9
-   * - slowest fault rerun (``servo_loop_capacitor``, ss_cold and ff_cold after tt and ss_hot)
-     - 25.0
-     - 33.2
-
-The faults, which signoff runs after the rows, set the last 8 minutes of
-the path. The servo fault reruns its 40 us bench at four corners on a new
-build, two at a time.
+     - 30.9
+     - 37.3
+   * - fault reruns (``servo_loop_capacitor`` last, four corners on a new build)
+     - 37.3
+     - 49.0
 
 2 Benches against their shares
 ==============================
 
-The table gives each bench's time over all its runs in the run on d6c0719,
+The table gives each bench's time over all its runs in the run on 6320bb1,
 against its share of the 190 CPU-minutes. Each time is the wall time of
 single-thread ngspice runs, taken from the run folder as the time between the
 first command file written at the start of the run and the last write of its
-logs, and summed over the runs. The last row is found by difference from the
-whole run's CPU time.
+logs, and summed over the runs.
 
 .. list-table::
    :header-rows: 1
@@ -74,73 +66,73 @@ whole run's CPU time.
      - Share (CPU-min)
    * - calibrate
      - tt, ss_hot, ss_cold, ff_cold
-     - 20.0, 18.6, 19.4, 21.2
-     - 79.2
+     - 28.6, 28.1, 29.0, 30.9
+     - 116.7
      - 73
    * - held_reset
      - ss_cold, ff_cold
-     - 4.7, 5.8
-     - 10.5
+     - 6.9, 9.1
+     - 15.9
      - 10
    * - model
      - four corners
-     - 5.0 to 5.5
-     - 21.1
+     - 7.4 to 8.5
+     - 31.1
      - 21, with model_q50k
    * - model_q50k
      - four corners
-     - 1.6 to 1.7
-     - 6.6
+     - 2.5
+     - 9.9
      -
    * - wakeup
      - four corners
-     - 2.6 to 2.8
-     - 11.1
+     - 4.0 to 5.0
+     - 18.3
      - 33, with startup, spurious and powerdown
    * - startup
      - four corners
-     - 2.8 to 3.0
-     - 11.8
+     - 4.0 to 4.3
+     - 16.6
      -
    * - spurious
      - four corners
-     - 1.8 to 1.9
-     - 7.3
+     - 2.4 to 3.1
+     - 10.9
      -
    * - powerdown
      - ff_cold at 85 C
-     - 4.2
-     - 4.2
+     - 6.4
+     - 6.4
      -
    * - servo
-     - four corners
-     - 2.0 to 2.1
-     - 8.2
+     - four corners and ff_cold at 1.08 V, 85 C
+     - 2.8 to 3.5
+     - 15.1
      - none
    * - bypass
      - four corners
-     - 3.2 to 3.6
-     - 13.6
+     - 4.6 to 5.3
+     - 19.8
      - 7
    * - detector_threshold_single
      - four corners and ten samples at tt
-     - 1.0 to 1.2
-     - 15.6
+     - 1.5 to 2.0
+     - 24.1
      - 10
    * - squarer_duty, comparator_offset
      - ten samples each at tt
-     - 0.4 to 0.5, 0.1
-     - 5.4
+     - 0.5 to 0.8, 0.1
+     - 8.1
      - 6
    * - negres, fsm_bench, fsm_reset, fsm_flow
      - four corners, then one run each
-     - under 0.02, 0.3, under 0.02, 2.1
-     - 2.5
+     - under 0.05, 0.5, under 0.02, 2.9
+     - 3.6
      - 3
    * - faults
-     - servo_loop_capacitor, replica_finger_width, offset_resistor and fsm_early_freeze reruns
-     - 4.0 to 4.1, 1.6 to 1.8, 1.1 to 2.4, 0.4
-     - 31.6
+     - servo_loop_capacitor, replica_finger_width, offset_resistor, fsm_early_freeze and cascode_bias_resistor reruns
+     - 5.5 to 5.9, 2.6 to 5.5, 1.5 to 4.0, 0.5, under 0.1
+     - 54.5
      - 19
    * - installs, build, tests, drawn core's sign-off
      - one each
@@ -148,14 +140,15 @@ whole run's CPU time.
      - not found
      - 8
 
-The faults' sum is that of their ngspice runs (servo 16.2, threshold 7.9,
-the Q 50,000 model 7.2 and the FSM 0.4 minutes). The benches' wall times
-add up to 228.7 minutes, more than the whole run's 221.2 CPU-minutes,
-because at times more runs than cores were going, so the last row can not
-be found by difference in this run (3.5 CPU-minutes in the run on
-d01d6e0). The calibrate, bypass, threshold, faults and servo benches are
-over their shares, and the servo bench had none, since it came after the
-shares were set.
+The faults' sum is that of their ngspice runs (servo 22.8, the Q 50,000
+model 18.7, threshold 12.2, the FSM 0.5 and negative resistance 0.3
+minutes). The benches' wall times add up to 350.9 minutes, more than the
+whole run's 332.7 CPU-minutes, because at times more runs than cores were
+going, so the last row can not be found by difference. The calibrate,
+held_reset, model, bypass, threshold, faults and servo benches are over
+their shares, and the servo bench had none, since it came after the shares
+were set. The servo row at ff, 1.08 V, 85 C added one servo run, 2.8
+minutes.
 
 3 Step tolerance of the calibrate bench
 ======================================
@@ -215,6 +208,15 @@ only.
 
 4 Earlier runs
 ==============
+
+The clean-clone run on commit d6c0719, on the core with the XOUT level
+servo before its loop zero, took 35.8 minutes and 221.2 CPU-minutes, with
+SIGNOFF PASS for the drawn core and SIGNOFF FAIL for the oscillator on the
+model agreement row and on the build of one fault (Aurvex design failures
+and fixes, sections 2.25 and 3.6), the calibrate runs at 18.6 to 21.2
+minutes a corner (79.2 CPU-minutes), the servo bench at 8.2 and its fault
+at 16.2. A second run on bd3b1b6 took 36.5 minutes and 226.3 CPU-minutes
+with SIGNOFF OPEN and 5 of 5 faults caught.
 
 The clean-clone run on commit d01d6e0, on the cascoded core before the
 XOUT level servo, took 24.8 minutes and 166.6 CPU-minutes, with SIGNOFF

@@ -55,10 +55,11 @@ crossings/aurvex_crossings.toml -j 2 --out build/limits/crossings`` on
 commit a38c599, with the cascoded core from its extraction, which ended in
 SIGNOFF PASS with 9 of 9 specification items met. They are judged against
 the same limits as the rows of ``signoff/aurvex.toml``. The core's three
-benches were run again on the core with the XOUT level servo, by
-``signoff sim crossings/aurvex_crossings.toml negres startup spurious`` on
-commit a5671d4, and their figures stand in the rows marked as such. The
-detector, squarer and wake-up rows were not run again on that core.
+benches were run again on the core with the XOUT level servo and its loop
+zero, one ``signoff sim crossings/aurvex_crossings.toml BENCH -j 3`` for
+each of negres, startup and spurious on commit 64462f9, and their figures
+stand in the rows marked as such. The detector, squarer and wake-up rows
+were not run again on the servoed core.
 
 .. list-table::
    :header-rows: 1
@@ -71,34 +72,34 @@ detector, squarer and wake-up rows were not run again on that core.
      - ff_wcs
    * - Negative resistance at -40 C (ohm), servoed core
      - 250 min
-     - 629
+     - 628
      - 623
-     - 622
-     - 647
+     - 621
+     - 646
    * - Negative resistance at 85 C (ohm), servoed core
      - 250 min
      - 528
-     - 516
-     - 520
-     - 538
+     - 515
+     - 519
+     - 537
    * - XIN peak-to-peak, motional arm removed (mV), servoed core
      - 10 max
-     - 0.122
+     - 0.179
      - 0
-     - 0.0008
-     - 0.0049
+     - 0.001
+     - 0.0013
    * - Enable to XIN at 0.7 V peak-to-peak (us), servoed core
      - 12 max
-     - 6.32
+     - 6.38
      - 8.69
-     - 6.68
-     - 4.86
+     - 6.70
+     - 4.88
    * - Enable to CLK_OUT at crystal frequency (us), servoed core
      - 15 max
-     - 1.55
+     - 1.59
      - 1.68
-     - 0.93
-     - 0.82
+     - 0.89
+     - 0.78
    * - Detector threshold at code 32, XIN peak-to-peak (V)
      - 0.47 to 0.67
      - 0.586
@@ -132,10 +133,10 @@ detector, squarer and wake-up rows were not run again on that core.
 
 Every figure met its limit, and the negative resistance holds the 500 ohm
 stretch figure at every crossing, smallest at ff_hot_low and 85 C
-(521 ohm). The earlier core without the cascode gave 399 to 487 ohm at the
+(515 ohm). The earlier core without the cascode gave 399 to 487 ohm at the
 same crossings and 10.71 us of start-up at ff_hot_low (run of
 ``make crossings`` on commit b99b355). The smallest margin is still the
-start-up time at ff_hot_low, now 8.53 us against 12 us.
+start-up time at ff_hot_low, now 8.69 us against 12 us.
 
 2.1 Calibration at the fast, hot, low-supply crossing
 -----------------------------------------------------
@@ -199,7 +200,7 @@ Every figure meets its limit. After READY the servo settles within about
 10 us, and XOUT's crest stays 0.26 V under VDD. The servo bench holds the
 same crossing as a row at code 29, which carries 290 uA from 10 uA of IREF
 against the 224 uA of code 20 here (``servo_ripple_crossing``, 4.5 mV of
-ripple in a plain ngspice copy of that run on the same core).
+ripple in the clean-clone run of ``.ci/run`` on commit 6320bb1).
 
 3 Failures
 ==========

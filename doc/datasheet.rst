@@ -42,7 +42,7 @@ budgets after calibration.
      - search FSM on a switched supply VDDL behind a PMOS header, always-on release and output isolation
      - a few uA
 
-The core is drawn and measures 71.8 by 388.6 um (27,891 um2). It has zero
+The core is drawn and measures 72.3 by 394.6 um (28,519 um2). It has zero
 DRC errors and an LVS match in ``signoff run signoff/core.toml``. The other
 blocks are schematics.
 
@@ -483,9 +483,9 @@ pad in each pin. Every result is given at the corners listed below.
 5.1 Results at every corner
 ---------------------------
 
-The extracted figures of the core with the XOUT level servo come from the
-clean-clone run of ``.ci/run`` on commit d6c0719 (SIGNOFF PASS for the
-drawn core), in which every bench simulates the drawn core from its
+The extracted figures of the core with the XOUT level servo and its loop
+zero come from the clean-clone run of ``.ci/run`` on commit 6320bb1
+(SIGNOFF PASS for the drawn core), in which every bench simulates the drawn core from its
 extraction (capacitance only, with its parallel fingers merged by ``make
 pex``) and the other analog blocks from their schematics, and the calibrate
 bench runs at a step tolerance of 3. The figures of the cascoded core before
@@ -523,10 +523,10 @@ margin of the first trip after the enable edge are explained in sections
    * - Negative resistance at 25 MHz, full code (ohm)
      - 250 min, 500 stretch
      - extracted
-     - 580
-     - 534
-     - 634
-     - 631
+     - 579
+     - 533
+     - 633
+     - 630
    * -
      -
      - extracted, before the servo
@@ -551,10 +551,10 @@ margin of the first trip after the enable edge are explained in sections
    * - XIN peak-to-peak 120 us after enable, Q 400 (V)
      - 0.4 to 0.7
      - extracted
-     - 0.517
-     - 0.589
-     - 0.585
-     - 0.503
+     - 0.520
+     - 0.593
+     - 0.588
+     - 0.507
    * -
      -
      - extracted, before the servo
@@ -607,10 +607,10 @@ margin of the first trip after the enable edge are explained in sections
    * - Crystal drive level, Q 400 (uW)
      - 100 max
      - extracted
-     - 22.6
-     - 29.2
-     - 28.6
-     - 21.6
+     - 22.9
+     - 29.5
+     - 29.0
+     - 21.9
    * -
      -
      - extracted, before the servo
@@ -635,10 +635,10 @@ margin of the first trip after the enable edge are explained in sections
    * - Peak crystal drive over four cycles after enable, Q 400 (uW)
      - 100 max
      - extracted
-     - 62.9
-     - 63.8
-     - 68.5
-     - 58.2
+     - 62.8
+     - 63.6
+     - 67.6
+     - 58.1
    * -
      -
      - extracted, before the servo
@@ -656,10 +656,10 @@ margin of the first trip after the enable edge are explained in sections
    * - DAC headroom at the top of XOUT from the start of the swing (V)
      - 0.15 min
      - extracted
-     - 0.20
+     - 0.21
      - 0.18
      - 0.16
-     - 0.22
+     - 0.23
    * -
      -
      - extracted, before the servo
@@ -715,7 +715,7 @@ margin of the first trip after the enable edge are explained in sections
      -
      -
      - 44.5
-     - 40.0
+     - 39.9
    * -
      -
      - extracted, before the servo
@@ -733,10 +733,10 @@ margin of the first trip after the enable edge are explained in sections
    * - Output duty cycle (%)
      - 45 to 55
      - extracted
-     - 51.4
+     - 51.3
      - 51.2
      - 51.4
-     - 51.4
+     - 51.3
    * -
      -
      - extracted, before the servo
@@ -792,7 +792,7 @@ margin of the first trip after the enable edge are explained in sections
      - 24.958
      - 24.958
      - 24.960
-     - 24.959
+     - 24.960
    * -
      -
      - extracted, before the servo
@@ -845,10 +845,10 @@ margin of the first trip after the enable edge are explained in sections
    * - XIN peak-to-peak, motional arm removed (mV)
      - 10 max
      - extracted
-     - 0.0043
-     - 0.019
-     - 0.23
-     - 0.0012
+     - 0.0062
+     - 0.027
+     - 0.26
+     - 0.0016
    * -
      -
      - extracted, before the servo
@@ -873,9 +873,9 @@ margin of the first trip after the enable edge are explained in sections
    * - Enable to XIN at 0.7 V peak-to-peak (us)
      - 12 max
      - extracted
-     - 5.57
-     - 6.34
-     - 6.46
+     - 5.61
+     - 6.38
+     - 6.56
      - 5.20
    * -
      -
@@ -902,9 +902,9 @@ margin of the first trip after the enable edge are explained in sections
      - 15 max
      - extracted
      - 0.84
-     - 1.05
-     - 1.77
-     - 0.67
+     - 0.93
+     - 1.81
+     - 0.59
    * -
      -
      - extracted, before the servo
@@ -929,9 +929,9 @@ margin of the first trip after the enable edge are explained in sections
    * - First-trip margin over the comparator false high (us)
      - 0.25 min
      - extracted
-     - 0.89
+     - 0.90
      - 1.34
-     - 0.71
+     - 0.73
      - 0.96
    * -
      -
@@ -953,7 +953,7 @@ margin of the first trip after the enable edge are explained in sections
      -
      -
      -
-     - 0.527
+     - 0.516
    * -
      -
      - extracted, before the servo
@@ -1037,7 +1037,7 @@ margin of the first trip after the enable edge are explained in sections
      - 0.042
      - 0.021
      - 0.0063
-     - 0.11
+     - 0.10
    * -
      -
      - extracted, before the servo
@@ -1062,9 +1062,9 @@ margin of the first trip after the enable edge are explained in sections
    * - Detector threshold, code 32 (V)
      - 0.47 to 0.67
      - extracted
-     - 0.578
+     - 0.579
      - 0.630
-     - 0.630
+     - 0.631
      - 0.528
    * -
      -
@@ -1090,32 +1090,38 @@ margin of the first trip after the enable edge are explained in sections
    * - XOUT lowest point from 100 us after enable (V)
      - 0.3 min
      - extracted
-     - 0.442
-     - 0.338
-     - 0.332
-     - 0.523
+     - 0.421
+     - 0.320
+     - 0.311
+     - 0.499
    * - XOUT level servo, ripple of XOUT's cycle mean 23 to 28 us after the step (mV)
      - 10 max
      - extracted
-     - 3.8
-     - 4.4
-     - 3.8
-     - 4.4
+     - 3.7
+     - 4.6
+     - 3.3
+     - 3.7
+   * - XOUT level servo at ff, 1.08 V, 85 C, code 29, ripple of XOUT's cycle mean 23 to 28 us after the step (mV)
+     - 10 max
+     - extracted
+     -
+     -
+     -
+     - 4.5
 
 The negative resistance meets the 250 ohm row and the 500 ohm stretch row
-at every corner on the extracted core, by 39 ohm at ss_hot. The cascode
+at every corner on the extracted core, by 33 ohm at ss_hot. The cascode
 raised it by 127 to 158 ohm over the earlier core (Aurvex design failures
-and fixes, section 1.13). The calibrated codes lie between 19 and 30,
-three to five codes above the earlier core's, and the calibrated swing
-moved by 10 mV at most. Full code now ends 1.0 to 3.5 us earlier, because
-XIN reaches the threshold sooner, so the code freezes 1.0 to 3.5 us
-earlier and the start-up to 0.7 V peak-to-peak takes 5.2 to 6.3 us. The
-crystal drive peaks at the end of full code, at 69.3 uW at ss_cold, 31%
+and fixes, section 1.13). The calibrated codes lie between 16 and 20. The
+crystal drive peaks at the end of full code, at 67.6 uW at ss_cold, 32%
 under the crystal's rating. The stability bench integrates by the
 trapezoidal method, which does not damp a growing package mode, and reads
-0.18 mV at most, what is left of the bias settling 2 us after the enable
-edge. The DAC keeps at least 0.28 V at the top of the XOUT swing, at
-ss_cold during full code.
+0.26 mV at most, what is left of the bias settling 2 us after the enable
+edge. The window for XOUT is narrowest at ss_cold, where the DAC keeps
+0.16 V at the top of XOUT in the search's trials and XOUT's lowest point
+after the freeze is 0.311 V, against limits of 0.15 and 0.3 V. At ff,
+1.08 V, 85 C the servo bench settles to 4.5 mV of ripple at code 29
+(Aurvex corner crossings, section 2.1, for the calibration there).
 
 5.2 Model
 ---------
@@ -1968,7 +1974,7 @@ The swing falls as the part warms and rises as it cools. At tt it moves by
 +0.026 V from 27 to -40 C and by -0.033 V from 27 to 85 C, and at ss by
 0.026 to 0.028 V over the whole range. A part calibrated at tt, ss_hot or
 ss_cold stays inside 0.4 to 0.7 V with the 3-sigma spread of the detector
-threshold (0.561 to 0.604 V at tt in the clean-clone run on d6c0719) as
+threshold (0.550 to 0.611 V at tt in the clean-clone run on 6320bb1) as
 margin. A part calibrated cold at the fast corner loses 0.125 to 0.133 V at
 85 C and reads 0.376 to 0.384 V, under the 0.4 V floor. The fast corner's
 swing per code falls with temperature once the swing follows the DAC

@@ -522,22 +522,23 @@ remedy, so the drift stays in ``signoff/pending`` with its figures.
 1.20 Servo ring at the fast, hot, low-supply crossing
 -----------------------------------------------------
 
-At ff, 1.08 V, 85 C with bcs passives the calibrate bench froze code 26
-with the bench generator's IREF of 11.2 uA, about 290 uA of DAC current
-(commit 1fabc39, extracted core). After READY, XOUT's cycle mean moved by
-462 mV, its crest came within 22 mV of VDD and its lowest point after
-100 us was 0.185 V. The servo bench at code 29, which carries the same
-current from 10 uA, read a ripple of 116.5 mV at that crossing against
-3.8 to 4.4 mV at the four corners (``signoff sim signoff/aurvex.toml servo
---corner ff_cold --at temp=85 --at vdd=1.08 --at code=29``, same commit).
+At ff, 1.08 V, 85 C with bcs passives the XOUT level servo of commit
+1fabc39 did not settle at a high DAC current. The servo bench at code 29,
+about 290 uA from 10 uA of IREF, read a ripple of 116.5 mV there against
+3.8 to 4.4 mV at the four corners at code 18 (``signoff sim
+signoff/aurvex.toml servo --corner ff_cold --at temp=85 --at vdd=1.08 --at
+code=29``, extracted core), with XOUT's cycle mean swinging from 0.49 to
+0.84 V and back over a period of about 11 us.
+
 A plain ngspice copy of that run with vb held by a source showed the cause.
 At vb = 0.25 V XOUT's mean kept rising as the swing fell, and a 10 mV step
-of vb ran XOUT to VDD within 6 us and stopped the oscillation. There, a
-smaller swing makes the sink draw more, because its reverse current at
-XIN's troughs falls faster than its forward current at the crests, and
-XOUT's level sets the swing through the DAC's and the cascode's knees. That
-slow mode, on the crystal's envelope time, was left almost undamped by the
-servo's integrator.
+of vb ran XOUT to VDD within 6 us and stopped the oscillation. There a
+smaller swing makes the sink draw more, and XOUT's level sets the swing
+through the DAC's and the cascode's knees. The sink's reverse current at
+XIN's troughs is the likely reason, since a larger coupling capacitor,
+which cuts it, damps the ring on its own (table below). That slow mode, on
+the crystal's envelope time, was left almost undamped by the servo's
+integrator.
 
 Fix: a resistor of 0.15 Mohm in series with the loop capacitor, 1 pF of its
 own on vb, and the coupling capacitor raised from 0.5 to 1.5 pF, so that the
@@ -587,6 +588,23 @@ figure.
      - 3.6
      - 4.3
      - taken, with 1.5 pF coupling
+
+The search headroom at ss_cold was the figure that moved the target. With
+the fix at 0.54 VDD the calibrate runs read 0.137 V there (``signoff sim
+signoff/aurvex.toml calibrate`` at the four corners, extracted core), and a
+plain ngspice copy of the servo bench stepped from code 16 to 24, as the
+search steps at ss_cold, put XOUT's crest at 0.930 V against 0.914 V on
+the core before the fix and 0.910 V with the target at 0.52 VDD. In the
+clean-clone run of ``.ci/run`` on commit 6320bb1 the servo row reads 3.3 to
+4.6 mV at the four corners and 4.5 mV at the crossing, the search headroom
+0.157 to 0.229 V and XOUT's lowest point 0.311 to 0.499 V. At the crossing
+the calibration freezes code 20, and XOUT's cycle mean settles within
+about 10 us of READY (Aurvex corner crossings, section 2.1). The servo's
+loop capacitor fault still makes the loop limit-cycle at ss_cold and
+ff_cold (277 and 135 mV in the same run). The swing after the freeze of a part calibrated at ff_cold rose
+from 0.349 to 0.376 V at 85 C and 1.32 V, since less of the sink's current
+flows back into XIN, the landing misses fell from 17 to 13 of 195, and the
+model agreement at ss_cold from 18.82 to 18.51%.
 
 2 Logic and benches
 ===================

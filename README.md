@@ -63,17 +63,11 @@ The IP has the following ports. Digital pins swing between VSS and VDD.
 ## 2 Results
 
 The core holds XOUT out of the rail below code 32 with a level servo
-(Aurvex design failures and fixes, sections 1.14 to 1.19). The extracted
+(Aurvex design failures and fixes, sections 1.14 to 1.20). The extracted
 rows of this core come from the clean-clone run of `.ci/run` on commit
-d6c0719 (SIGNOFF PASS for `signoff/core.toml`, SIGNOFF FAIL for
-`signoff/aurvex.toml` on the model agreement row, since listed in
-`signoff/pending` beside the landing misses, and on the build of the
-`cascode_bias_resistor` fault, which lost a race of the kit's PCell library
-with the fault built beside it, since fixed (Aurvex design failures and
-fixes, section 3.6); the other four faults of the oscillator and the
-core's own fault were caught). A second clean-clone run, on commit bd3b1b6,
-gave the same figures with SIGNOFF OPEN for `signoff/aurvex.toml`, only
-the listed rows open and all five of its faults caught, in which every bench of
+6320bb1 (SIGNOFF PASS for `signoff/core.toml`, SIGNOFF OPEN for
+`signoff/aurvex.toml` with only the rows listed in `signoff/pending` open
+and all five of its faults caught), in which every bench of
 `signoff/aurvex.toml` simulates the drawn core from its extraction
 (capacitance only, parallel fingers merged by `make pex`) and the other
 analog blocks from their schematics. The rows of the cascoded core before
@@ -94,14 +88,14 @@ with the curves.
 
 | Row | Limit | View | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Negative resistance, full code (ohm) | 250 min | extracted | 580 | 534 | 634 | 631 | met |
+| Negative resistance, full code (ohm) | 250 min | extracted | 579 | 533 | 633 | 630 | met |
 |  |  | extracted, before the servo | 585 | 539 | 638 | 637 |  |
 |  |  | extracted, earlier core | 444 | 412 | 486 | 479 |  |
 |  |  | schematic, earlier core | 449 | 416 | 490 | 484 |  |
-| Negative resistance, stretch (ohm) | 500 min | extracted | 580 | 534 | 634 | 631 | met, stretch |
+| Negative resistance, stretch (ohm) | 500 min | extracted | 579 | 533 | 633 | 630 | met, stretch |
 |  |  | extracted, before the servo | 585 | 539 | 638 | 637 |  |
 |  |  | extracted, earlier core | 444 | 412 | 486 | 479 |  |
-| XIN peak-to-peak 120 us after enable, Q 400 (V) | 0.4 to 0.7 | extracted | 0.517 | 0.589 | 0.585 | 0.503 | met |
+| XIN peak-to-peak 120 us after enable, Q 400 (V) | 0.4 to 0.7 | extracted | 0.520 | 0.593 | 0.588 | 0.507 | met |
 |  |  | extracted, before the servo | 0.569 | 0.633 | 0.628 | 0.514 |  |
 |  |  | extracted, earlier core | 0.562 | 0.623 | 0.621 | 0.511 |  |
 |  |  | schematic, earlier core | 0.567 | 0.612 | 0.608 | 0.516 |  |
@@ -109,21 +103,22 @@ with the curves.
 |  |  | extracted, before the servo | 24 | 30 | 25 | 19 |  |
 |  |  | extracted, earlier core | 20 | 25 | 21 | 16 |  |
 |  |  | schematic, earlier core | 20 | 24 | 20 | 16 |  |
-| Drive level, Q 400 (uW) | 100 max | extracted | 22.6 | 29.2 | 28.6 | 21.6 | met |
+| Drive level, Q 400 (uW) | 100 max | extracted | 22.9 | 29.5 | 29.0 | 21.9 | met |
 |  |  | extracted, before the servo | 28.2 | 34.7 | 34.3 | 23.3 |  |
 |  |  | extracted, earlier core | 24.5 | 30.2 | 30.1 | 20.4 |  |
 |  |  | schematic, earlier core | 24.8 | 28.9 | 28.7 | 20.6 |  |
-| Peak drive over four cycles after enable, Q 400 (uW) | 100 max | extracted | 62.9 | 63.8 | 68.5 | 58.2 | met |
+| Peak drive over four cycles after enable, Q 400 (uW) | 100 max | extracted | 62.8 | 63.6 | 67.6 | 58.1 | met |
 |  |  | extracted, before the servo | 59.1 | 64.6 | 69.3 | 58.8 |  |
 |  |  | extracted, earlier core | 56.2 | 58.8 | 61.7 | 53.3 |  |
-| DAC headroom at the top of XOUT from the start of the swing (V) | 0.15 min | extracted | 0.20 | 0.18 | 0.16 | 0.22 | met |
+| DAC headroom at the top of XOUT from the start of the swing (V) | 0.15 min | extracted | 0.21 | 0.18 | 0.16 | 0.23 | met |
 |  |  | extracted, before the servo | 0.49 | 0.39 | 0.28 | 0.59 |  |
-| XOUT lowest point from 100 us after enable (V) | 0.3 min | extracted | 0.442 | 0.338 | 0.332 | 0.523 | met |
-| XOUT level servo, ripple of XOUT's cycle mean 23 to 28 us after the step (mV) | 10 max | extracted | 3.8 | 4.4 | 3.8 | 4.4 | met |
-| Drive with RESET_N and PD low, code 32, Q 400 (uW) | 100 max | extracted |  |  | 44.5 | 40.0 | met |
+| XOUT lowest point from 100 us after enable (V) | 0.3 min | extracted | 0.421 | 0.320 | 0.311 | 0.499 | met |
+| XOUT level servo, ripple of XOUT's cycle mean 23 to 28 us after the step (mV) | 10 max | extracted | 3.7 | 4.6 | 3.3 | 3.7 | met |
+| XOUT level servo at ff, 1.08 V, 85 C, code 29, ripple of XOUT's cycle mean 23 to 28 us after the step (mV) | 10 max | extracted |  |  |  | 4.5 | met |
+| Drive with RESET_N and PD low, code 32, Q 400 (uW) | 100 max | extracted |  |  | 44.5 | 39.9 | met |
 |  |  | extracted, before the servo |  |  | 44.5 | 40.4 |  |
 |  |  | extracted, earlier core |  |  | 48.4 | 46.2 |  |
-| Output duty cycle (%) | 45 to 55 | extracted | 51.4 | 51.2 | 51.4 | 51.4 | met |
+| Output duty cycle (%) | 45 to 55 | extracted | 51.3 | 51.2 | 51.4 | 51.3 | met |
 |  |  | extracted, before the servo | 51.4 | 51.3 | 51.5 | 51.5 |  |
 |  |  | extracted, earlier core | 51.3 | 51.2 | 51.4 | 51.4 |  |
 |  |  | schematic, earlier core | 51.3 | 51.2 | 51.4 | 51.4 |  |
@@ -135,26 +130,26 @@ with the curves.
 |  |  | extracted, before the servo | 0.344 |  |  |  |  |
 |  |  | extracted, earlier core | 0.275 |  |  |  |  |
 |  |  | schematic, earlier core | 0.275 |  |  |  |  |
-| CLK_OUT frequency (MHz) | 24.9 to 25.1 | extracted | 24.958 | 24.958 | 24.960 | 24.959 | met |
+| CLK_OUT frequency (MHz) | 24.9 to 25.1 | extracted | 24.958 | 24.958 | 24.960 | 24.960 | met |
 |  |  | extracted, before the servo | 24.963 | 24.962 | 24.967 | 24.965 |  |
 |  |  | extracted, earlier core | 24.978 | 24.978 | 24.980 | 24.979 |  |
 |  |  | schematic, earlier core | 24.983 | 24.982 | 24.984 | 24.984 |  |
-| XIN peak-to-peak, motional arm removed (mV) | 10 max | extracted | 0.0043 | 0.019 | 0.23 | 0.0012 | met |
+| XIN peak-to-peak, motional arm removed (mV) | 10 max | extracted | 0.0062 | 0.027 | 0.26 | 0.0016 | met |
 |  |  | extracted, before the servo | 0.0035 | 0.016 | 0.18 | 0.0009 |  |
 |  |  | extracted, earlier core | 0.17 | 0.38 | 1.63 | 0.04 |  |
 |  |  | schematic, earlier core | 0.0002 | 0.0008 | 0.0081 | 0.0 |  |
-| Enable to XIN at 0.7 V peak-to-peak (us) | 12 max | extracted | 5.57 | 6.34 | 6.46 | 5.20 | met |
+| Enable to XIN at 0.7 V peak-to-peak (us) | 12 max | extracted | 5.61 | 6.38 | 6.56 | 5.20 | met |
 |  |  | extracted, before the servo | 5.49 | 6.24 | 6.34 | 5.16 |  |
 |  |  | extracted, earlier core | 8.78 | 8.62 | 7.38 | 7.20 |  |
 |  |  | schematic, earlier core | 8.36 | 8.64 | 7.36 | 6.99 |  |
-| Enable to CLK_OUT at crystal frequency (us) | 15 max | extracted | 0.84 | 1.05 | 1.77 | 0.67 | met |
+| Enable to CLK_OUT at crystal frequency (us) | 15 max | extracted | 0.84 | 0.93 | 1.81 | 0.59 | met |
 |  |  | extracted, before the servo | 0.84 | 1.05 | 1.72 | 0.67 |  |
 |  |  | extracted, earlier core | 1.53 | 1.75 | 2.07 | 0.99 |  |
-| First-trip margin over the comparator's false high (us) | 0.25 min | extracted | 0.89 | 1.34 | 0.71 | 0.96 | met |
+| First-trip margin over the comparator's false high (us) | 0.25 min | extracted | 0.90 | 1.34 | 0.73 | 0.96 | met |
 |  |  | extracted, before the servo | 0.89 | 1.34 | 0.69 | 0.96 |  |
 |  |  | extracted, earlier core | 0.88 | 0.85 | 0.56 | 0.95 |  |
 |  |  | schematic, earlier core | 1.48 | 1.77 | 2.05 | 0.94 |  |
-| Power-down current, 1.32 V, 85 C, routed logic (uA) | 1 max | extracted |  |  |  | 0.527 | met |
+| Power-down current, 1.32 V, 85 C, routed logic (uA) | 1 max | extracted |  |  |  | 0.516 | met |
 |  |  | extracted, before the servo |  |  |  | 0.315 |  |
 |  |  | extracted, earlier core |  |  |  | 0.312 |  |
 |  |  | schematic, earlier core |  |  |  | 0.333 |  |
@@ -166,11 +161,11 @@ with the curves.
 |  |  | extracted, before the servo | below 0.001 | below 0.001 | below 0.001 | below 0.001 |  |
 |  |  | extracted, earlier core | below 0.001 | below 0.001 | below 0.001 | below 0.001 |  |
 |  |  | schematic, earlier core | below 0.001 | below 0.001 | below 0.001 | below 0.001 |  |
-| Bypass static current (uA) | 5 max | extracted | 0.042 | 0.021 | 0.0063 | 0.11 | met |
+| Bypass static current (uA) | 5 max | extracted | 0.042 | 0.021 | 0.0063 | 0.10 | met |
 |  |  | extracted, before the servo | 0.003 | 0.010 | 0.0001 | 0.004 |  |
 |  |  | extracted, earlier core | 0.004 | 0.011 | 0.0002 | 0.004 |  |
 |  |  | schematic, earlier core | 0.004 | 0.011 | 0.0002 | 0.005 |  |
-| Detector threshold, code 32 (V) | 0.47 to 0.67 | extracted | 0.578 | 0.630 | 0.630 | 0.528 | met |
+| Detector threshold, code 32 (V) | 0.47 to 0.67 | extracted | 0.579 | 0.630 | 0.631 | 0.528 | met |
 |  |  | extracted, before the servo | 0.578 | 0.630 | 0.630 | 0.527 |  |
 |  |  | extracted, earlier core | 0.584 | 0.634 | 0.641 | 0.530 |  |
 | Detector threshold, codes 32, 48, 63 (V) |  | schematic, earlier core | 0.584 to 0.596 | 0.635 to 0.653 | 0.642 to 0.651 | 0.532 to 0.537 |  |
@@ -198,21 +193,21 @@ The real-number model (`model/`) takes its drive table, detector curve and
 enable kick from block runs on the transistors at the same corner, and runs
 the product's search logic in closed loop. Its rows come from the same CI
 run. The model error compares the settled XIN of the model with a 30 us
-transistor run of the analog top at the code that the model froze. Below code 32 the model bench's
-0.5 us steps of drive are faster than the XOUT level servo settles, so the
-drive table reads the core before its servo has settled and the model
-misses at ss_hot and ss_cold (Aurvex design failures and fixes, section
-2.25).
+transistor run of the analog top at the code that the model froze. Below
+code 32 the model bench's 0.5 us steps of drive are faster than the XOUT
+level servo settles, so the drive table reads the core before its servo has
+settled and the model misses at ss_cold (Aurvex design failures and fixes,
+section 2.25).
 
 | Row | Limit | View | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Settled XIN, model against transistors, Q 400 (%) | 10 max | model and extracted core | 2.99 | 10.77 | 18.82 | 2.67 | missed at ss_hot and ss_cold, listed in `signoff/pending` |
+| Settled XIN, model against transistors, Q 400 (%) | 10 max | model and extracted core | 1.57 | 9.77 | 18.51 | 9.26 | missed at ss_cold, listed in `signoff/pending` |
 | | | model and extracted core before the servo | 7.6 | 6.1 | 4.6 | 5.6 | |
-| Code frozen by the model, Q 400, WAIT 2 | | model | 19 | 24 | 25 | 16 | |
+| Code frozen by the model, Q 400, WAIT 2 | | model | 19 | 24 | 25 | 15 | |
 | | | model, core before the servo | 22 | 28 | 23 | 17 | |
-| XIN to 90% of settled swing at full code, Q 50,000 (ms) | 2 max, stretch | model | 1.30 | 1.39 | 1.37 | 1.23 | met, stretch |
+| XIN to 90% of settled swing at full code, Q 50,000 (ms) | 2 max, stretch | model | 1.30 | 1.38 | 1.66 | 1.24 | met, stretch |
 | | | model, core before the servo | 1.29 | 1.39 | 1.29 | 1.23 | |
-| Calibrated XIN, Q 50,000, WAIT 9 (V) | 0.4 to 0.7 | model | 0.569 | 0.628 | 0.614 | 0.518 | met |
+| Calibrated XIN, Q 50,000, WAIT 9 (V) | 0.4 to 0.7 | model | 0.581 | 0.638 | 0.620 | 0.515 | met |
 | | | model, core before the servo | 0.584 | 0.644 | 0.631 | 0.512 | |
 
 The search logic is judged at one corner by its own benches. The FSM bench
@@ -224,13 +219,13 @@ at WAIT 1, 2 and 3 and nine targets at WAIT 9 with the Q 50,000 crystal. A
 landing must lie within -0.085 to +0.03 V of the threshold. The flow routes
 the switched and the always-on parts as two blocks with the kit's stock
 OpenROAD flow at its slow and fast Liberty corners. The figures come from
-the CI run on d6c0719, with the model's parameters of the core with the
-XOUT level servo at tt (`tests/cases/model_params_tt.txt`).
+the CI run on 6320bb1, with the model's parameters of the core with the
+XOUT level servo and its loop zero at tt (`tests/cases/model_params_tt.txt`).
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | FSM bench failures | 0 | 0 of 1,149 checks | met |
-| FSM bench landings outside the window | 0 | 17 of 195 (WAIT 1: 16, WAIT 2: 1, WAIT 3: 0, WAIT 9: 0) | missed, listed in `signoff/pending` |
+| FSM bench landings outside the window | 0 | 13 of 195 (WAIT 1: 12, WAIT 2: 1, WAIT 3: 0, WAIT 9: 0) | missed, listed in `signoff/pending` |
 | Unknown outputs after reset, synthesised netlist | 0 | 0 | met |
 | Routing violations | 0 | 0 | met |
 | Worst setup slack, 5% derate (ns) | 0 min | 299.66 | met |
@@ -238,23 +233,23 @@ XOUT level servo at tt (`tests/cases/model_params_tt.txt`).
 | Derate applied (%) | 5 min | 5.0 | met |
 
 The mismatch rows are judged at tt on ten fixed-seed samples in the same CI
-run (d6c0719). Each range is the mean plus and minus three sigma.
+run (6320bb1). Each range is the mean plus and minus three sigma.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Detector threshold at code 32 (V) | 0.51 to 0.65 | 0.561 to 0.604 | met |
+| Detector threshold at code 32 (V) | 0.51 to 0.65 | 0.550 to 0.611 | met |
 | Squarer duty cycle at 0.4 V peak-to-peak (%) | 45 to 55 | 50.8 to 51.7 | met |
 | Squarer duty cycle at 0.7 V peak-to-peak (%) | 45 to 55 | 50.7 to 51.4 | met |
 | Comparator input offset before trim, one sigma (mV) | 5 max | 2.34 | met |
 
 The drawn core is signed off on its own by `signoff run signoff/core.toml`
-(SIGNOFF PASS in the same clean-clone run). It measures 71.8 by 388.6 um
-(27,891 um2, 18,701 um2 before the XOUT level servo) with 2,146 fF of
+(SIGNOFF PASS in the same clean-clone run). It measures 72.3 by 394.6 um
+(28,519 um2, 18,701 um2 before the XOUT level servo) with 2,251 fF of
 extracted wiring, has zero DRC errors and an LVS match, and meets both
-negative resistance rows at every corner after extraction (580, 534, 634
-and 631 ohm). Its own rule script finds no LU.b or wide-metal spacing
+negative resistance rows at every corner after extraction (579, 533, 633
+and 630 ohm). Its own rule script finds no LU.b or wide-metal spacing
 violation, the kit's antenna deck finds no violation, and the DAC step from
-code 31 to code 32 is 10.2 to 13.3 uA over ten mismatch samples, with XIN
+code 31 to code 32 is 10.2 to 12.4 uA over ten mismatch samples, with XIN
 held at VSS so that the servo does not move the amplifier's current between
 the two codes. Its planted layout fault (substrate ties drawn without their
 implant) gives LU.b violations and is caught. The planted circuit faults of
@@ -262,7 +257,8 @@ the core, made alike in schematic and layout, are the rppd under the
 cascode's bias replica drawn 2 um a segment instead of 20 um, which drops
 the negative resistance under 250 ohm, and the servo's loop capacitor drawn
 with 1 um fingers instead of 10 um, which makes XOUT's level limit-cycle
-after the step to a code under 32 and fails the servo row. The earlier
+after the step to a code under 32 and fails the servo row at ss_cold and
+ff_cold (277 and 135 mV). The earlier
 stopper fault no longer moves the stability row and stands as a listed
 miss (Aurvex design failures and fixes, section 5.6).
 The whole-circuit benches take the same extraction with the parallel
@@ -272,16 +268,17 @@ on Magic's netlist of every finger they took about twice as long. The
 corner crossings are recorded in `doc/crossings.rst`. `signoff/pending`,
 which CI prints, holds no open part of the specification. It lists two
 rows of the specification and three project items. The first row is the
-FSM bench's landings at the crystal's envelope, of which 17 of 195 fall
+FSM bench's landings at the crystal's envelope, of which 13 of 195 fall
 outside the window, the only WAIT 2 miss being target 4, outside the
 calibrated codes 16 to 20 of the four corners (Aurvex design failures and
 fixes, sections 4.12, 4.13 and 4.18). The second is the model agreement,
-missed at ss_hot and ss_cold because the model bench measures the drive
-table faster than the XOUT level servo settles (section 2.25). The sign-off
-of `signoff/aurvex.toml` is therefore SIGNOFF OPEN. The project items are
-the swing after the freeze of a part calibrated at the fast, cold corner
-and then heated (datasheet, section 9), the time of one calibrate run
-against an aim of 15 minutes a corner, and the stopper fault. The run
+missed at ss_cold because the model bench measures the drive table faster
+than the XOUT level servo settles (section 2.25). The sign-off of
+`signoff/aurvex.toml` is therefore SIGNOFF OPEN. The project items are the
+swing after the freeze of a part calibrated at the fast, cold corner and
+then heated (datasheet, section 9), the time of one calibrate run against
+an aim of 15 minutes a corner, the time of the whole run against its
+budget, and the stopper fault. The run
 times are in `doc/bench_times.rst`.
 
 ![Drawn core](doc/img/core_layout.png)
@@ -324,7 +321,7 @@ load targets run outside CI, and their figures stand in the datasheet with
 the commits they ran on. With the specified crystal the calibration holds
 its limits from 4 to 18 pF of load at tt, and at ss_hot from 4 pF up to
 16 pF on the core before the servo (only 4 and 18 pF were run again). A
-part calibrated at the fast, cold corner drifts to 0.349 V peak-to-peak at
+part calibrated at the fast, cold corner drifts to 0.376 V peak-to-peak at
 85 C and 1.32 V, under the 0.4 V floor, which `signoff/pending` lists
 (datasheet, sections 6 and 9). The run times of
 `make test` are given in `doc/bench_times.rst`.
