@@ -94,7 +94,7 @@ were not run again on the servoed core.
      - 8.69
      - 6.70
      - 4.88
-   * - Enable to CLK_OUT at crystal frequency (us), servoed core
+   * - Enable to CLK_OUT, every later period within 5 % of 40 ns, full code (us), servoed core
      - 15 max
      - 1.59
      - 1.68

@@ -86,7 +86,7 @@ The IP has the ports listed below. Digital pins swing between VSS and VDD.
      - amplifier, DAC and detector off, CLK_OUT follows XIN, search held in reset
    * - WAIT[3:0]
      - input
-     - search time base N = 2^(WAIT+2) CLK cycles, WAIT of 2 or more for a Q 400 crystal (section 3.4), 1 at the least
+     - search time base N = 2^(WAIT+2) CLK cycles, WAIT 2 for a Q 400 crystal at the 2 MHz CLK (section 3.4)
    * - CLK_OUT
      - output
      - 25 MHz clock
@@ -226,6 +226,10 @@ passes a two-flop synchroniser on the free-running CLK. The DAC starts at
 full code (63, 0.63 mA), and XIN must pass 0.7 V peak-to-peak within 12 us
 of the enable edge. Every enable edge restarts the whole sequence from full
 code.
+
+Hold PD high, or RESET_N low, until VDD is up. The search starts only from
+the enable edge or from RESET_N rising, and after a supply ramp with PD low
+and RESET_N high the state of the search logic is undefined.
 
 The start-up of XIN at full code is shown below at the four corners, as its
 range over each 40 ns cycle, with the time at which it reaches 0.7 V
@@ -420,7 +424,8 @@ The frozen code is resolved to within the landing window for targets 1 to
 Q 400 bench crystal (section 3.3). Both ranges hold the calibrated codes of
 every corner. At WAIT 1 the resolved targets are broken up and miss code
 24, so WAIT 1 does not resolve the calibrated range of a Q 400 crystal and
-WAIT 2 or more is needed. The nine targets run at WAIT 9 with the Q 50,000
+WAIT 2 is needed. At WAIT 3 the trials alone take 104 us, so the code
+freezes after the 70 us limit. The nine targets run at WAIT 9 with the Q 50,000
 crystal all land.
 
 3.5 Bypass
@@ -898,7 +903,7 @@ margin of the first trip after the enable edge are explained in sections
      - 8.64
      - 7.36
      - 6.99
-   * - Enable to CLK_OUT at the crystal frequency (us)
+   * - Enable to CLK_OUT, every later period within 5 % of 40 ns, full code (us)
      - 15 max
      - extracted
      - 0.84

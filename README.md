@@ -55,7 +55,7 @@ The IP has the following ports. Digital pins swing between VSS and VDD.
 | RESET_N | input | FSM reset, asserted low, asynchronous, core at code 32 while low |
 | PD | input | power-down when high, its falling edge is the enable edge |
 | BYPASS | input | amplifier, DAC and detector off, CLK_OUT follows XIN, FSM held in reset |
-| WAIT[3:0] | input | search time base N = 2^(WAIT+2) CLK cycles, 2 or more for a Q 400 crystal, 1 at the least |
+| WAIT[3:0] | input | search time base N = 2^(WAIT+2) CLK cycles, WAIT 2 for a Q 400 crystal at the 2 MHz CLK (datasheet, section 3.4) |
 | CLK_OUT | output | 25 MHz clock |
 | READY | output | code frozen, or bypass, low in power-down |
 | CODE[5:0] | output | frozen code, for test, 32 while RESET_N is low |
@@ -142,7 +142,7 @@ with the curves.
 |  |  | extracted, before the servo | 5.49 | 6.24 | 6.34 | 5.16 |  |
 |  |  | extracted, earlier core | 8.78 | 8.62 | 7.38 | 7.20 |  |
 |  |  | schematic, earlier core | 8.36 | 8.64 | 7.36 | 6.99 |  |
-| Enable to CLK_OUT at crystal frequency (us) | 15 max | extracted | 0.84 | 0.93 | 1.81 | 0.59 | met |
+| Enable to CLK_OUT, every later period within 5 % of 40 ns, full code (us) | 15 max | extracted | 0.84 | 0.93 | 1.81 | 0.59 | met |
 |  |  | extracted, before the servo | 0.84 | 1.05 | 1.72 | 0.67 |  |
 |  |  | extracted, earlier core | 1.53 | 1.75 | 2.07 | 0.99 |  |
 | First-trip margin over the comparator's false high (us) | 0.25 min | extracted | 0.90 | 1.34 | 0.73 | 0.96 | met |
