@@ -267,7 +267,7 @@ fingers merged into one instance each and the shorted dummies left out
 on Magic's netlist of every finger they took about twice as long. The
 corner crossings are recorded in `doc/crossings.rst`. `signoff/pending`,
 which CI prints, holds no open part of the specification. It lists two
-rows of the specification and three project items. The first row is the
+rows of the specification and four project items. The first row is the
 FSM bench's landings at the crystal's envelope, of which 13 of 195 fall
 outside the window, the only WAIT 2 miss being target 4, outside the
 calibrated codes 16 to 20 of the four corners (Aurvex design failures and
