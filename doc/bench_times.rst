@@ -19,6 +19,10 @@ the search logic as routed in the wake-up and power-down benches, and the
 other analog blocks from their schematics. The budget is 190 CPU-minutes
 and 30 minutes, so that the same run lands inside CI's two hours on a
 two-core machine, and the run misses both, as ``signoff/pending`` lists.
+A second clean-clone run, on commit 90a5518, whose changes since 6320bb1
+are to documents alone, took 46.4 minutes and 289.3 CPU-minutes (17,169 s
+user and 191 s system time) with the same verdicts and every row's figure
+equal.
 
 The machine ran slower than in the earlier runs of section 4. The servo
 bench at tt, alone with one other run on the machine, took 2.39 minutes on
